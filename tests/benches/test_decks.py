@@ -1,0 +1,94 @@
+import math
+import os
+
+import pytest
+
+from conftest import ROOT, figures, run_deck, run_soa
+
+SUPPLIES = {"vdd": 1.2, "vddh": 3.3}
+TRUTH = {"standin_low": 0, "standin_high": 1, "standin_sense": 1, "standin_leak_ohm": "1e12", "standin_overshoot": 0}
+
+
+def truth(folder, **changes):
+    return figures(run_deck(folder, "truth_lsconv1.sp", "bench_standin_truth.spice", {**SUPPLIES, **TRUTH, **changes}))
+
+
+def test_truth_clean_cell(run_folder):
+    assert truth(run_folder)["mismatches"] == 0
+
+
+@pytest.mark.parametrize("current, expected", [(0.9e-6, 0), (1.1e-6, 3)])
+def test_truth_settled_supply_current(run_folder, current, expected):
+    found = truth(run_folder, standin_leak_ohm=SUPPLIES["vddh"] / current)
+    assert found["mismatches"] == expected
+
+
+@pytest.mark.parametrize("high, expected", [(0.91, 0), (0.89, 1)])
+def test_truth_high_level(run_folder, high, expected):
+    assert truth(run_folder, standin_high=high)["mismatches"] == expected
+
+
+@pytest.mark.parametrize("low, expected", [(0.09, 0), (0.11, 2)])
+def test_truth_low_level(run_folder, low, expected):
+    assert truth(run_folder, standin_low=low)["mismatches"] == expected
+
+
+def test_truth_inverted_cell(run_folder):
+    assert truth(run_folder, standin_sense=-1)["mismatches"] == 3
+
+
+def test_held_excess_of_a_simulated_overshoot(run_folder):
+    # N1 climbs 300 mV over VDDH in 2 ns and falls back in 4 ns, so it spends 1 ns above
+    # 300 * (1 - 1/6) = 250 mV
+    truth(run_folder, standin_overshoot=0.3)
+    schematic = ROOT / "cells" / "amvel_lsconv_1" / "amvel_lsconv_1.spice"
+    result = run_soa(schematic, env=dict(os.environ, SIGNOFF_DIR=str(run_folder)))
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["hv_excess_mv"] == pytest.approx(250, abs=1)
+    assert found["hv_peak_mv"] == pytest.approx(300, abs=1)
+    assert found["lv_excess_mv"] == pytest.approx(0, abs=0.01)
+
+
+def test_threshold_edges(run_folder):
+    found = figures(run_deck(run_folder, "threshold_lsconv1.sp", "bench_standin_threshold.spice", SUPPLIES))
+    assert found["rise_frac"] == pytest.approx(0.7 / 1.2, abs=0.003)
+    assert found["fall_frac"] == pytest.approx(0.5 / 1.2, abs=0.003)
+
+
+def flip(folder, trip):
+    params = {**SUPPLIES, "vddh": 3.6, "standin_trip": trip}
+    return run_deck(folder, "flip_lsconv1.sp", "bench_standin_flip.spice", params)
+
+
+def test_flip_finds_lowest_supply(run_folder):
+    # X reaches 90% of VDDH once A is ln(9)/200 above the trip level
+    found = figures(flip(run_folder, 0.7))
+    assert found["vdd_min_v"] == pytest.approx(0.7 + math.log(9) / 200, abs=0.5e-3)
+    assert found["vdd_min_v"] >= 0.7 + math.log(9) / 200
+
+
+def test_flip_passing_at_the_floor_reports_the_floor(run_folder):
+    assert figures(flip(run_folder, 0.1))["vdd_min_v"] == pytest.approx(0.3)
+
+
+def test_flip_failing_at_the_top_prints_no_figure(run_folder):
+    output = flip(run_folder, 1.6)
+    assert "vdd_min_v" not in figures(output)
+    assert "misses an edge" in output
+
+
+@pytest.mark.parametrize("joined", [0, 1], ids=["rise slower", "fall slower"])
+def test_speed_reports_the_slower_edge(run_folder, joined):
+    params = {**SUPPLIES, "standin_early": "300p", "standin_late": "500p", "standin_or": joined}
+    found = figures(run_deck(run_folder, "speed_lsconv1.sp", "bench_standin_speed.spice", params))
+    slow, fast = (found["tp_rise"], found["tp_fall"]) if joined == 0 else (found["tp_fall"], found["tp_rise"])
+    assert slow == pytest.approx(500e-12, abs=2e-12)
+    assert fast == pytest.approx(300e-12, abs=2e-12)
+    assert found["tp_max_ps"] == pytest.approx(500, abs=2)
+
+
+def test_speed_without_an_output_edge_prints_no_figure(run_folder):
+    params = {**SUPPLIES, "standin_trip": 5}
+    found = figures(run_deck(run_folder, "speed_lsconv1.sp", "bench_standin_flip.spice", params))
+    assert "tp_max_ps" not in found

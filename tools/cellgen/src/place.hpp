@@ -1,0 +1,71 @@
+#pragma once
+#include <functional>
+#include <string>
+#include <vector>
+
+#include "fold.hpp"
+#include "netlist.hpp"
+#include "recipe.hpp"
+#include "rules.hpp"
+
+namespace cellgen {
+
+struct Terminal {
+    std::string net;
+    Layer layer;
+    Rect rect;
+    bool root = false;  // rails and the VDDH bar: every other terminal of the net joins one
+};
+
+struct PlacedFinger {
+    Finger finger;
+    Coord gate_x0 = 0, gate_x1 = 0, y0 = 0, y1 = 0;
+    Coord left_cx = 0, right_cx = 0;  // contact columns on both sides
+};
+
+struct DiffColumn {
+    std::string net;
+    Coord cx = 0;
+    Coord y0 = 0, y1 = 0;  // diffusion shared by the fingers on both sides
+};
+
+struct PlacedRegion {
+    RegionSpec spec;
+    std::vector<PlacedFinger> fingers;
+    std::vector<DiffColumn> columns;
+    std::vector<Rect> activ;  // one rectangle per finger, with its end columns
+    Rect bbox;
+};
+
+struct Placement {
+    Coord width = 0, height = 0;
+    std::vector<PlacedRegion> regions;
+    std::vector<Shape> shapes;
+    std::vector<Terminal> terminals;
+    Coord lv_nwell_right = 0;
+    Rect island;    // VDDH NWell, empty without HV PMOS
+    Rect vddh_tie;  // N+ diffusion in the island
+    Rect hv_activ;  // every HV diffusion, for ThickGateOx
+    Coord vddh_bar_x = 0;
+};
+
+// index of the candidate with the least (greatest) key; the first such on a tie
+size_t pick_least(const std::vector<Coord>& keys);
+size_t pick_greatest(const std::vector<Coord>& keys);
+
+// finger sequence of a region with the least width, over device order and orientation
+std::vector<Finger> order_fingers(const std::vector<std::vector<Finger>>& devices, const Rules& rules);
+
+// width of a finger sequence from its first diffusion edge to its last
+Coord sequence_width(const std::vector<Finger>& fingers, const Rules& rules);
+
+Placement place(const Subckt& subckt, const Recipe& recipe, const Rules& rules);
+
+}  // namespace cellgen
+
+namespace cellgen {
+
+// diffusion, gates, source and drain contacts with their Metal1 straps, and the router's terminals
+void draw_devices(Placement& placement, const Rules& rules);
+
+}  // namespace cellgen

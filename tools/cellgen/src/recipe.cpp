@@ -1,0 +1,93 @@
+#include "recipe.hpp"
+
+#include <fstream>
+#include <set>
+#include <sstream>
+
+namespace cellgen {
+
+namespace {
+
+bool parse_int(const std::string& text, int& out) {
+    if (text.empty() || text.size() > 6) return false;
+    for (char c : text)
+        if (c < '0' || c > '9') return false;
+    out = std::stoi(text);
+    return true;
+}
+
+}  // namespace
+
+Recipe parse_recipe(const std::string& text, const std::string& origin) {
+    Recipe recipe;
+    std::istringstream in(text);
+    std::string line;
+    int number = 0;
+    std::set<std::string> placed;
+    while (std::getline(in, line)) {
+        ++number;
+        auto hash = line.find('#');
+        if (hash != std::string::npos) line.erase(hash);
+        std::istringstream fields(line);
+        std::vector<std::string> words;
+        std::string word;
+        while (fields >> word) words.push_back(word);
+        if (words.empty()) continue;
+        auto where = origin + ":" + std::to_string(number) + ": ";
+        const auto& key = words[0];
+        if (key == "cell") {
+            if (words.size() != 2) throw Error(where + "cell NAME");
+            recipe.cell = words[1];
+        } else if (key == "sites") {
+            if (words.size() != 2 || !parse_int(words[1], recipe.sites)) throw Error(where + "sites COUNT");
+        } else if (key == "region") {
+            // region NAME KIND HALF GATES DEVICE...
+            if (words.size() < 6) throw Error(where + "region NAME lvn|lvp|hvn|hvp lower|upper up|down DEVICE...");
+            RegionSpec region;
+            region.name = words[1];
+            const auto& kind = words[2];
+            if (kind == "lvn") region.kind = RegionKind::LvN;
+            else if (kind == "lvp") region.kind = RegionKind::LvP;
+            else if (kind == "hvn") region.kind = RegionKind::HvN;
+            else if (kind == "hvp") region.kind = RegionKind::HvP;
+            else throw Error(where + "unknown region kind '" + kind + "'");
+            if (words[3] == "upper") region.upper = true;
+            else if (words[3] != "lower") throw Error(where + "half must be lower or upper");
+            if (words[4] == "up") region.gates_up = true;
+            else if (words[4] != "down") throw Error(where + "gates must be up or down");
+            for (size_t i = 5; i < words.size(); ++i) {
+                if (!placed.insert(words[i]).second) throw Error(where + "device " + words[i] + " placed twice");
+                region.devices.push_back(words[i]);
+            }
+            for (const auto& other : recipe.regions)
+                if (other.name == region.name) throw Error(where + "region " + region.name + " given twice");
+            recipe.regions.push_back(region);
+        } else if (key == "fingers") {
+            int count;
+            if (words.size() != 3 || !parse_int(words[2], count) || count < 1 || count > 32)
+                throw Error(where + "fingers DEVICE COUNT (1 to 32)");
+            recipe.fingers[words[1]] = count;
+        } else if (key == "route") {
+            recipe.route_order.assign(words.begin() + 1, words.end());
+        } else if (key == "pin") {
+            if (words.size() != 3 || (words[2] != "INPUT" && words[2] != "OUTPUT"))
+                throw Error(where + "pin NAME INPUT|OUTPUT");
+            recipe.pins.push_back({words[1], words[2]});
+        } else {
+            throw Error(where + "unknown keyword '" + key + "'");
+        }
+    }
+    if (recipe.cell.empty()) throw Error(origin + ": no cell line");
+    if (recipe.regions.empty()) throw Error(origin + ": no regions");
+    return recipe;
+}
+
+Recipe load_recipe(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw Error(path + ": cannot read");
+    std::stringstream buffer;
+    buffer << in.rdbuf();
+    return parse_recipe(buffer.str(), path);
+}
+
+}  // namespace cellgen

@@ -1,0 +1,37 @@
+#pragma once
+#include <map>
+#include <string>
+#include <vector>
+
+#include "geom.hpp"
+
+namespace cellgen {
+
+enum class RegionKind { LvN, LvP, HvN, HvP };
+
+struct RegionSpec {
+    std::string name;
+    RegionKind kind;
+    bool upper = false;     // upper row of the double-height cell
+    bool gates_up = false;  // gate stubs leave the diffusion upwards
+    std::vector<std::string> devices;
+};
+
+struct PinSpec {
+    std::string name;
+    std::string direction;
+};
+
+struct Recipe {
+    std::string cell;
+    int sites = 0;  // 0: as narrow as the rules allow
+    std::vector<RegionSpec> regions;
+    std::map<std::string, int> fingers;
+    std::vector<std::string> route_order;
+    std::vector<PinSpec> pins;
+};
+
+Recipe parse_recipe(const std::string& text, const std::string& origin);
+Recipe load_recipe(const std::string& path);
+
+}  // namespace cellgen
