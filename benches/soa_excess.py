@@ -123,7 +123,7 @@ def held_level(time, excess, hold):
     if end < start:
         raise BenchError(f"the run lasts {time[-1] - time[0]:.3e} s, shorter than the hold")
 
-    # interpolation
+    # linear interpolation
     def value(moment):
         index = max(1, min(len(time) - 1, bisect_right(time, moment)))
         left, right = time[index - 1], time[index]
@@ -169,7 +169,6 @@ def held_level(time, excess, hold):
         for moment in candidates:
             best = max(best, min(value(moment), value(moment + hold), inner))
     return best
-
 
 
 def worst_pairs(devices, time, nets, supplies, hold):

@@ -1,8 +1,8 @@
 threshold_lsconv1: amvel_lsconv_1 input switching levels
 
-* The ramp time is fixed at 2 us on purpose. While A ramps, N2 (or N1) floats with both of its
-* devices off and is coupled below VSS, and leakage takes far longer than any ramp to restore it,
-* so the trip level sits above the one that a DC sweep finds and moves with the ramp time.
+* The ramp time is fixed at 2 us. While A rises, N2 floats with both of its devices off and is
+* coupled below VSS, and leakage takes far longer than any ramp to restore it. The rising trip
+* level therefore lies above the one that a DC sweep finds, and it moves with the ramp time.
 .param ramp=2u
 
 vvdd vdd 0 {vdd}

@@ -1,1 +1,109 @@
+#include "build_cell.hpp"
 #include "harness.hpp"
+#include "verify.hpp"
+#include "writer.hpp"
+
+using namespace cellgen;
+
+TEST(route, inverter_is_finished_and_clean) {
+    auto layout = build_cell("tests/cases/cellgen/inverter.spice", "tests/cases/cellgen/inverter.place");
+    auto rules = kit_rules();
+    check_spacing(layout.shapes, rules);
+    check_edges(layout, rules);
+    bool a = false, y = false;
+    for (const auto& s : layout.shapes) {
+        a = a || (s.layer == Layer::Metal1 && s.net == "A");
+        y = y || (s.layer == Layer::Metal1 && s.net == "Y");
+    }
+    EXPECT(a && y);
+}
+
+TEST(route, closed_in_terminal_fails_and_emits_nothing) {
+    auto rules = kit_rules();
+    Placement pl;
+    pl.width = 4800;
+    pl.height = 7560;
+    // net A has one terminal inside a ring of net B on Metal1, with Metal2 and poly taken too
+    pl.terminals.push_back({"A", Layer::Metal1, {2000, 3000, 2160, 3260}, false});
+    pl.terminals.push_back({"A", Layer::Metal1, {600, 6000, 760, 6260}, false});
+    pl.shapes.push_back({Layer::Metal1, {2000, 3000, 2160, 3260}, "A"});
+    pl.shapes.push_back({Layer::Metal1, {600, 6000, 760, 6260}, "A"});
+    pl.shapes.push_back({Layer::Metal1, {1500, 2500, 2660, 2820}, "B"});
+    pl.shapes.push_back({Layer::Metal1, {1500, 3440, 2660, 3760}, "B"});
+    pl.shapes.push_back({Layer::Metal1, {1500, 2500, 1820, 3760}, "B"});
+    pl.shapes.push_back({Layer::Metal1, {2340, 2500, 2660, 3760}, "B"});
+    pl.shapes.push_back({Layer::Metal2, {1000, 2000, 3000, 4200}, "B"});
+    pl.shapes.push_back({Layer::Activ, {1800, 2800, 2400, 3500}, ""});
+    pl.terminals.push_back({"B", Layer::Metal1, {1500, 2500, 2660, 2820}, false});
+    bool failed = false;
+    try {
+        route(pl, rules, {}, 3);
+    } catch (const Error& e) {
+        failed = std::string(e.what()).find("net A cannot be finished") != std::string::npos;
+    }
+    EXPECT(failed);
+}
+
+TEST(route, open_terminal_is_joined) {
+    auto rules = kit_rules();
+    Placement pl;
+    pl.width = 4800;
+    pl.height = 7560;
+    pl.terminals.push_back({"A", Layer::Metal1, {2000, 3000, 2160, 3260}, false});
+    pl.terminals.push_back({"A", Layer::Metal1, {600, 6000, 760, 6260}, false});
+    pl.shapes.push_back({Layer::Metal1, {2000, 3000, 2160, 3260}, "A"});
+    pl.shapes.push_back({Layer::Metal1, {600, 6000, 760, 6260}, "A"});
+    RouteStats stats;
+    auto wires = route(pl, rules, {}, 1, &stats);
+    EXPECT(!wires.empty());
+    EXPECT(stats.connections == 1);
+}
+
+TEST(route, unknown_net_in_order_fails) {
+    auto rules = kit_rules();
+    Placement pl;
+    pl.width = 4800;
+    pl.height = 7560;
+    EXPECT_THROWS(route(pl, rules, {"NOPE"}, 1));
+}
+
+TEST(route, notch_under_the_spacing_is_filled) {
+    auto rules = kit_rules();
+    std::vector<Shape> shapes = {{Layer::Metal1, {0, 0, 300, 300}, "A"}, {Layer::Metal1, {400, 0, 700, 300}, "A"}};
+    auto fill = fill_notches(shapes, rules);
+    EXPECT(!fill.empty());
+    Coord covered = 0;
+    for (const auto& s : fill)
+        if (s.rect.x0 <= 300 && s.rect.x1 >= 400) covered += s.rect.height();
+    EXPECT(covered == 300);
+}
+
+TEST(route, gap_at_the_spacing_is_left) {
+    auto rules = kit_rules();
+    std::vector<Shape> shapes = {{Layer::Metal1, {0, 0, 300, 300}, "A"}, {Layer::Metal1, {480, 0, 700, 300}, "A"}};
+    EXPECT(fill_notches(shapes, rules).empty());
+}
+
+TEST(route, diagonal_gap_is_bridged) {
+    auto rules = kit_rules();
+    std::vector<Shape> shapes = {{Layer::GatPoly, {0, 0, 300, 300}, "A"}, {Layer::GatPoly, {400, 400, 700, 700}, "A"}};
+    auto fill = fill_notches(shapes, rules);
+    bool bridge = false;
+    for (const auto& s : fill) bridge = bridge || (s.rect.x0 < 300 && s.rect.x1 > 400 && s.rect.y0 < 300 && s.rect.y1 > 400);
+    EXPECT(bridge);
+}
+
+TEST(route, fill_that_would_crowd_another_net_fails) {
+    auto rules = kit_rules();
+    std::vector<Shape> shapes = {{Layer::Metal1, {0, 0, 300, 300}, "A"},
+                                 {Layer::Metal1, {400, 0, 700, 300}, "A"},
+                                 {Layer::Metal1, {300, 400, 400, 700}, "B"}};
+    EXPECT_THROWS(fill_notches(shapes, rules));
+}
+
+TEST(route, generation_is_repeatable) {
+    auto a = build_cell("cells/amvel_lsconv_1/amvel_lsconv_1.spice", "cells/amvel_lsconv_1/amvel_lsconv_1.place");
+    auto b = build_cell("cells/amvel_lsconv_1/amvel_lsconv_1.spice", "cells/amvel_lsconv_1/amvel_lsconv_1.place");
+    EXPECT(shape_list(a, "x") == shape_list(b, "x"));
+    EXPECT(cell_lef(a, "x") == cell_lef(b, "x"));
+}

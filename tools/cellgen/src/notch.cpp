@@ -33,22 +33,22 @@ struct Raster {
     }
 };
 
-// running max (grow) or min (shrink) over a window of 2k+1 along rows, then columns
-void filter(Raster& r, int k, bool grow) {
+// running max (grow) or min (shrink) over the window n - before .. n + after, along rows then columns
+void filter(Raster& r, int before, int after, bool grow) {
     std::vector<unsigned char> out(r.bits.size());
+    const int window = before + after + 1;
     auto pass = [&](bool rows) {
         int outer = rows ? r.ny : r.nx, inner = rows ? r.nx : r.ny;
         for (int o = 0; o < outer; ++o) {
-            int count = 0;  // set cells in the window
             auto get = [&](int n) -> int {
-                if (n < 0 || n >= inner) return grow ? 0 : 0;
+                if (n < 0 || n >= inner) return 0;
                 return rows ? r.at(n, o) : r.at(o, n);
             };
-            for (int n = -k; n <= k - 1; ++n) count += get(n);
+            int count = 0;
+            for (int n = -before; n < after; ++n) count += get(n);
             for (int n = 0; n < inner; ++n) {
-                count += get(n + k);
-                if (n - k - 1 >= -k) count -= get(n - k - 1);
-                int window = 2 * k + 1;
+                count += get(n + after);
+                if (n > 0) count -= get(n - 1 - before);
                 unsigned char v = grow ? (count > 0) : (count == window);
                 size_t idx = rows ? static_cast<size_t>(o) * r.nx + n : static_cast<size_t>(n) * r.nx + o;
                 out[idx] = v;
@@ -107,10 +107,11 @@ std::vector<Rect> close_gaps(const std::vector<Rect>& rects, Coord space, Coord 
     box = box.grown(2 * space);
     Raster raster(box, step);
     for (const auto& r : rects) raster.fill(r);
+    // a gap of space - step closes, a gap of exactly space stays open
     Raster closed = raster;
-    int k = static_cast<int>(space / step / 2);
-    filter(closed, k, true);
-    filter(closed, k, false);
+    int cells = static_cast<int>(space / step) - 1;
+    filter(closed, cells / 2, cells - cells / 2, true);
+    filter(closed, cells - cells / 2, cells / 2, false);
     for (size_t n = 0; n < closed.bits.size(); ++n) closed.bits[n] = closed.bits[n] && !raster.bits[n];
     return to_rects(closed);
 }

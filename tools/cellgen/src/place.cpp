@@ -63,6 +63,14 @@ Coord lay_out(const std::vector<Finger>& fingers, Coord start, const Pitches& p,
 
 }  // namespace
 
+Coord cell_width(const std::vector<WidthNeed>& needs, Coord site, std::string* set_by) {
+    std::vector<Coord> values;
+    for (const auto& n : needs) values.push_back(n.value);
+    size_t widest = pick_greatest(values);
+    if (set_by) *set_by = needs[widest].reason;
+    return snap_up(needs[widest].value, site);
+}
+
 Coord sequence_width(const std::vector<Finger>& fingers, const Rules& rules) {
     Pitches p(rules);
     return lay_out(fingers, 0, p, nullptr, nullptr);
@@ -295,12 +303,14 @@ Placement place(const Subckt& subckt, const Recipe& recipe, const Rules& r) {
 
     // cell width: the right-edge NWell stub with its tie, and the wells' spacing to it
     Coord stub = tie_length + r["nwell_encl_ntie_lv"];
-    Coord need = std::max(lv_right + r["edge_keep_activ"], stub + r["nwell_encl_ntie_lv"]);
-    if (any_lv) need = std::max(need, out.lv_nwell_right + r["nwell_width"]);
-    if (any_hv) need = std::max(need, hv_right + r["tgo_encl_gate"] + r["tgo_space_activ"] + tie_length);
-    if (hvn_right) need = std::max(need, hvn_right + r["nwell_space_nact_hv"] + stub);
-    if (any_hvp) need = std::max(need, out.island.x1 + r["nwell_space_diff_net"] + stub);
-    out.width = snap_up(need, r["site_width"]);
+    std::vector<WidthNeed> needs = {{"diffusion", lv_right + r["edge_keep_activ"]},
+                                    {"edge wells", stub + r["nwell_encl_ntie_lv"]}};
+    if (any_lv) needs.push_back({"core-supply NWell", out.lv_nwell_right + r["nwell_width"]});
+    if (any_hv)
+        needs.push_back({"ThickGateOx", hv_right + r["tgo_encl_gate"] + r["tgo_space_activ"] + tie_length});
+    if (hvn_right) needs.push_back({"HV NMOS to NWell", hvn_right + r["nwell_space_nact_hv"] + stub});
+    if (any_hvp) needs.push_back({"VDDH island to NWell", out.island.x1 + r["nwell_space_diff_net"] + stub});
+    out.width = cell_width(needs, r["site_width"], &out.width_set_by);
     if (recipe.sites > 0) {
         Coord asked = recipe.sites * r["site_width"];
         if (asked < out.width)

@@ -47,6 +47,7 @@ struct Placement {
     Rect vddh_tie;  // N+ diffusion in the island
     Rect hv_activ;  // every HV diffusion, for ThickGateOx
     Coord vddh_bar_x = 0;
+    std::string width_set_by;
 };
 
 // index of the candidate with the least (greatest) key; the first such on a tie
@@ -55,6 +56,14 @@ size_t pick_greatest(const std::vector<Coord>& keys);
 
 // finger sequence of a region with the least width, over device order and orientation
 std::vector<Finger> order_fingers(const std::vector<std::vector<Finger>>& devices, const Rules& rules);
+
+struct WidthNeed {
+    std::string reason;
+    Coord value;
+};
+
+// whole sites covering the greatest need; names the need that set it
+Coord cell_width(const std::vector<WidthNeed>& needs, Coord site, std::string* set_by);
 
 // width of a finger sequence from its first diffusion edge to its last
 Coord sequence_width(const std::vector<Finger>& fingers, const Rules& rules);

@@ -335,14 +335,22 @@ private:
             add_tree(terminal_nodes(*pending.front(), net));
             pending.erase(pending.begin());
         }
-        if (tree.empty()) throw Error("router: net " + name + " has no reachable start");
+        if (tree.empty()) {
+            blocked_ = "its start, closed in by other nets";
+            return false;
+        }
 
         while (!pending.empty()) {
             // a terminal that already touches the tree needs no wire
             bool joined = false;
             for (size_t k = 0; k < pending.size(); ++k) {
                 auto nodes = terminal_nodes(*pending[k], net);
-                if (nodes.empty()) throw Error("router: a terminal of " + name + " is closed in by other nets");
+                if (nodes.empty()) {
+                    const auto& t = *pending[k];
+                    blocked_ = std::string(layer_name(t.layer)) + " at " + std::to_string(t.rect.x0) + "," +
+                               std::to_string(t.rect.y0) + " nm, closed in by other nets";
+                    return false;
+                }
                 for (size_t n : nodes)
                     if (in_tree[n]) {
                         add_tree(nodes);

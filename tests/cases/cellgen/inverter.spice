@@ -1,0 +1,6 @@
+* a core-supply inverter
+.subckt inv A Y VDD VSS
+XM0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XM1 Y A VDD VDD sg13_lv_pmos w=1.12u
++ l=0.13u
+.ends
