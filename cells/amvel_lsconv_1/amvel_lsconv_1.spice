@@ -6,8 +6,8 @@ XMI0 AN A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 XMI1 AN A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 
 * latch pull-downs
-XMN1 N1 A VSS VSS sg13_hv_nmos w=5u l=0.45u
-XMN2 N2 AN VSS VSS sg13_hv_nmos w=5u l=0.45u
+XMN1 N1 A VSS VSS sg13_hv_nmos w=6u l=0.45u
+XMN2 N2 AN VSS VSS sg13_hv_nmos w=6u l=0.45u
 
 * weak cross-coupled pull-ups
 XMP1 N1 N2 VDDH VDDH sg13_hv_pmos w=0.3u l=0.6u

@@ -17,8 +17,5 @@ inline cellgen::Layout build_cell(const std::string& schematic, const std::strin
     draw_devices(placement, rules);
     draw_frame(placement, rules);
     auto wires = route(placement, rules, recipe.route_order, 8);
-    auto all = placement.shapes;
-    all.insert(all.end(), wires.begin(), wires.end());
-    for (const auto& s : fill_notches(all, rules)) wires.push_back(s);
     return finish(placement, wires, recipe, subckt.ports, rules);
 }

@@ -4,7 +4,6 @@
 
 #include "finish.hpp"
 #include "netlist.hpp"
-#include "notch.hpp"
 #include "place.hpp"
 #include "recipe.hpp"
 #include "route.hpp"
@@ -50,9 +49,6 @@ int main(int argc, char** argv) {
         draw_frame(placement, rules);
         RouteStats stats;
         auto wires = route(placement, rules, recipe.route_order, 8, &stats);
-        std::vector<Shape> all = placement.shapes;
-        all.insert(all.end(), wires.begin(), wires.end());
-        for (const auto& s : fill_notches(all, rules)) wires.push_back(s);
         Layout layout = finish(placement, wires, recipe, subckt.ports, rules);
         check_spacing(layout.shapes, rules);
         check_edges(layout, rules);

@@ -96,8 +96,9 @@ void check_clear(const Rect& rect, Layer layer, const std::string& net, Coord sp
     for (const auto& other : shapes)
         if (other.layer == layer && other.net != net && !other.net.empty() &&
             rect_distance(rect, other.rect) < static_cast<double>(space))
-            throw Error(std::string("filling a notch of ") + net + " on " + layer_name(layer) +
-                        " would come too close to " + other.net);
+            throw NotchConflict(std::string("filling a notch of ") + net + " on " + layer_name(layer) +
+                                    " would come too close to " + other.net,
+                                net);
 }
 
 // close gaps narrower than space between same-net shapes along x and y

@@ -6,6 +6,11 @@
 
 namespace cellgen {
 
+struct NotchConflict : Error {
+    std::string net;
+    NotchConflict(const std::string& what, const std::string& net_) : Error(what), net(net_) {}
+};
+
 // fill gaps narrower than the layer's spacing between shapes of one net (notches left where
 // via pads meet wires), and refuse the fill where it would come too close to another net
 std::vector<Shape> fill_notches(const std::vector<Shape>& shapes, const Rules& rules);

@@ -1,5 +1,7 @@
 #include "route.hpp"
 
+#include "notch.hpp"
+
 #include <algorithm>
 #include <climits>
 #include <map>
@@ -70,13 +72,24 @@ public:
                     failed = n;
                     break;
                 }
-            if (failed.empty()) return wires_;
+            if (failed.empty()) {
+                // same-net notches are filled here, so that a fill that crowds another net is rerouted too
+                std::vector<Shape> all = pl_.shapes;
+                all.insert(all.end(), wires_.begin(), wires_.end());
+                try {
+                    for (const auto& s : fill_notches(all, r_)) wires_.push_back(s);
+                    return wires_;
+                } catch (const NotchConflict& conflict) {
+                    failed = conflict.net;
+                    blocked_ = conflict.what();
+                }
+            }
             // rip up everything and give the failed net the first choice next time
             nets.erase(std::find(nets.begin(), nets.end(), failed));
             nets.insert(nets.begin(), failed);
         }
         throw Error("router: net " + failed + " cannot be finished after " + std::to_string(max_passes) +
-                    " passes (one open terminal on " + blocked_ + ")");
+                    " passes (" + blocked_ + ")");
     }
 
 private:
@@ -336,7 +349,7 @@ private:
             pending.erase(pending.begin());
         }
         if (tree.empty()) {
-            blocked_ = "its start, closed in by other nets";
+            blocked_ = "its start is closed in by other nets";
             return false;
         }
 
@@ -347,8 +360,8 @@ private:
                 auto nodes = terminal_nodes(*pending[k], net);
                 if (nodes.empty()) {
                     const auto& t = *pending[k];
-                    blocked_ = std::string(layer_name(t.layer)) + " at " + std::to_string(t.rect.x0) + "," +
-                               std::to_string(t.rect.y0) + " nm, closed in by other nets";
+                    blocked_ = std::string("a terminal on ") + layer_name(t.layer) + " at " +
+                               std::to_string(t.rect.x0) + "," + std::to_string(t.rect.y0) + " nm, closed in by other nets";
                     return false;
                 }
                 for (size_t n : nodes)
@@ -365,8 +378,8 @@ private:
             int reached = search(net, tree, pending, path);
             if (reached < 0) {
                 const auto& t = *pending.front();
-                blocked_ = std::string(layer_name(t.layer)) + " at " + std::to_string(t.rect.x0) + "," +
-                           std::to_string(t.rect.y0) + " nm";
+                blocked_ = std::string("one open terminal on ") + layer_name(t.layer) + " at " +
+                           std::to_string(t.rect.x0) + "," + std::to_string(t.rect.y0) + " nm";
                 return false;
             }
             if (stats) ++stats->connections;
