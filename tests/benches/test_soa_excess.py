@@ -78,3 +78,8 @@ def test_reads_run_folder(tmp_path):
     result = run_soa(CASES / "bench_soa_hv.spice", env=env)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["hv_excess_mv"] == pytest.approx(60, abs=0.01)
+
+
+def test_run_folders_start_ngspice_on_one_thread(run_folder):
+    lines = (run_folder / ".spiceinit").read_text().splitlines()
+    assert lines[0] == "set num_threads=1"

@@ -1,0 +1,162 @@
+amvel_lsconv_1
+==============
+
+amvel_lsconv_1 is the conventional cross-coupled up-shifter of the reference paper on the
+gated level translator (section II, Fig. 1), sized again for SG13G2. X follows A, with A in
+the VDD domain and X in the VDDH domain.
+
+Circuit
+-------
+
+A core-supply inverter makes AN from A. The HV pull-downs XMN1 (gate A) and XMN2 (gate AN)
+set the latch nodes N1 and N2 against the weak cross-coupled HV pull-ups XMP1 and XMP2. The
+HV output inverter XMN3 and XMP3 drives X from N1, so X is high when A is high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Model
+     - W (um)
+     - L (um)
+     - Fingers
+   * - XMI0, XMI1
+     - sg13_lv_nmos, sg13_lv_pmos
+     - 0.74, 1.12
+     - 0.13
+     - 1
+   * - XMN1, XMN2
+     - sg13_hv_nmos
+     - 6.0
+     - 0.45
+     - 3
+   * - XMP1, XMP2
+     - sg13_hv_pmos
+     - 0.3
+     - 0.6
+     - 1
+   * - XMN3
+     - sg13_hv_nmos
+     - 2.0
+     - 0.45
+     - 1
+   * - XMP3
+     - sg13_hv_pmos
+     - 1.0
+     - 0.4
+     - 1
+
+The pull-downs must win against pull-ups driven from VDDH with only VDD on their gates. The
+hardest case is skew_sf at VDD = 0.95 V and VDDH = 3.6 V, and the rising switching threshold
+at skew_sf with mismatch. Longer pull-ups help both but slow the falling output, because X
+falls only as N1 is pulled up through XMP1. While A rises slowly, N2 floats after AN has
+fallen and is coupled about 0.25 V below VSS, which strengthens XMP1. The rising threshold
+on a ramp therefore lies above a DC sweep's (the bench comment gives the ramp).
+
+Sizing runs
+-----------
+
+The sizes were chosen with ``signoff sim signoff/amvel.toml BENCH --schematic --corner C``
+(flip with ``--at vddh=3.6``; the threshold and flip benches run their 30 mismatch samples).
+Final schematic figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - slow
+     - skew_sf
+     - Limit
+   * - lsconv1_speed (ps)
+     - 1057.7
+     - 590.2
+     - 1500
+   * - lsconv1_flip (V)
+     - 0.758
+     - 0.849
+     - 0.95
+   * - lsconv1_flip_mc (V)
+     - 0.774
+     - 0.865
+     - 0.95
+   * - lsconv1_rise_threshold (of VDD)
+     - 0.677
+     - 0.782
+     - 0.8
+   * - lsconv1_rise_threshold_mc (of VDD)
+     - 0.691
+     - 0.796
+     - 0.8
+   * - lsconv1_fall_threshold (of VDD)
+     - 0.489
+     - 0.518
+     - 0.2 (at least)
+   * - lsconv1_truth (rows), soa_lv, soa_hv (mV)
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 50, 50
+
+Pull-ups of 0.7 um gave a rising threshold of 0.785 (with mismatch) at skew_sf but 1172 ps
+at slow on the schematic and 1380 ps after extraction, so 0.6 um was kept. Pull-downs of
+5 um missed the rising threshold with mismatch (0.808 at skew_sf).
+
+Layout
+------
+
+cellgen places the inverter at the left edge, the seven HV NMOS fingers (2 um each, one
+shared diffusion row) in the lower row and the HV PMOS in a VDDH island in the upper row,
+with the VDDH bar on the Metal2 track nearest the island's middle. The cell is 24 sites,
+11.52 um by 7.56 um, 87.09 um2, against the goal of 95.2 um2 (the kit's sg13g2_LevelUp). Its
+width is set by the 1.80 um of PWell the island keeps to the core-supply NWell on both sides
+(NW.b1).
+
+Extracted figures
+-----------------
+
+From ``signoff run signoff/amvel.toml`` on the netlist that ``signoff extract`` writes
+(12.8 fF of wiring):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - typ
+     - slow
+     - fast
+     - skew_sf
+     - skew_fs
+   * - lsconv1_speed (ps)
+     - 682.0
+     - 1188.2
+     - 435.1
+     - 596.7
+     - 1017.5
+   * - lsconv1_flip at VDDH = 3.6 V (V)
+     - 0.741
+     - 0.745
+     - 0.693
+     - 0.801
+     - 0.639
+   * - lsconv1_rise_threshold (of VDD)
+     - 0.609
+     - 0.666
+     - 0.522
+     - 0.739
+     - 0.564
+   * - lsconv1_fall_threshold (of VDD)
+     - 0.495
+     - 0.490
+     - 0.501
+     - 0.522
+     - 0.466
+   * - lsconv1_soa_lv held excess (mV)
+     - 0.065
+     - 0.237
+     - 0
+     - 0.006
+     - 0.220
+
+At skew_sf with 30 mismatch samples: flip 0.815 V, rising threshold 0.753 and falling
+threshold 0.499 of VDD (mean plus or minus 3 sigma). The truth and soa_hv rows are 0 at
+every corner; the raw HV peak over VDDH is 411 mV at fast and is not held for 1 ns. The
+600 ps stretch row is missed at typ, slow and skew_fs.

@@ -1,0 +1,146 @@
+Design review
+=============
+
+The plan was reviewed before any cell was drawn, and a second review of the plan and the
+specification followed. Each finding below is stated in this project's terms, with the fix
+and the test or run that covers it. Where that test belongs to a later build step, the row
+says so, and the item stands in signoff/pending until it is built.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - With double-height rows, the platform's Metal1 followpins put VDD on the VSS rail at
+       37.80 um, the top rail of every interface cell and flipped kit row, and short VDD to VSS.
+     - blocker
+     - The block gets its own PDN script with a plain Metal1 stripe pair, VSS first, 7.56 um
+       pitch and 3.78 um between the pair.
+     - Routed LVS of amvel_bridge in ``signoff run`` (build step 5; pending as
+       ``amvel:routed``).
+   * - 2
+     - A VDDH bar under a TopMetal1 strap column (x = 40.32 um) picks up the Metal2 pads of
+       pdngen's via stack and shorts VDDH to VSS.
+     - blocker
+     - The floorplan script keeps every VDDH bar and the Metal4 spine 0.3 um clear of each
+       strap column; the keep-out is documented for users.
+     - Unit tests of the keep-out, 0.29 um refused and 0.30 um accepted, and routed LVS
+       (build step 5).
+   * - 3
+     - The SOA rows took the instantaneous peak, which capacitive kicks through the pull-downs
+       push far above the 50 mV limit at the fast corner.
+     - blocker
+     - The figure is the largest terminal-pair voltage held for 1 ns or longer, with the raw
+       peak printed beside it.
+     - ``truth_lsconv1`` on the extracted amvel_lsconv_1 in ``signoff run``: at the fast
+       corner hv_peak_mv = 411 while hv_excess_mv = 0. Unit cases in
+       tests/benches/test_soa_excess.py: a 100 ps spike of 400 mV gives 0, a held 60 mV is
+       reported as 60. amvel_lsgate_1 follows in build step 3.
+   * - 4
+     - Reversing the T3 to T5 ratio moves the flip voltage the good way and only slows the
+       fall, so neither the flip nor the speed row catches the planted fault.
+     - blocker
+     - The catch is the arcs check of amvel_lsgate_1, with the speed row at slow where the
+       patched copy misses it. T3 gets about half the W/L of T5. Each catch is confirmed with
+       ``signoff sim`` before its ``[[fault]]`` entry is written.
+     - Faults check in ``signoff run`` (build step 3; pending as
+       ``plan:fault:pullup_ratio_reversed``).
+   * - 5
+     - CI took longer than the hard limit on 2 cores.
+     - blocker
+     - The budget is counted in core-minutes. The 60-minute limit on 2 cores stays on the
+       pending list while the planned work cannot meet it.
+     - ``.ci/run`` timed on 8 cores and under ``taskset -c 0,1`` (doc/flow.rst).
+   * - 6
+     - ngspice 45 starts two OpenMP threads and ignores OMP_NUM_THREADS, so parallel runs
+       crowd each other.
+     - major
+     - Every run folder gets a .spiceinit with ``set num_threads=1``; signoff gets the same
+       line through ``[spice] init``.
+     - Eight decks in parallel by scripts/thread_timing.sh (doc/flow.rst); unit test of the
+       bench tests' run folder. The .spiceinit that cellchar writes is tested in build step 2.
+   * - 7
+     - In the high-impedance row of amvel_lsgate_1 every edge of A pumps charge out of
+       NODE_B, which drifts from 3.6 V to 2.2 V within 590 ns at the fast corner.
+     - major
+     - The row is checked as held for 20 ns with A toggling and with the settled supply
+       current under 1 uA.
+     - ``truth_lsgate1`` at fast (build step 3).
+   * - 8
+     - With EN swapped for EN_MUX in the mux, X stays within 10 % of a rail while 124 to
+       199 uA flows from VDDH, so the logic check can pass.
+     - major
+     - Every truth bench counts a row with more than 1 uA of settled supply current as a
+       mismatch (``truth_lsconv1`` already does).
+     - Faults check with ``fails = "spec:lsmux2_truth"`` (build steps 3 and 4).
+   * - 9
+     - The shared NODE_B of the mux takes the slow-corner delay past 1500 ps once 2 to 3 fF
+       of wiring is added.
+     - major
+     - The mux is sized on the schematic with 3 fF on NODE_B, its recipe mirrors the two
+       cores about one NODE_B drain column, and T5 uses the 0.40 um HV PMOS gate.
+     - ``signoff sim signoff/amvel.toml speed_lsmux2 --corner slow``, first with
+       ``--schematic`` and the capacitor, then extracted (build step 4).
+   * - 10
+     - With ``make`` as the faults' build, each fault would characterise most of the library
+       again.
+     - major
+     - Every fault's build is ``make extract``, which regenerates layout and extraction and
+       keeps the committed Liberty.
+     - Faults check time in report.json and each fault's build log (build step 3). The
+       ``extract`` target exists from this step on.
+   * - 11
+     - Rows of amvel_lsbidir_1, the tie and fill leak rows and the clamps' powerdown current
+       had no bench or cell, so SIGNOFF PASS could not be reached.
+     - major
+     - The ties bench and the powerdown current figure are part of the plan. Every row
+       without its cell or bench stands in signoff/pending, and no release is cut before
+       amvel_lsbidir_1 is built.
+     - ``signoff run`` with the pending list (``SIGNOFF OPEN`` in ``make check``).
+
+Also seen without a run: with VDDH off and VDD on, T2 could feed VDDH through the drain
+diodes of T3 and T6. It belongs to the power sequencing study of build step 8.
+
+Second review
+-------------
+
+The cases of the second review came from reading the plan and the specification. The
+shortest run that shows each case was made where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - #
+     - Case
+     - Outcome
+     - Where it stands
+   * - 1
+     - SN and ENB trigger output edges of amvel_lsmux2_1 and amvel_lsgate_1 but appear in no
+       Liberty function, so a late control edge is missing from timing analysis.
+     - Not built yet. Characterisation must add SN to X and ENB to X arcs, measured with that
+       control arriving last, and the Verilog specify blocks must carry them; timing analysis
+       must report a late SN.
+     - ``review2:case1:control_arcs`` in signoff/pending (build steps 2 to 4).
+   * - 2
+     - The slow Liberty (ss, 1.08 V, 3.00 V, 125 C) might not be the slowest corner of an
+       up-shifter, because skew_sf has no Liberty.
+     - Does not hold for amvel_lsconv_1: on its extracted netlist the slower A to X delay is
+       1188 ps at slow, 1017 ps at skew_fs and 597 ps at skew_sf (``signoff run``, speed
+       row). The rule still applies to every later up-shifter.
+     - ``review2:case2:skew_sf_liberty`` in signoff/pending: characterisation must show the
+       slow Liberty bounding every skew corner, or ship a skew_sf Liberty (build step 2).
+   * - 3
+     - amvel_lsbidir_1 is an up-shifter in one direction but has no flip or threshold rows,
+       so it could stick at 1.0 V with VDDH = 3.6 V and pass every row.
+     - Not built yet. The locked limits can be changed only by the specification's owner,
+       who is asked for the flip and threshold rows with their mismatch forms.
+     - ``review2:case3:lsbidir1_up_rows`` in signoff/pending (build step 9).
