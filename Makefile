@@ -10,6 +10,7 @@ SHAPES := $(CELLS:%=build/shapes/%.shapes)
 
 .PHONY: all tools cells extract views test check pending clean
 .SECONDARY:
+.SECONDEXPANSION:
 
 all: cells
 
@@ -19,7 +20,7 @@ $(CELLGEN): CMakeLists.txt $(wildcard tools/cellgen/src/*) $(wildcard tests/cell
 	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build build/cmake -j $(JOBS)
 
-build/shapes/%.shapes build/lef/%.lef: cells/%/%.spice cells/%/%.place $(RULES) $(CELLGEN)
+build/shapes/%.shapes build/lef/%.lef: cells/$$*/$$*.spice cells/$$*/$$*.place $(RULES) $(CELLGEN)
 	@mkdir -p build/shapes build/lef
 	$(CELLGEN) --rules $(RULES) --schematic cells/$*/$*.spice --recipe cells/$*/$*.place \
 	  --shapes build/shapes/$*.shapes --lef build/lef/$*.lef
