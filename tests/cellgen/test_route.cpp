@@ -18,16 +18,26 @@ TEST(route, inverter_is_finished_and_clean) {
     EXPECT(a && y);
 }
 
-TEST(route, closed_in_terminal_fails_and_emits_nothing) {
-    auto rules = kit_rules();
+namespace {
+
+// two Metal1 terminals of net A, far apart in an empty cell
+Placement two_terminals() {
     Placement pl;
     pl.width = 4800;
     pl.height = 7560;
+    for (Rect r : {Rect{2000, 3000, 2160, 3260}, Rect{600, 6000, 760, 6260}}) {
+        pl.terminals.push_back({"A", Layer::Metal1, r, false});
+        pl.shapes.push_back({Layer::Metal1, r, "A"});
+    }
+    return pl;
+}
+
+}  // namespace
+
+TEST(route, closed_in_terminal_fails_and_emits_nothing) {
+    auto rules = kit_rules();
     // net A has one terminal inside a ring of net B on Metal1, with Metal2 and poly taken too
-    pl.terminals.push_back({"A", Layer::Metal1, {2000, 3000, 2160, 3260}, false});
-    pl.terminals.push_back({"A", Layer::Metal1, {600, 6000, 760, 6260}, false});
-    pl.shapes.push_back({Layer::Metal1, {2000, 3000, 2160, 3260}, "A"});
-    pl.shapes.push_back({Layer::Metal1, {600, 6000, 760, 6260}, "A"});
+    Placement pl = two_terminals();
     pl.shapes.push_back({Layer::Metal1, {1500, 2500, 2660, 2820}, "B"});
     pl.shapes.push_back({Layer::Metal1, {1500, 3440, 2660, 3760}, "B"});
     pl.shapes.push_back({Layer::Metal1, {1500, 2500, 1820, 3760}, "B"});
@@ -46,13 +56,7 @@ TEST(route, closed_in_terminal_fails_and_emits_nothing) {
 
 TEST(route, open_terminal_is_joined) {
     auto rules = kit_rules();
-    Placement pl;
-    pl.width = 4800;
-    pl.height = 7560;
-    pl.terminals.push_back({"A", Layer::Metal1, {2000, 3000, 2160, 3260}, false});
-    pl.terminals.push_back({"A", Layer::Metal1, {600, 6000, 760, 6260}, false});
-    pl.shapes.push_back({Layer::Metal1, {2000, 3000, 2160, 3260}, "A"});
-    pl.shapes.push_back({Layer::Metal1, {600, 6000, 760, 6260}, "A"});
+    Placement pl = two_terminals();
     RouteStats stats;
     auto wires = route(pl, rules, {}, 1, &stats);
     EXPECT(!wires.empty());

@@ -137,7 +137,7 @@ private:
         const auto& p = params_[layer];
         Coord narrow = std::min(rect.width(), rect.height()), length = std::max(rect.width(), rect.height());
         // the wide-line spacing applies only along a parallel run over 1 um, taken here for any long side
-        return narrow > r_["wide_line"] && length > 1000 ? p.space_wide : p.space;
+        return narrow > r_["wide_line"] && length > r_["wide_run"] ? p.space_wide : p.space;
     }
 
     void paint_shape(const Shape& s, int owner) {
