@@ -105,6 +105,17 @@ TEST(route, fill_that_would_crowd_another_net_fails) {
     EXPECT_THROWS(fill_notches(shapes, rules));
 }
 
+TEST(route, bridges_of_two_nets_that_would_meet_fail) {
+    auto rules = kit_rules();
+    // each pair is clear of the other net, but the two diagonal bridges would come 0.06 um apart
+    std::vector<Shape> shapes = {{Layer::Metal1, {0, 0, 300, 300}, "A"},
+                                 {Layer::Metal1, {400, 400, 700, 700}, "A"},
+                                 {Layer::Metal1, {880, 0, 1180, 300}, "B"},
+                                 {Layer::Metal1, {480, -400, 780, -100}, "B"}};
+    check_spacing(shapes, rules);
+    EXPECT_THROWS(fill_notches(shapes, rules));
+}
+
 TEST(route, generation_is_repeatable) {
     auto a = build_cell("cells/amvel_lsconv_1/amvel_lsconv_1.spice", "cells/amvel_lsconv_1/amvel_lsconv_1.place");
     auto b = build_cell("cells/amvel_lsconv_1/amvel_lsconv_1.spice", "cells/amvel_lsconv_1/amvel_lsconv_1.place");

@@ -92,13 +92,15 @@ std::vector<Rect> to_rects(Raster& r) {
 
 namespace {
 
-void check_clear(const Rect& rect, Layer layer, const std::string& net, Coord space, const std::vector<Shape>& shapes) {
-    for (const auto& other : shapes)
-        if (other.layer == layer && other.net != net && !other.net.empty() &&
-            rect_distance(rect, other.rect) < static_cast<double>(space))
-            throw NotchConflict(std::string("filling a notch of ") + net + " on " + layer_name(layer) +
-                                    " would come too close to " + other.net,
-                                net);
+void check_clear(const Rect& rect, Layer layer, const std::string& net, Coord space, const std::vector<Shape>& shapes,
+                 const std::vector<Shape>& added) {
+    for (const auto* group : {&shapes, &added})
+        for (const auto& other : *group)
+            if (other.layer == layer && other.net != net && !other.net.empty() &&
+                rect_distance(rect, other.rect) < static_cast<double>(space))
+                throw NotchConflict(std::string("filling a notch of ") + net + " on " + layer_name(layer) +
+                                        " would come too close to " + other.net,
+                                    net);
 }
 
 // close gaps narrower than space between same-net shapes along x and y
@@ -162,7 +164,8 @@ std::vector<Shape> fill_notches(const std::vector<Shape>& shapes, const Rules& r
                 fill.insert(fill.end(), more.begin(), more.end());
             }
             for (const auto& rect : fill) {
-                check_clear(rect, layer, net, space, shapes);
+                // fills of other nets count too: a bridge can reach past both shapes it joins
+                check_clear(rect, layer, net, space, shapes, added);
                 added.push_back({layer, rect, net});
             }
         }

@@ -85,7 +85,9 @@ public:
                 }
             }
             // rip up everything and give the failed net the first choice next time
-            nets.erase(std::find(nets.begin(), nets.end(), failed));
+            auto at = std::find(nets.begin(), nets.end(), failed);
+            if (at == nets.end()) throw Error("router: " + blocked_);
+            nets.erase(at);
             nets.insert(nets.begin(), failed);
         }
         throw Error("router: net " + failed + " cannot be finished after " + std::to_string(max_passes) +
@@ -328,6 +330,11 @@ private:
         }
     }
 
+    static std::string where(const Terminal& t) {
+        return std::string(layer_name(t.layer)) + " at " + std::to_string(t.rect.x0) + "," +
+               std::to_string(t.rect.y0) + " nm";
+    }
+
     bool route_net(const std::string& name, RouteStats* stats) {
         int net = ids_.at(name);
         std::vector<const Terminal*> roots, pending;
@@ -359,9 +366,7 @@ private:
             for (size_t k = 0; k < pending.size(); ++k) {
                 auto nodes = terminal_nodes(*pending[k], net);
                 if (nodes.empty()) {
-                    const auto& t = *pending[k];
-                    blocked_ = std::string("a terminal on ") + layer_name(t.layer) + " at " +
-                               std::to_string(t.rect.x0) + "," + std::to_string(t.rect.y0) + " nm, closed in by other nets";
+                    blocked_ = "a terminal on " + where(*pending[k]) + ", closed in by other nets";
                     return false;
                 }
                 for (size_t n : nodes)
@@ -377,9 +382,7 @@ private:
             std::vector<size_t> path;
             int reached = search(net, tree, pending, path);
             if (reached < 0) {
-                const auto& t = *pending.front();
-                blocked_ = std::string("one open terminal on ") + layer_name(t.layer) + " at " +
-                           std::to_string(t.rect.x0) + "," + std::to_string(t.rect.y0) + " nm";
+                blocked_ = "one open terminal on " + where(*pending.front());
                 return false;
             }
             if (stats) ++stats->connections;
