@@ -15,7 +15,7 @@ step() {
 
 mkdir -p build
 echo "cores: $(nproc)"
-step install bash -c 'apt-get update -qq && apt-get install -y -qq cmake g++ make && python3 -m pip install -q --disable-pip-version-check pytest'
+step install bash scripts/install_packages.sh
 step tools make tools
 step tests make test
 step cells make cells

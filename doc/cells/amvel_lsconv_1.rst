@@ -50,8 +50,10 @@ The pull-downs must win against pull-ups driven from VDDH with only VDD on their
 hardest case is skew_sf at VDD = 0.95 V and VDDH = 3.6 V, and the rising switching threshold
 at skew_sf with mismatch. Longer pull-ups help both but slow the falling output, because X
 falls only as N1 is pulled up through XMP1. While A rises slowly, N2 floats after AN has
-fallen and is coupled about 0.25 V below VSS, which strengthens XMP1. The rising threshold
-on a ramp therefore lies above a DC sweep's (the bench comment gives the ramp).
+fallen and is coupled about 0.25 V below VSS (a plain ngspice transient of the threshold
+bench's 2 us ramp on the schematic at skew_sf, with 5 um pull-downs and 0.6 um pull-ups;
+that deck was not kept). This strengthens XMP1, so the rising threshold on a ramp lies above
+a DC sweep's.
 
 Sizing runs
 -----------
@@ -96,9 +98,10 @@ Final schematic figures:
      - 0, 0, 0
      - 0, 50, 50
 
-Pull-ups of 0.7 um gave a rising threshold of 0.785 (with mismatch) at skew_sf but 1172 ps
-at slow on the schematic and 1380 ps after extraction, so 0.6 um was kept. Pull-downs of
-5 um missed the rising threshold with mismatch (0.808 at skew_sf).
+Pull-ups of 0.7 um gave a rising threshold of 0.785 (with mismatch) at skew_sf and 1172 ps
+at slow in the same schematic runs, and 1380 ps at slow in ``signoff run`` on that layout,
+so 0.6 um was kept. Pull-downs of 5 um missed the rising threshold with mismatch (0.808 at
+skew_sf, threshold bench on the schematic).
 
 Layout
 ------
@@ -106,7 +109,8 @@ Layout
 cellgen places the inverter at the left edge, the seven HV NMOS fingers (2 um each, one
 shared diffusion row) in the lower row and the HV PMOS in a VDDH island in the upper row,
 with the VDDH bar on the Metal2 track nearest the island's middle. The cell is 24 sites,
-11.52 um by 7.56 um, 87.09 um2, against the goal of 95.2 um2 (the kit's sg13g2_LevelUp). Its
+11.52 um by 7.56 um, 87.09 um2 (the amvel_lsconv_1.area_um2 figure of ``signoff run``, and
+cellgen's own line in ``make cells``), against the goal of 95.2 um2 (the kit's sg13g2_LevelUp). Its
 width is set by the 1.80 um of PWell the island keeps to the core-supply NWell on both sides
 (NW.b1).
 

@@ -1,0 +1,7 @@
+#!/usr/bin/env bash
+# packages that the build and the tests use, beyond the tools the machine carries
+set -euo pipefail
+export DEBIAN_FRONTEND=noninteractive
+apt-get update -qq
+apt-get install -y -qq cmake g++ make > /dev/null
+python3 -m pip install -q --disable-pip-version-check pytest
