@@ -78,11 +78,10 @@ void check_edges(const Layout& layout, const Rules& r) {
     for (const auto& s : layout.shapes) {
         auto it = keep.find(s.layer);
         if (it == keep.end()) continue;
-        if (s.rect.x0 > it->second && s.rect.x1 < w - it->second) continue;
+        if (s.rect.x0 >= it->second && s.rect.x1 <= w - it->second) continue;
         bool profile_shape = false;
         for (const auto& f : profile)
             if (f.layer == s.layer && s.rect.y0 >= f.y0 && s.rect.y1 <= f.y1) profile_shape = true;
-        if (s.rect.x0 >= it->second && s.rect.x1 <= w - it->second) continue;
         if (!profile_shape)
             throw Error(std::string(layer_name(s.layer)) + " of " + (s.net.empty() ? "no net" : s.net) +
                         " comes within " + format_um(it->second) + " um of a side edge");
