@@ -1,33 +1,34 @@
+#include <gtest/gtest.h>
+
 #include "build_cell.hpp"
-#include "harness.hpp"
 #include "verify.hpp"
 
 using namespace cellgen;
 
 TEST(place, least_of_unequal_in_both_orders) {
-    EXPECT(pick_least({300, 100, 200}) == 1);
-    EXPECT(pick_least({200, 100, 300}) == 1);
-    EXPECT(pick_least({100, 300}) == 0);
-    EXPECT(pick_least({300, 100}) == 1);
-    EXPECT(pick_least({100, 100}) == 0);
-    EXPECT_THROWS(pick_least({}));
+    EXPECT_TRUE(pick_least({300, 100, 200}) == 1);
+    EXPECT_TRUE(pick_least({200, 100, 300}) == 1);
+    EXPECT_TRUE(pick_least({100, 300}) == 0);
+    EXPECT_TRUE(pick_least({300, 100}) == 1);
+    EXPECT_TRUE(pick_least({100, 100}) == 0);
+    EXPECT_THROW(pick_least({}), cellgen::Error);
 }
 
 TEST(place, greatest_of_unequal_in_both_orders) {
-    EXPECT(pick_greatest({100, 300, 200}) == 1);
-    EXPECT(pick_greatest({200, 300, 100}) == 1);
-    EXPECT(pick_greatest({300, 100}) == 0);
-    EXPECT(pick_greatest({100, 300}) == 1);
-    EXPECT_THROWS(pick_greatest({}));
+    EXPECT_TRUE(pick_greatest({100, 300, 200}) == 1);
+    EXPECT_TRUE(pick_greatest({200, 300, 100}) == 1);
+    EXPECT_TRUE(pick_greatest({300, 100}) == 0);
+    EXPECT_TRUE(pick_greatest({100, 300}) == 1);
+    EXPECT_THROW(pick_greatest({}), cellgen::Error);
 }
 
 TEST(place, cell_width_follows_the_greatest_need) {
     std::string by;
-    EXPECT(cell_width({{"a", 5000}, {"b", 9700}}, 480, &by) == 10080);
-    EXPECT(by == "b");
-    EXPECT(cell_width({{"b", 9700}, {"a", 5000}}, 480, &by) == 10080);
-    EXPECT(by == "b");
-    EXPECT(cell_width({{"a", 9600}}, 480, &by) == 9600);
+    EXPECT_TRUE(cell_width({{"a", 5000}, {"b", 9700}}, 480, &by) == 10080);
+    EXPECT_TRUE(by == "b");
+    EXPECT_TRUE(cell_width({{"b", 9700}, {"a", 5000}}, 480, &by) == 10080);
+    EXPECT_TRUE(by == "b");
+    EXPECT_TRUE(cell_width({{"a", 9600}}, 480, &by) == 9600);
 }
 
 namespace {
@@ -54,11 +55,11 @@ TEST(place, order_shares_diffusion_whatever_the_given_order) {
     auto first = order_fingers(given, rules);
     auto second = order_fingers(swapped, rules);
     Coord shared = sequence_width(first, rules);
-    EXPECT(shared == sequence_width(second, rules));
+    EXPECT_TRUE(shared == sequence_width(second, rules));
     std::vector<Finger> broken = {given[0][0], given[1][0]};
-    EXPECT(sequence_width(broken, rules) > shared);
-    EXPECT(first[0].right == first[1].left);
-    EXPECT(second[0].right == second[1].left);
+    EXPECT_TRUE(sequence_width(broken, rules) > shared);
+    EXPECT_TRUE(first[0].right == first[1].left);
+    EXPECT_TRUE(second[0].right == second[1].left);
 }
 
 TEST(place, finger_too_wide_fails) {
@@ -66,21 +67,21 @@ TEST(place, finger_too_wide_fails) {
     auto recipe = parse_recipe("cell inv\nregion n lvn lower up XM0\nregion p lvp lower down XM1\n", "t");
     auto subckt = parse_subckt(".subckt inv A Y VDD VSS\nXM0 Y A VSS VSS sg13_lv_nmos w=2u l=0.13u\n"
                                "XM1 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u\n.ends\n", "t", "inv");
-    EXPECT_THROWS(place(subckt, recipe, rules));
+    EXPECT_THROW(place(subckt, recipe, rules), cellgen::Error);
 }
 
 TEST(place, unplaced_device_fails) {
     auto rules = kit_rules();
     auto recipe = parse_recipe("cell inv\nregion n lvn lower up XM0\n", "t");
     auto subckt = load_subckt(source_path("tests/cases/cellgen/inverter.spice"), "inv");
-    EXPECT_THROWS(place(subckt, recipe, rules));
+    EXPECT_THROW(place(subckt, recipe, rules), cellgen::Error);
 }
 
 TEST(place, bulk_off_its_well_fails) {
     auto rules = kit_rules();
     auto recipe = parse_recipe("cell inv\nregion n lvn lower up XM0\n", "t");
     auto subckt = parse_subckt(".subckt inv A Y VDD VSS\nXM0 Y A VSS VDD sg13_lv_nmos w=1u l=0.13u\n.ends\n", "t", "inv");
-    EXPECT_THROWS(place(subckt, recipe, rules));
+    EXPECT_THROW(place(subckt, recipe, rules), cellgen::Error);
 }
 
 TEST(place, spacing_at_the_rule_passes_one_grid_step_under_fails) {
@@ -93,7 +94,7 @@ TEST(place, spacing_at_the_rule_passes_one_grid_step_under_fails) {
         std::vector<Shape> at_rule = {{l.layer, {0, 0, 200, 1000}, "A"}, {l.layer, {200 + l.space, 0, 600, 1000}, "B"}};
         check_spacing(at_rule, rules);
         std::vector<Shape> under = {{l.layer, {0, 0, 200, 1000}, "A"}, {l.layer, {195 + l.space, 0, 600, 1000}, "B"}};
-        EXPECT_THROWS(check_spacing(under, rules));
+        EXPECT_THROW(check_spacing(under, rules), cellgen::Error);
         // the same net may come closer: it merges
         std::vector<Shape> same = {{l.layer, {0, 0, 200, 1000}, "A"}, {l.layer, {250, 0, 600, 1000}, "A"}};
         check_spacing(same, rules);
@@ -102,7 +103,7 @@ TEST(place, spacing_at_the_rule_passes_one_grid_step_under_fails) {
     std::vector<Shape> corner = {{Layer::Metal1, {0, 0, 200, 200}, "A"}, {Layer::Metal1, {330, 330, 600, 600}, "B"}};
     check_spacing(corner, rules);
     std::vector<Shape> close = {{Layer::Metal1, {0, 0, 200, 200}, "A"}, {Layer::Metal1, {320, 320, 600, 600}, "B"}};
-    EXPECT_THROWS(check_spacing(close, rules));
+    EXPECT_THROW(check_spacing(close, rules), cellgen::Error);
 }
 
 TEST(place, edge_contract_kept_by_the_generated_cell) {
@@ -119,7 +120,7 @@ TEST(place, edge_contract_broken_by_a_wire_at_the_edge) {
     layout.shapes.push_back({Layer::Metal1, {90, 1500, 250, 2000}, "N9"});
     check_edges(layout, rules);
     layout.shapes.push_back({Layer::Metal1, {85, 1500, 250, 2000}, "N9"});
-    EXPECT_THROWS(check_edges(layout, rules));
+    EXPECT_THROW(check_edges(layout, rules), cellgen::Error);
 }
 
 TEST(place, edge_contract_broken_by_a_missing_well) {
@@ -127,7 +128,7 @@ TEST(place, edge_contract_broken_by_a_missing_well) {
     auto rules = kit_rules();
     for (auto& s : layout.shapes)
         if (s.layer == Layer::NWell && s.rect.x1 > layout.width) s.rect.x1 = layout.width;
-    EXPECT_THROWS(check_edges(layout, rules));
+    EXPECT_THROW(check_edges(layout, rules), cellgen::Error);
 }
 
 TEST(place, edge_contract_broken_by_a_short_rail) {
@@ -135,5 +136,5 @@ TEST(place, edge_contract_broken_by_a_short_rail) {
     auto rules = kit_rules();
     for (auto& s : layout.shapes)
         if (s.layer == Layer::Metal1 && s.net == "VDD" && s.rect.x0 == 0 && s.rect.x1 == layout.width) s.rect.x0 = 5;
-    EXPECT_THROWS(check_edges(layout, rules));
+    EXPECT_THROW(check_edges(layout, rules), cellgen::Error);
 }

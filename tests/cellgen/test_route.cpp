@@ -1,5 +1,6 @@
+#include <gtest/gtest.h>
+
 #include "build_cell.hpp"
-#include "harness.hpp"
 #include "verify.hpp"
 #include "writer.hpp"
 
@@ -15,7 +16,7 @@ TEST(route, inverter_is_finished_and_clean) {
         a = a || (s.layer == Layer::Metal1 && s.net == "A");
         y = y || (s.layer == Layer::Metal1 && s.net == "Y");
     }
-    EXPECT(a && y);
+    EXPECT_TRUE(a && y);
 }
 
 namespace {
@@ -51,7 +52,7 @@ TEST(route, closed_in_terminal_fails_and_emits_nothing) {
     } catch (const Error& e) {
         failed = std::string(e.what()).find("net A cannot be finished") != std::string::npos;
     }
-    EXPECT(failed);
+    EXPECT_TRUE(failed);
 }
 
 TEST(route, open_terminal_is_joined) {
@@ -59,8 +60,8 @@ TEST(route, open_terminal_is_joined) {
     Placement pl = two_terminals();
     RouteStats stats;
     auto wires = route(pl, rules, {}, 1, &stats);
-    EXPECT(!wires.empty());
-    EXPECT(stats.connections == 1);
+    EXPECT_TRUE(!wires.empty());
+    EXPECT_TRUE(stats.connections == 1);
 }
 
 TEST(route, unknown_net_in_order_fails) {
@@ -68,24 +69,24 @@ TEST(route, unknown_net_in_order_fails) {
     Placement pl;
     pl.width = 4800;
     pl.height = 7560;
-    EXPECT_THROWS(route(pl, rules, {"NOPE"}, 1));
+    EXPECT_THROW(route(pl, rules, {"NOPE"}, 1), cellgen::Error);
 }
 
 TEST(route, notch_under_the_spacing_is_filled) {
     auto rules = kit_rules();
     std::vector<Shape> shapes = {{Layer::Metal1, {0, 0, 300, 300}, "A"}, {Layer::Metal1, {400, 0, 700, 300}, "A"}};
     auto fill = fill_notches(shapes, rules);
-    EXPECT(!fill.empty());
+    EXPECT_TRUE(!fill.empty());
     Coord covered = 0;
     for (const auto& s : fill)
         if (s.rect.x0 <= 300 && s.rect.x1 >= 400) covered += s.rect.height();
-    EXPECT(covered == 300);
+    EXPECT_TRUE(covered == 300);
 }
 
 TEST(route, gap_at_the_spacing_is_left) {
     auto rules = kit_rules();
     std::vector<Shape> shapes = {{Layer::Metal1, {0, 0, 300, 300}, "A"}, {Layer::Metal1, {480, 0, 700, 300}, "A"}};
-    EXPECT(fill_notches(shapes, rules).empty());
+    EXPECT_TRUE(fill_notches(shapes, rules).empty());
 }
 
 TEST(route, diagonal_gap_is_bridged) {
@@ -94,7 +95,7 @@ TEST(route, diagonal_gap_is_bridged) {
     auto fill = fill_notches(shapes, rules);
     bool bridge = false;
     for (const auto& s : fill) bridge = bridge || (s.rect.x0 < 300 && s.rect.x1 > 400 && s.rect.y0 < 300 && s.rect.y1 > 400);
-    EXPECT(bridge);
+    EXPECT_TRUE(bridge);
 }
 
 TEST(route, fill_that_would_crowd_another_net_fails) {
@@ -102,7 +103,7 @@ TEST(route, fill_that_would_crowd_another_net_fails) {
     std::vector<Shape> shapes = {{Layer::Metal1, {0, 0, 300, 300}, "A"},
                                  {Layer::Metal1, {400, 0, 700, 300}, "A"},
                                  {Layer::Metal1, {300, 400, 400, 700}, "B"}};
-    EXPECT_THROWS(fill_notches(shapes, rules));
+    EXPECT_THROW(fill_notches(shapes, rules), cellgen::Error);
 }
 
 TEST(route, bridges_of_two_nets_that_would_meet_fail) {
@@ -113,12 +114,12 @@ TEST(route, bridges_of_two_nets_that_would_meet_fail) {
                                  {Layer::Metal1, {880, 0, 1180, 300}, "B"},
                                  {Layer::Metal1, {480, -400, 780, -100}, "B"}};
     check_spacing(shapes, rules);
-    EXPECT_THROWS(fill_notches(shapes, rules));
+    EXPECT_THROW(fill_notches(shapes, rules), cellgen::Error);
 }
 
 TEST(route, generation_is_repeatable) {
     auto a = build_cell("cells/amvel_lsconv_1/amvel_lsconv_1.spice", "cells/amvel_lsconv_1/amvel_lsconv_1.place");
     auto b = build_cell("cells/amvel_lsconv_1/amvel_lsconv_1.spice", "cells/amvel_lsconv_1/amvel_lsconv_1.place");
-    EXPECT(shape_list(a, "x") == shape_list(b, "x"));
-    EXPECT(cell_lef(a, "x") == cell_lef(b, "x"));
+    EXPECT_TRUE(shape_list(a, "x") == shape_list(b, "x"));
+    EXPECT_TRUE(cell_lef(a, "x") == cell_lef(b, "x"));
 }
