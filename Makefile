@@ -1,22 +1,34 @@
 PYTHON  ?= $(or $(PYTHON_EXE),python3)
+PYTHON_VIEWS ?= python3
 JOBS    ?= $(shell nproc)
 CELLS   := amvel_lsconv_1
 RULES   := tech/sg13g2.rules
 CELLGEN := build/cmake/cellgen
+CELLCHAR := build/cmake/cellchar
+LIMITS  := signoff/amvel.limits.toml
+CORNERS := typ slow fast skew_sf skew_fs
+CHAR    := cells/amvel_sg13g2.char.toml
 
 GDS    := $(CELLS:%=build/gds/%.gds)
 LEF    := $(CELLS:%=build/lef/%.lef) build/lef/amvel_sites.lef
 SHAPES := $(CELLS:%=build/shapes/%.shapes)
+NETS   := $(CELLS:%=build/extracted/%.spice)
+LIBS   := $(CORNERS:%=build/lib/amvel_sg13g2_%.lib)
+MODELS := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all tools cells extract views test check pending clean
+# the Verilog specify delays are the typ table entries at this input slew (ns) and load (pF)
+SPECIFY_SLEW := 0.0966
+SPECIFY_LOAD := 0.01
+
+.PHONY: all tools cells extract lib verilog views test check pending clean
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: cells
+all: cells extract lib verilog
 
-tools: $(CELLGEN)
+tools: $(CELLGEN) $(CELLCHAR)
 
-$(CELLGEN): CMakeLists.txt $(wildcard tools/cellgen/src/*) $(wildcard tests/cellgen/*)
+$(CELLGEN) $(CELLCHAR) &: CMakeLists.txt $(wildcard tools/*/src/*) $(wildcard tests/cellgen/*) $(wildcard tests/cellchar/*)
 	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build build/cmake -j $(JOBS)
 
@@ -35,23 +47,44 @@ build/gds/%.gds: build/shapes/%.shapes scripts/emit_gds.py
 
 cells: $(GDS) $(LEF)
 
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice
+	signoff extract signoff/amvel.toml $*
+
 # layout and extraction only, as a planted fault's build
-extract: cells
-	signoff extract signoff/amvel.toml
+extract: $(NETS)
 
-# copy the generated abstracts over the committed ones after a layout change
-views: cells
+# every corner comes out of one run, so that the worker count is shared
+$(LIBS) &: $(NETS) $(CELLCHAR) $(CHAR) $(LIMITS) $(foreach c,$(CELLS),cells/$c/$c.char.toml) $(CELLS:%=lef/%.lef)
+	$(CELLCHAR) --limits $(LIMITS) --library $(CHAR) $(foreach c,$(CELLS),--cell cells/$c/$c.char.toml) \
+	  --extracted build/extracted --lef lef --work build/char --out build/lib -j $(JOBS)
+
+lib: $(LIBS)
+
+# from the committed typ library, so that a model changes only when its Liberty does
+build/verilog/%.v: lib/amvel_sg13g2_typ.lib cells/$$*/$$*.v scripts/verilog_views.py
+	@mkdir -p build/verilog
+	$(PYTHON_VIEWS) scripts/verilog_views.py --liberty lib/amvel_sg13g2_typ.lib --model cells/$*/$*.v \
+	  --slew $(SPECIFY_SLEW) --load $(SPECIFY_LOAD) --out $@
+
+verilog: $(MODELS)
+
+# copy the generated views over the committed ones after a change; the Liberty goes first,
+# because the Verilog delays are read from it
+views: cells lib
 	cp $(LEF) lef/
+	cp $(LIBS) lib/
+	$(MAKE) verilog
+	cp $(MODELS) verilog/
 
-test: $(CELLGEN)
-	cd build/cmake && ctest --output-on-failure
+test: tools extract
+	cd build/cmake && ctest --output-on-failure -j $(JOBS)
 	python3 -m pytest -q tests
 
 pending:
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 
-check: test cells pending
+check: test cells lib verilog pending
 	signoff run signoff/amvel.toml
 
 clean:

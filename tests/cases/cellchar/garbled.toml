@@ -1,0 +1,2 @@
+name = "caselib
+slews = [0.05, 0.2

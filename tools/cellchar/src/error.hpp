@@ -1,0 +1,11 @@
+#pragma once
+#include <stdexcept>
+#include <string>
+
+namespace cellchar {
+
+struct Error : std::runtime_error {
+    explicit Error(const std::string& what) : std::runtime_error(what) {}
+};
+
+}  // namespace cellchar
