@@ -1,4 +1,5 @@
 PYTHON  ?= $(or $(PYTHON_EXE),python3)
+# liberty-parser is installed for python3, not for the kit tools' interpreter
 PYTHON_VIEWS ?= python3
 JOBS    ?= $(shell nproc)
 CELLS   := amvel_lsconv_1
@@ -63,7 +64,7 @@ lib: $(LIBS)
 # from the committed typ library, so that a model changes only when its Liberty does
 build/verilog/%.v: lib/amvel_sg13g2_typ.lib cells/$$*/$$*.v scripts/verilog_views.py
 	@mkdir -p build/verilog
-	$(PYTHON_VIEWS) scripts/verilog_views.py --liberty lib/amvel_sg13g2_typ.lib --model cells/$*/$*.v \
+	$(PYTHON_VIEWS) scripts/verilog_views.py --liberty lib/amvel_sg13g2_typ.lib --cell $* --model cells/$*/$*.v \
 	  --slew $(SPECIFY_SLEW) --load $(SPECIFY_LOAD) --out $@
 
 verilog: $(MODELS)
@@ -74,6 +75,7 @@ views: cells lib
 	cp $(LEF) lef/
 	cp $(LIBS) lib/
 	$(MAKE) verilog
+	mkdir -p verilog
 	cp $(MODELS) verilog/
 
 test: tools extract
