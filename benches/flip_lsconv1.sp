@@ -9,6 +9,12 @@ vvddh vddh 0 {vddh}
 va a 0 pwl(0 0 5n 0 {5n+edge} {vcore} 30n {vcore} {30n+edge} 0 55n 0 {55n+edge} {vcore} 80n {vcore} {80n+edge} 0 105n 0)
 xdut a x vdd vddh 0 amvel_lsconv_1
 
+* N2 starts low, as it is with A low, and XMP1 then pulls N1 up. Without this the operating point
+* of some mismatch samples converges only through the transient fallback. N1 is left out because
+* ngspice rejects a {vddh} value on a node that is missing, as it is in the stand-in cell of the
+* deck tests.
+.nodeset v(xdut.n2)=0
+
 .control
 * bisection between a floor that fails and a top that passes, both tried first
 let floor = 0.3

@@ -1,8 +1,9 @@
 threshold_lsconv1: amvel_lsconv_1 input switching levels
 
-* The ramp time is fixed at 2 us. While A rises, N2 floats with both of its devices off and is
-* coupled below VSS, and leakage takes far longer than any ramp to restore it. The rising trip
-* level therefore lies above the one that a DC sweep finds, and it moves with the ramp time.
+* The specification counts the trip levels read on this 2 us ramp, so the ramp time stays fixed.
+* While A rises, N2 floats with both of its devices off and is coupled below VSS, and leakage takes
+* far longer than the ramp to restore it. The rising trip level therefore lies above the one that a
+* DC sweep finds, and it moves with the ramp time.
 .param ramp=2u
 
 vvdd vdd 0 {vdd}

@@ -49,11 +49,12 @@ HV output inverter XMN3 and XMP3 drives X from N1, so X is high when A is high.
 The pull-downs must win against pull-ups driven from VDDH with only VDD on their gates. The
 hardest case is skew_sf at VDD = 0.95 V and VDDH = 3.6 V, and the rising switching threshold
 at skew_sf with mismatch. Longer pull-ups help both but slow the falling output, because X
-falls only as N1 is pulled up through XMP1. While A rises slowly, N2 floats after AN has
-fallen and is coupled about 0.25 V below VSS (a plain ngspice transient of the threshold
-bench's 2 us ramp on the schematic at skew_sf, with 5 um pull-downs and 0.6 um pull-ups;
-that deck was not kept). This strengthens XMP1, so the rising threshold on a ramp lies above
-a DC sweep's.
+falls only as N1 is pulled up through XMP1.
+
+The switching thresholds are read on a 2 us ramp of A, and the specification counts that
+reading. While A rises, N2 floats after AN has fallen and is coupled below VSS, which
+strengthens XMP1. The rising threshold on the ramp therefore lies above the one a DC sweep
+finds, and it moves with the ramp time (see Second opinions).
 
 Sizing runs
 -----------
@@ -164,3 +165,68 @@ At skew_sf with 30 mismatch samples: flip 0.815 V, rising threshold 0.753 and fa
 threshold 0.499 of VDD (mean plus or minus 3 sigma). The truth and soa_hv rows are 0 at
 every corner; the raw HV peak over VDDH is 411 mV at fast and is not held for 1 ns. The
 600 ps stretch row is missed at typ, slow and skew_fs.
+
+Second opinions
+---------------
+
+The flip and threshold figures at skew_sf are set against plain ngspice runs of the
+extracted netlist with the same kit model lines. ``python3 -m pytest -q -rP
+tests/benches/test_second_opinions.py`` runs them, together with ``signoff sim
+signoff/amvel.toml flip_lsconv1 --corner skew_sf --at vddh=3.6 --samples 0`` and ``signoff
+sim signoff/amvel.toml threshold_lsconv1 --corner skew_sf --samples 0``, and prints the
+readings that the comparisons below quote. The decks are in tests/cases. The operating point
+figures name their own command.
+
+The flip bench bisects VDD and assumes that X follows A at every VDD above one where it
+does. At VDDH = 3.6 V it finds 0.80127 V. A plain transient of the same two rise and fall
+pairs (flip_lsconv1_edges.sp), judged on X 20 ns after each 50% point of A, shifts both
+edges at 0.82127 V and misses at 0.78127 V. From 0.5 V to 1.3 V in 50 mV steps it misses
+every point up to 0.80 V and shifts every point from 0.85 V, so no pass lies below a miss.
+
+The flip bench sets N2 low with a nodeset, which is the latch state with A low. Without
+it, ``signoff sim signoff/amvel.toml flip_lsconv1 --corner typ,slow,fast,skew_sf,skew_fs
+--at vddh=3.6`` reached 4 of its 155 operating points (mismatch samples 3, 27 and 28 at
+skew_sf and 13 at fast) only through ngspice's transient fallback, and many others through
+gmin stepping. With it, the same command needs neither, and every figure it prints, for the
+nominal runs and for each sample, is unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vdd_min_v (V), before and after the nodeset
+   * - typ
+     - 0.74062
+   * - slow
+     - 0.74473
+   * - fast
+     - 0.69258
+   * - skew_sf
+     - 0.80127
+   * - skew_fs
+     - 0.63926
+
+The DC sweep (threshold_lsconv1_dc.sp) takes A up from 0 V with X low and down from VDD
+with X high, because the latch keeps its state from one sweep point to the next.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reading at skew_sf (of VDD)
+     - Rising
+     - Falling
+   * - threshold bench, 2 us ramp
+     - 0.7391
+     - 0.5220
+   * - DC sweep of A
+     - 0.5998
+     - 0.5257
+
+On the rising edge the two readings differ by 0.139 of VDD (150 mV). In the DC sweep, once
+AN has fallen and XMN2 is off, leakage through XMP2 lifts N2 to 1.35 V just before X
+switches, which weakens XMP1. On the ramp there is no time for this. N2 is instead coupled
+below VSS as AN falls and N1 sags, down to -0.208 V at A = 0.773 V (2.431 us into
+threshold_lsconv1_ramp.sp, which repeats the bench's readings), so XMN1 needs a higher A to
+pull N1 down. On the falling edge both latch nodes stay driven, and the ramp reads only 4 mV
+below the DC sweep. The 2 us ramp reading is the figure the specification counts. The test
+holds the rising gap between 0.09 and 0.18 of VDD and the falling one within 0.01 of VDD.
