@@ -66,7 +66,8 @@ First review
      - Every run folder gets a .spiceinit with ``set num_threads=1``; signoff gets the same
        line through ``[spice] init``.
      - Eight decks in parallel by scripts/thread_timing.sh (doc/flow.rst); unit test of the
-       bench tests' run folder. The .spiceinit that cellchar writes is tested in build step 2.
+       bench tests' run folder. cellchar's .spiceinit is checked by the unit test
+       deck.spiceinit_holds_one_thread and by tests/tools/test_cellchar_cli.py.
    * - 7
      - In the high-impedance row of amvel_lsgate_1 every edge of A pumps charge out of
        NODE_B, which drifts from 3.6 V to 2.2 V within 590 ns at the fast corner.
@@ -126,21 +127,90 @@ shortest run that shows each case was made where the part exists.
    * - 1
      - SN and ENB trigger output edges of amvel_lsmux2_1 and amvel_lsgate_1 but appear in no
        Liberty function, so a late control edge is missing from timing analysis.
-     - Not built yet. Characterisation must add SN to X and ENB to X arcs, measured with that
-       control arriving last, and the Verilog specify blocks must carry them; timing analysis
-       must report a late SN.
-     - ``review2:case1:control_arcs`` in signoff/pending (build steps 2 to 4).
+     - cellchar now writes a legal group's switch, with the slower side state, under every
+       pin of the group, so SN and ENB get their own arcs once the cells exist. Timing
+       analysis of a late SN and the Verilog arrival orders wait for the cells.
+     - ``review2:case1:control_arcs`` in signoff/pending (build steps 3 and 4).
    * - 2
      - The slow Liberty (ss, 1.08 V, 3.00 V, 125 C) might not be the slowest corner of an
        up-shifter, because skew_sf has no Liberty.
-     - Does not hold for amvel_lsconv_1: on its extracted netlist the slower A to X delay is
-       1188 ps at slow, 1017 ps at skew_fs and 597 ps at skew_sf (``signoff run``, speed
-       row). The rule still applies to every later up-shifter.
-     - ``review2:case2:skew_sf_liberty`` in signoff/pending: characterisation must show the
-       slow Liberty bounding every skew corner, or ship a skew_sf Liberty (build step 2).
+     - Liberty now ships at all five corners. For amvel_lsconv_1 the slow library gives the
+       longest delay in every table entry but one, where skew_sf's cell_rise is 2.8 % longer
+       (2507 ps input slew, 1 fF; doc/cells/amvel_lsconv_1.rst).
+     - Closed: lib/amvel_sg13g2_skew_sf.lib and lib/amvel_sg13g2_skew_fs.lib ship and pass
+       the liberty and arcs checks of ``signoff run``.
    * - 3
      - amvel_lsbidir_1 is an up-shifter in one direction but has no flip or threshold rows,
        so it could stick at 1.0 V with VDDH = 3.6 V and pass every row.
-     - Not built yet. The locked limits can be changed only by the specification's owner,
-       who is asked for the flip and threshold rows with their mismatch forms.
-     - ``review2:case3:lsbidir1_up_rows`` in signoff/pending (build step 9).
+     - The specification's owner added flip and threshold rows with their mismatch forms for
+       the upward direction to the locked limits.
+     - Closed as a question. The rows stand under ``amvel:spec:lsbidir1_*`` in
+       signoff/pending until the cell is built (build step 9).
+
+Review of the changes after the first cell
+------------------------------------------
+
+After amvel_lsconv_1 was built the plan changed: Liberty at all five corners, an arc from
+every control pin, the threshold read on a 2 us ramp, and the upward rows of
+amvel_lsbidir_1. The findings of its review are numbered on from the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 12
+     - A mux model built on ``(A0 & !S) | (A1 & S)`` drops X when S rises, 2 ns before a
+       late SN lets the cell switch. The form ``(A0 & SN) | (A1 & S)`` fails in the other
+       arrival order and shows a false pulse.
+     - major
+     - The Verilog model drives X to x while the controls are in no legal state, so the
+       output event comes from the later control through its own specify path.
+     - Icarus Verilog with specify delays, both arrival orders of S and SN and of EN and ENB
+       (build steps 3 and 4; pending as ``review2:case1:control_arcs``). The generator that
+       writes the specify blocks exists (scripts/verilog_views.py, with ``when`` conditions
+       and non_unate paths in its tests).
+   * - 13
+     - With Liberty at five corners the budget is 226 core-minutes, 131 minutes on 2 cores,
+       past CI's limit. About 40 of 185 characterisation sessions repeat a legal group's
+       switch.
+     - blocker
+     - cellchar simulates each legal group's switch once and writes it under every pin of the
+       group. A transient ends once the output has settled within 1 % of its rail and every
+       supply current has fallen below 0.1 uA.
+     - cellchar unit tests plan.group_switch_is_simulated_once and the settle cases; the step
+       times with characterisation in doc/flow.rst; ``plan:ci:two_core_budget`` in
+       signoff/pending.
+   * - 14
+     - For amvel_lsgate_1 with A = 0 the legal switch of EN, ENB and EN_MUX makes X rise, yet
+       EN appears only inverted in the function, so an EN arc written from the text gets the
+       wrong sense.
+     - major
+     - cellchar takes each arc's sense from the simulated switch: the direction the output
+       really moved against the direction of the pin.
+     - cellchar unit tests sense.group_members_get_opposite_senses_from_one_switch (EN and
+       EN_MUX positive_unate, ENB negative_unate from one switch) and
+       sense.simulated_direction_wins_over_the_function.
+   * - 15
+     - In orientation FN, pdngen's via stack at a TopMetal1 strap puts a Metal2 pad over the
+       cell's X bar and shorts X to VDD; in N the VSS bar shorts VDD to VSS. The detailed
+       router reports nothing.
+     - blocker
+     - The floorplan keeps every interface cell, over its whole width, 0.3 um clear of each
+       strap column.
+     - Keep-out unit tests (cell edge at 0.29 um refused, 0.30 um accepted) and routed DRC
+       and LVS (build step 5; pending as ``plan:block:amvel_bridge`` and ``amvel:routed``).
+   * - 16
+     - Pin A's Metal1 pads are 0.26 um wide, under a Via1 landing, so the router reaches A
+       off-track or with a Metal2 patch. 12 to 13 of the 27 to 28 Metal2 tracks over the cell
+       are unusable somewhere, and the LEF has no antenna data.
+     - minor
+     - Every signal pin offers a Via1 landing on a platform Metal2 track, Metal2 use per cell
+       is reported and kept low, and pins carry ANTENNAGATEAREA or ANTENNADIFFAREA.
+     - Not met yet: cellgen writes neither the landing nor the antenna data. Pending as
+       ``plan:lef:pin_landing_antenna``; the routed block of build step 5 and a LEF test of
+       the landing spot cover it.

@@ -166,6 +166,76 @@ threshold 0.499 of VDD (mean plus or minus 3 sigma). The truth and soa_hv rows a
 every corner; the raw HV peak over VDDH is 411 mV at fast and is not held for 1 ns. The
 600 ps stretch row is missed at typ, slow and skew_fs.
 
+Liberty
+-------
+
+lib/amvel_sg13g2_CORNER.lib holds the cell at each corner of the specification, written by
+cellchar on the extracted netlist (``make lib``, then ``make views``). The figures below are
+read from the committed typ, skew_sf and slow libraries. Delays and slews are in ps, at the
+index point of 96.6 ps input slew (20 % to 80 %) and 10 fF, the point from which the Verilog
+specify block takes its delays.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - skew_sf
+     - slow
+   * - cell_rise, cell_fall (ps)
+     - 267.7, 681.0
+     - 341.1, 595.3
+     - 480.5, 1187.4
+   * - rise_transition, fall_transition (ps)
+     - 131.7, 141.4
+     - 113.0, 107.5
+     - 220.1, 227.5
+   * - cell_rise, cell_fall at 64.8 fF (ps)
+     - 656.2, 874.0
+     - 623.1, 751.3
+     - 1084.1, 1488.4
+   * - A capacitance (fF)
+     - 17.0
+     - 16.7
+     - 16.1
+   * - leakage, A low and A high (pW)
+     - 40.5, 57.4
+     - 14.4, 4.6
+     - 366.6, 690.5
+   * - internal energy from VDDH, X rising and falling (fJ)
+     - 188.4, 299.8
+     - 272.1, 369.4
+     - 165.1, 246.1
+   * - internal energy from VDD, X rising and falling (fJ)
+     - 0.2, 23.5
+     - 0.3, 18.5
+     - 0.3, 18.1
+
+The slow library gives the longest delay of the five in every table entry but one. At
+2507 ps input slew and 1 fF, cell_rise is 1799 ps at skew_sf against 1749 ps at slow, because
+the rising edge at skew_sf needs A to climb further before XMN1 beats XMP1. A design that
+closes setup timing on the slow library alone therefore misses up to 2.8 % on that corner of
+the table, and should also time skew_sf.
+The rising edge is the faster at every corner, because X rises as soon as XMN1 pulls N1 down,
+while the falling edge waits for the weak XMP1 to lift N1.
+
+Pin A carries 17 fF, about 7.5 times the 2.26 fF of the kit's sg13g2_buf_1 in the kit's typ
+Liberty, because it drives the 6 um gate of XMN1 directly. A 1.2 V driver of the kit sees
+this load.
+
+Nearly all of the energy comes from VDDH, where the latch charges N1 and N2 through its weak
+pull-ups while the pull-downs still conduct. The VDD share is the input inverter charging AN
+when A falls. AN carries the twin of XMN1's gate, so this energy is close to the A
+capacitance times VDD squared, 24.5 fJ at typ against 23.5 fJ in the table
+(tests/tools/test_liberty_energy.py makes this comparison at every corner). Internal energy
+excludes the load's own charge, and each table is read once every supply current has fallen
+below 0.1 uA, because N2 is still charging through XMP2 after X has settled.
+
+The speed bench and the Liberty agree at typ: ``python3 -m pytest -q -rP
+tests/benches/test_speed_liberty.py`` runs ``signoff sim signoff/amvel.toml speed_lsconv1
+--corner typ`` and interpolates the typ tables at 100 ps and 10 fF. The bench gives 269.5 ps
+rising and 682.0 ps falling, and the tables 269.5 ps and 682.1 ps.
+
 Second opinions
 ---------------
 
