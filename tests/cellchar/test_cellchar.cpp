@@ -44,6 +44,14 @@ Point point(double delay, double slew, bool rises) {
     return p;
 }
 
+// the case inverter at typ, with everything a deck needs
+struct Inverter {
+    Library library = case_library();
+    Cell cell = load_cell(case_path("inv.char.toml"), library);
+    Corner corner{"typ", "tt", 1.2, 25, {{"vddh", 3.3}}};
+    CornerSetup setup{library, cell, corner, {"A", "Y", "VDD", "VSS"}, case_path("case_inv.spice"), "/kit"};
+};
+
 Case lone_case(const std::string& id, bool side) {
     Case c;
     c.id = id;
@@ -248,10 +256,8 @@ TEST(measure, missing_measurement_and_point_fail) {
 }
 
 TEST(measure, unsettled_output_names_the_point) {
-    Library library = case_library();
-    Cell cell = load_cell(case_path("inv.char.toml"), library);
-    Corner corner{"typ", "tt", 1.2, 25, {{"vddh", 3.3}}};
-    CornerSetup setup{library, cell, corner, {"A", "Y", "VDD", "VSS"}, case_path("case_inv.spice"), "/kit"};
+    Inverter inverter;
+    const CornerSetup& setup = inverter.setup;
     Case c;
     c.id = "Y_0_A";
     c.switching = {"A"};
@@ -274,10 +280,8 @@ TEST(measure, unsettled_output_names_the_point) {
 // energy by hand: 1 pC from 1.2 V with no leakage, less nothing for a falling output
 
 TEST(measure, energy_and_charge_by_hand) {
-    Library library = case_library();
-    Cell cell = load_cell(case_path("inv.char.toml"), library);
-    Corner corner{"typ", "tt", 1.2, 25, {{"vddh", 3.3}}};
-    CornerSetup setup{library, cell, corner, {"A", "Y", "VDD", "VSS"}, case_path("case_inv.spice"), "/kit"};
+    Inverter inverter;
+    const CornerSetup& setup = inverter.setup;
     Case c;
     c.switching = {"A"};
     c.before = {{"A", true}};

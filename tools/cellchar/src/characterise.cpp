@@ -13,12 +13,6 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(),
-                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-    return text;
-}
-
 size_t index_of(const std::vector<double>& index, double value) {
     return static_cast<size_t>(std::find(index.begin(), index.end(), value) - index.begin());
 }

@@ -13,12 +13,6 @@ namespace {
 
 constexpr double edge_start_ns = 0.1;
 
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(),
-                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-    return text;
-}
-
 std::string number(double value) {
     std::ostringstream out;
     out << std::setprecision(10) << value;

@@ -103,13 +103,13 @@ std::vector<Attribute> attributes(const toml::table& table, const std::string& k
     return found;
 }
 
+}  // namespace
+
 std::string lower(std::string text) {
     std::transform(text.begin(), text.end(), text.begin(),
                    [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
     return text;
 }
-
-}  // namespace
 
 std::string read_text(const std::string& path) {
     std::ifstream in(path, std::ios::binary);

@@ -72,5 +72,6 @@ std::vector<std::string> subckt_ports(const std::string& netlist_path, const std
 std::pair<double, double> lef_size(const std::string& lef_path, const std::string& cell);
 
 std::string read_text(const std::string& path);
+std::string lower(std::string text);
 
 }  // namespace cellchar
