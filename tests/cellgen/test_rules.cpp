@@ -65,3 +65,27 @@ TEST(rules, recipe_device_twice_fails) {
 TEST(rules, recipe_bad_fingers_fail) {
     EXPECT_THROW(parse_recipe("cell c\nregion a lvn lower up X1\nfingers X1 0\n", "t"), cellgen::Error);
 }
+
+TEST(rules, schematic_flattens_included_subcircuits) {
+    auto s = load_subckt(source_path("tests/cases/cellgen/with_core.spice"), "buf");
+    EXPECT_EQ(s.devices.size(), 6u);
+    EXPECT_EQ(s.device("Xfirst/XM1").gate, "A");
+    EXPECT_EQ(s.device("Xfirst/XM1").drain, "MID");
+    EXPECT_EQ(s.device("Xfirst/XM1").source, "Xfirst/FOOT");
+    EXPECT_EQ(s.device("Xsecond/XM3").drain, "Xsecond/FOOT");
+    EXPECT_EQ(s.device("Xsecond/XM2").gate, "MID");
+    EXPECT_EQ(s.device("Xsecond/XM2").drain, "Y");
+    EXPECT_EQ(s.device("Xsecond/XM2").source, "VDD");
+}
+
+TEST(rules, schematic_instance_with_wrong_ports_fails) {
+    EXPECT_THROW(load_subckt(source_path("tests/cases/cellgen/wrong_ports.spice"), "buf"), cellgen::Error);
+}
+
+TEST(rules, schematic_missing_include_fails) {
+    EXPECT_THROW(load_subckt(source_path("tests/cases/cellgen/missing_include.spice"), "buf"), cellgen::Error);
+}
+
+TEST(rules, schematic_unknown_subcircuit_fails) {
+    EXPECT_THROW(parse_subckt(".subckt c A Y\nX1 A Y nostage\n.ends\n", "t", "c"), cellgen::Error);
+}

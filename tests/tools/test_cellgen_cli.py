@@ -45,3 +45,12 @@ def test_missing_argument_is_a_usage_error(tmp_path):
     result = subprocess.run([str(CELLGEN), "--rules", str(ROOT / "tech" / "sg13g2.rules"), "--recipe", "x"],
                             capture_output=True, text=True)
     assert result.returncode == 2
+
+
+def test_pin_on_a_lone_gate_gets_metal1(tmp_path):
+    result = run(tmp_path, CASES / "split_gates.spice", CASES / "split_gates.place")
+    assert result.returncode == 0, result.stderr
+    lef = (tmp_path / "out.lef").read_text()
+    for pin in ("A", "B"):
+        body = lef.split(f"PIN {pin}\n")[1].split(f"END {pin}")[0]
+        assert "LAYER Metal1" in body and "RECT" in body

@@ -48,7 +48,9 @@ int main(int argc, char** argv) {
         draw_devices(placement, rules);
         draw_frame(placement, rules);
         RouteStats stats;
-        auto wires = route(placement, rules, recipe.route_order, 8, &stats);
+        std::set<std::string> pins;
+        for (const auto& pin : recipe.pins) pins.insert(pin.name);
+        auto wires = route(placement, rules, recipe.route_order, 8, &stats, pins);
         Layout layout = finish(placement, wires, recipe, subckt.ports, rules);
         check_spacing(layout.shapes, rules);
         check_edges(layout, rules);

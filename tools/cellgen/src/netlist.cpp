@@ -45,6 +45,78 @@ const Device& Subckt::device(const std::string& wanted) const {
     throw Error("schematic of " + name + " has no device " + wanted);
 }
 
+namespace {
+
+struct Body {
+    std::vector<std::string> ports;
+    std::vector<std::pair<std::string, std::vector<std::string>>> lines;  // where, words
+};
+
+Device read_device(const std::vector<std::string>& words, const std::string& where) {
+    if (words.size() < 6) throw Error(where + ": device needs drain gate source bulk model");
+    Device device;
+    device.name = words[0];
+    device.drain = words[1];
+    device.gate = words[2];
+    device.source = words[3];
+    device.bulk = words[4];
+    device.model = words[5];
+    if (!model_kind(device.model, device.kind)) throw Error(where + ": unknown device model '" + device.model + "'");
+    for (size_t i = 6; i < words.size(); ++i) {
+        auto eq = words[i].find('=');
+        if (eq == std::string::npos) throw Error(where + ": expected name=value, got '" + words[i] + "'");
+        auto key = lower(words[i].substr(0, eq));
+        auto value = words[i].substr(eq + 1);
+        Coord nm;
+        if (key == "w" || key == "l") {
+            if (!parse_length(value, nm, false) || nm <= 0) throw Error(where + ": bad " + key + " '" + value + "'");
+            (key == "w" ? device.w : device.l) = nm;
+        } else if (key == "ng" || key == "m") {
+            if (value != "1") throw Error(where + ": " + key + "=" + value + " is not drawn; give fingers in the recipe");
+        } else {
+            throw Error(where + ": unknown parameter '" + key + "'");
+        }
+    }
+    if (device.w == 0 || device.l == 0) throw Error(where + ": device needs w and l");
+    return device;
+}
+
+// a subcircuit instance is drawn flat: its devices and inner nets take the instance name as a prefix
+void flatten(const std::map<std::string, Body>& bodies, const std::string& cell, const std::string& prefix,
+             const std::map<std::string, std::string>& nets, int depth, std::vector<Device>& devices) {
+    if (depth > 8) throw Error("subcircuits nest deeper than 8 levels under " + cell);
+    const Body& body = bodies.at(cell);
+    auto net = [&](const std::string& name) {
+        auto it = nets.find(name);
+        return it != nets.end() ? it->second : prefix + name;
+    };
+    for (const auto& [where, words] : body.lines) {
+        if (lower(words[0])[0] != 'x') throw Error(where + ": only X instances are read inside " + cell);
+        DeviceKind kind;
+        if (words.size() >= 6 && model_kind(words[5], kind)) {
+            Device device = read_device(words, where);
+            device.name = prefix + device.name;
+            device.drain = net(device.drain);
+            device.gate = net(device.gate);
+            device.source = net(device.source);
+            device.bulk = net(device.bulk);
+            devices.push_back(device);
+            continue;
+        }
+        const std::string& model = words.back();
+        auto inner = bodies.find(model);
+        if (inner == bodies.end()) throw Error(where + ": unknown device model or subcircuit '" + model + "'");
+        if (words.size() - 2 != inner->second.ports.size())
+            throw Error(where + ": " + model + " has " + std::to_string(inner->second.ports.size()) + " ports, given " +
+                        std::to_string(words.size() - 2));
+        std::map<std::string, std::string> mapping;
+        for (size_t i = 0; i < inner->second.ports.size(); ++i) mapping[inner->second.ports[i]] = net(words[i + 1]);
+        flatten(bodies, model, prefix + words[0] + "/", mapping, depth + 1, devices);
+    }
+}
+
+}  // namespace
+
 Subckt parse_subckt(const std::string& text, const std::string& origin, const std::string& cell) {
     // join continuation lines first
     std::vector<std::pair<int, std::string>> lines;
@@ -64,71 +136,76 @@ Subckt parse_subckt(const std::string& text, const std::string& origin, const st
         }
     }
 
-    Subckt result;
-    bool inside = false, found = false;
+    std::map<std::string, Body> bodies;
+    std::string inside;
     for (const auto& [line_number, line] : lines) {
         auto where = origin + ":" + std::to_string(line_number);
         auto words = split(line);
         auto head = lower(words[0]);
         if (head == ".subckt") {
             if (words.size() < 2) throw Error(where + ": .subckt without a name");
-            if (inside) throw Error(where + ": nested .subckt");
-            if (words[1] == cell) {
-                inside = found = true;
-                result.name = cell;
-                result.ports.assign(words.begin() + 2, words.end());
-            }
+            if (!inside.empty()) throw Error(where + ": nested .subckt");
+            if (bodies.count(words[1])) throw Error(where + ": .subckt " + words[1] + " given twice");
+            inside = words[1];
+            bodies[inside].ports.assign(words.begin() + 2, words.end());
             continue;
         }
         if (head == ".ends") {
-            inside = false;
+            if (inside.empty()) throw Error(where + ": .ends without .subckt");
+            inside.clear();
             continue;
         }
-        if (!inside) continue;
-        if (head[0] != 'x') throw Error(where + ": only X device instances are read inside " + cell);
-        if (words.size() < 6) throw Error(where + ": device needs drain gate source bulk model");
-        Device device;
-        device.name = words[0];
-        device.drain = words[1];
-        device.gate = words[2];
-        device.source = words[3];
-        device.bulk = words[4];
-        device.model = words[5];
-        if (!model_kind(device.model, device.kind))
-            throw Error(where + ": unknown device model '" + device.model + "'");
-        for (size_t i = 6; i < words.size(); ++i) {
-            auto eq = words[i].find('=');
-            if (eq == std::string::npos) throw Error(where + ": expected name=value, got '" + words[i] + "'");
-            auto key = lower(words[i].substr(0, eq));
-            auto value = words[i].substr(eq + 1);
-            Coord nm;
-            if (key == "w" || key == "l") {
-                if (!parse_length(value, nm, false) || nm <= 0)
-                    throw Error(where + ": bad " + key + " '" + value + "'");
-                (key == "w" ? device.w : device.l) = nm;
-            } else if (key == "ng" || key == "m") {
-                if (value != "1") throw Error(where + ": " + key + "=" + value + " is not drawn; give fingers in the recipe");
-            } else {
-                throw Error(where + ": unknown parameter '" + key + "'");
-            }
-        }
-        if (device.w == 0 || device.l == 0) throw Error(where + ": device needs w and l");
-        for (const auto& d : result.devices)
-            if (d.name == device.name) throw Error(where + ": device " + device.name + " given twice");
-        result.devices.push_back(device);
+        if (head == ".include") throw Error(where + ": .include is read only from a file");
+        if (inside.empty()) continue;
+        bodies[inside].lines.push_back({where, words});
     }
-    if (!found) throw Error(origin + ": no .subckt " + cell);
-    if (inside) throw Error(origin + ": .subckt " + cell + " has no .ends");
+    if (!inside.empty()) throw Error(origin + ": .subckt " + inside + " has no .ends");
+    if (!bodies.count(cell)) throw Error(origin + ": no .subckt " + cell);
+
+    Subckt result;
+    result.name = cell;
+    result.ports = bodies.at(cell).ports;
+    std::map<std::string, std::string> nets;
+    for (const auto& port : result.ports) nets[port] = port;
+    flatten(bodies, cell, "", nets, 0, result.devices);
     if (result.devices.empty()) throw Error(origin + ": .subckt " + cell + " has no devices");
+    for (size_t i = 0; i < result.devices.size(); ++i)
+        for (size_t j = 0; j < i; ++j)
+            if (result.devices[i].name == result.devices[j].name)
+                throw Error(origin + ": device " + result.devices[i].name + " given twice");
     return result;
 }
 
-Subckt load_subckt(const std::string& path, const std::string& cell) {
+namespace {
+
+// the file with every .include put in its place, relative to the file that names it
+std::string expand_includes(const std::string& path, int depth) {
+    if (depth > 8) throw Error(path + ": .include nests deeper than 8 files");
     std::ifstream in(path);
     if (!in) throw Error(path + ": cannot read");
-    std::stringstream buffer;
-    buffer << in.rdbuf();
-    return parse_subckt(buffer.str(), path, cell);
+    std::string folder;
+    auto slash = path.rfind('/');
+    if (slash != std::string::npos) folder = path.substr(0, slash + 1);
+    std::ostringstream out;
+    std::string line;
+    while (std::getline(in, line)) {
+        auto words = split(line);
+        if (!words.empty() && lower(words[0]) == ".include") {
+            if (words.size() != 2) throw Error(path + ": .include needs one file name");
+            std::string name = words[1];
+            if (name.size() >= 2 && name.front() == '"' && name.back() == '"') name = name.substr(1, name.size() - 2);
+            out << expand_includes(name[0] == '/' ? name : folder + name, depth + 1) << "\n";
+            continue;
+        }
+        out << line << "\n";
+    }
+    return out.str();
+}
+
+}  // namespace
+
+Subckt load_subckt(const std::string& path, const std::string& cell) {
+    return parse_subckt(expand_includes(path, 0), path, cell);
 }
 
 }  // namespace cellgen

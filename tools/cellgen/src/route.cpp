@@ -31,7 +31,7 @@ struct OwnerMap {
 
 class Router {
 public:
-    Router(const Placement& pl, const Rules& r) : pl_(pl), r_(r) {
+    Router(const Placement& pl, const Rules& r, const std::set<std::string>& pins) : pl_(pl), r_(r), pins_(pins) {
         g_ = r["route_grid"];
         nx_ = static_cast<int>(pl.width / g_) + 1;
         ny_ = static_cast<int>(pl.height / g_) + 1;
@@ -97,6 +97,7 @@ public:
 private:
     const Placement& pl_;
     const Rules& r_;
+    std::set<std::string> pins_;
     Coord g_;
     int nx_, ny_;
     LayerParam params_[kLayers];
@@ -351,7 +352,8 @@ private:
         };
         for (const auto* t : roots) add_tree(terminal_nodes(*t, net));
         if (roots.empty()) {
-            if (pending.size() < 2) return true;
+            if (pending.empty()) return true;
+            if (pending.size() < 2 && !pins_.count(name)) return true;
             add_tree(terminal_nodes(*pending.front(), net));
             pending.erase(pending.begin());
         }
@@ -391,14 +393,17 @@ private:
             add_tree(terminal_nodes(*pending[reached], net));
             pending.erase(pending.begin() + reached);
         }
+        if (pins_.count(name) && !reach_metal1(net, tree)) {
+            blocked_ = "no Metal1 can be reached for the pin";
+            return false;
+        }
         return true;
     }
 
     // cheapest path from the tree to any pending terminal; returns its index or -1
     int search(int net, const std::vector<size_t>& tree, const std::vector<const Terminal*>& pending,
                std::vector<size_t>& path) {
-        size_t nodes = plane() * kLayers;
-        std::vector<int> target(nodes, -1);
+        std::vector<int> target(plane() * kLayers, -1);
         Rect box{};
         for (size_t k = 0; k < pending.size(); ++k)
             for (size_t n : terminal_nodes(*pending[k], net)) {
@@ -407,6 +412,25 @@ private:
                 Coord x = static_cast<Coord>(rest % nx_), y = static_cast<Coord>(rest / nx_);
                 box = bounding(box, {x, y, x + 1, y + 1});
             }
+        return search_targets(net, tree, target, box, path);
+    }
+
+    // a pin whose terminals are all on GatPoly still needs Metal1 for its pin shape
+    bool reach_metal1(int net, const std::vector<size_t>& tree) {
+        for (size_t n : tree)
+            if (n / plane() == kM1) return true;
+        std::vector<int> target(plane() * kLayers, -1);
+        std::fill(target.begin() + static_cast<long>(plane() * kM1), target.begin() + static_cast<long>(plane() * kM2), 0);
+        std::vector<size_t> path;
+        Rect everywhere{0, 0, nx_, ny_};
+        if (search_targets(net, tree, target, everywhere, path) < 0) return false;
+        draw_path(path, net);
+        return true;
+    }
+
+    int search_targets(int net, const std::vector<size_t>& tree, const std::vector<int>& target, const Rect& box,
+                       std::vector<size_t>& path) {
+        size_t nodes = plane() * kLayers;
         const int bend = 6, cont_cost = 30, via_cost = 20;
         std::vector<int> cost(nodes * 2, INT_MAX);
         std::vector<int> parent(nodes * 2, -1);
@@ -480,9 +504,9 @@ private:
 }  // namespace
 
 std::vector<Shape> route(const Placement& placement, const Rules& rules, const std::vector<std::string>& order,
-                         int max_passes, RouteStats* stats) {
+                         int max_passes, RouteStats* stats, const std::set<std::string>& pins) {
     if (max_passes < 1) throw Error("router needs at least one pass");
-    Router router(placement, rules);
+    Router router(placement, rules, pins);
     return router.run(order, max_passes, stats);
 }
 

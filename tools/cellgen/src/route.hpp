@@ -1,4 +1,5 @@
 #pragma once
+#include <set>
 #include <string>
 #include <vector>
 
@@ -12,8 +13,9 @@ struct RouteStats {
     int connections = 0;
 };
 
-// connect every net's terminals over GatPoly, Metal1 and Metal2; throws when a net cannot be finished
+// connect every net's terminals over GatPoly, Metal1 and Metal2, and give every pin some Metal1;
+// throws when a net cannot be finished
 std::vector<Shape> route(const Placement& placement, const Rules& rules, const std::vector<std::string>& order,
-                         int max_passes, RouteStats* stats = nullptr);
+                         int max_passes, RouteStats* stats = nullptr, const std::set<std::string>& pins = {});
 
 }  // namespace cellgen
