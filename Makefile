@@ -80,6 +80,7 @@ views: cells lib
 
 test: tools extract
 	cd build/cmake && ctest --output-on-failure -j $(JOBS)
+	python3 tools/soacheck/soacheck.py $(foreach c,$(CELLS),cells/$c/$c.spice)
 	python3 -m pytest -q tests
 
 pending:

@@ -1,0 +1,3 @@
+* a subcircuit that is never closed
+.subckt no_ends A X VDD VDDH VSS
+XMN0 X A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
