@@ -1,4 +1,6 @@
 import subprocess
+
+import klayout.db as db
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -53,4 +55,11 @@ def test_pin_on_a_lone_gate_gets_metal1(tmp_path):
     lef = (tmp_path / "out.lef").read_text()
     for pin in ("A", "B"):
         body = lef.split(f"PIN {pin}\n")[1].split(f"END {pin}")[0]
-        assert "LAYER Metal1" in body and "RECT" in body
+        metal = db.Region()
+        for line in body.splitlines():
+            words = line.split()
+            if words[:1] == ["RECT"]:
+                x0, y0, x1, y1 = (round(float(v) * 1000) for v in words[1:5])
+                metal.insert(db.Box(x0, y0, x1, y1))
+        # M1.d: 0.09 um2 of Metal1 at least, so a lone contact pad is not enough
+        assert metal.merged().area() >= 90000
