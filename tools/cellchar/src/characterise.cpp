@@ -40,8 +40,8 @@ Point read_point(const CornerSetup& setup, const Case& c, const Values& values, 
     point.output_rises = end > start;
     point.delay_ns = values.at("cc_delay") * 1e9;
     point.slew_ns = values.at("cc_slew") * 1e9;
-    if (!(point.delay_ns > 0) || !(point.slew_ns > 0))
-        throw Error(context + ": delay or slew is not positive");
+    // a slow control ramp can start the output before its own midpoint, so a delay may be negative
+    if (!(point.slew_ns > 0)) throw Error(context + ": the output slew is not positive");
     for (const auto& supply : setup.library.supplies) {
         if (supply.ground) continue;
         double volts = setup.corner.voltage(supply.voltage);
