@@ -2,7 +2,7 @@ PYTHON  ?= $(or $(PYTHON_EXE),python3)
 # liberty-parser is installed for python3, not for the kit tools' interpreter
 PYTHON_VIEWS ?= python3
 JOBS    ?= $(shell nproc)
-CELLS   := amvel_lsconv_1
+CELLS   := amvel_lsconv_1 amvel_lsgate_1
 RULES   := tech/sg13g2.rules
 CELLGEN := build/cmake/cellgen
 CELLCHAR := build/cmake/cellchar
@@ -32,8 +32,11 @@ tools: $(CELLGEN) $(CELLCHAR)
 $(CELLGEN) $(CELLCHAR) &: CMakeLists.txt $(wildcard tools/*/src/*) $(wildcard tests/cellgen/*) $(wildcard tests/cellchar/*)
 	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build build/cmake -j $(JOBS)
+	@touch $(CELLGEN) $(CELLCHAR)
 
-build/shapes/%.shapes build/lef/%.lef: cells/$$*/$$*.spice cells/$$*/$$*.place $(RULES) $(CELLGEN)
+COMMON := $(wildcard cells/common/*.spice)
+
+build/shapes/%.shapes build/lef/%.lef: cells/$$*/$$*.spice $(COMMON) cells/$$*/$$*.place $(RULES) $(CELLGEN)
 	@mkdir -p build/shapes build/lef
 	$(CELLGEN) --rules $(RULES) --schematic cells/$*/$*.spice --recipe cells/$*/$*.place \
 	  --shapes build/shapes/$*.shapes --lef build/lef/$*.lef
@@ -48,7 +51,7 @@ build/gds/%.gds: build/shapes/%.shapes scripts/emit_gds.py
 
 cells: $(GDS) $(LEF)
 
-build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice $(COMMON)
 	signoff extract signoff/amvel.toml $*
 
 # layout and extraction only, as a planted fault's build

@@ -14,7 +14,11 @@ class BenchError(Exception):
     pass
 
 
-def read_devices(path, subckt=None):
+def read_netlist(path, chain=()):
+    """Subcircuits of a netlist and of the files that it includes, and the names it defines itself."""
+    path = os.path.normpath(path)
+    if path in chain:
+        raise BenchError(f"the includes loop: {' -> '.join(chain + (path,))}")
     try:
         with open(path) as handle:
             raw = handle.read().splitlines()
@@ -32,40 +36,77 @@ def read_devices(path, subckt=None):
             lines.append(line)
 
     bodies = {}
+    own = []
     name = None
     for line in lines:
         words = line.split()
         keyword = words[0].lower()
-        if keyword == ".subckt":
+        if keyword in (".include", ".inc"):
+            if len(words) != 2:
+                raise BenchError(f"{path}: '{line}' does not name one file")
+            target = os.path.join(os.path.dirname(path), words[1].strip("'\""))
+            included, _ = read_netlist(target, chain + (path,))
+            for sub in included:
+                if sub in bodies:
+                    raise BenchError(f"{path}: {sub} is defined twice")
+            bodies.update(included)
+        elif keyword == ".subckt":
             if len(words) < 2:
                 raise BenchError(f"{path}: .subckt without a name")
             name = words[1].lower()
-            bodies[name] = []
+            if name in bodies:
+                raise BenchError(f"{path}: {name} is defined twice")
+            ports = [word.lower() for word in words[2:] if "=" not in word and word.lower() != "params:"]
+            bodies[name] = (ports, [])
+            own.append(name)
         elif keyword == ".ends":
             name = None
         elif name is not None:
-            bodies[name].append(words)
+            bodies[name][1].append(words)
+    return bodies, own
 
-    if subckt is None:
-        if len(bodies) != 1:
-            raise BenchError(f"{path}: {len(bodies)} subcircuits, name one")
-        subckt = next(iter(bodies))
-    subckt = subckt.lower()
-    if subckt not in bodies:
-        raise BenchError(f"{path}: no subcircuit {subckt}")
 
+def flatten(bodies, subckt, nets, prefix, path, chain, label=""):
+    """Devices of a subcircuit with those of its instances, inner nets named as ngspice names them."""
     devices = []
-    for words in bodies[subckt]:
+    for words in bodies[subckt][1]:
         if words[0].startswith("."):
             continue
         plain = [word for word in words if "=" not in word]
         model = plain[-1].lower()
-        kind = next((k for prefix, k in DEVICE_CLASSES.items() if model.startswith(prefix)), None)
+        terminals = [nets.get(net.lower(), prefix + net.lower()) for net in plain[1:-1]]
+        name = label + words[0]
+
+        if words[0][0] in "xX" and model in bodies:
+            if model in chain:
+                raise BenchError(f"{path}: {name} places {model} inside itself")
+            ports = bodies[model][0]
+            if len(terminals) != len(ports):
+                raise BenchError(f"{path}: {name} connects {len(terminals)} nets to the {len(ports)} ports of {model}")
+            inner = dict(zip(ports, terminals))
+            devices += flatten(bodies, model, inner, name.lower() + ".", path, chain + (model,), name + ".")
+            continue
+
+        kind = next((k for start, k in DEVICE_CLASSES.items() if model.startswith(start)), None)
         if kind is None:
-            raise BenchError(f"{path}: {words[0]} is a {plain[-1]}, neither an LV nor an HV MOS")
-        if len(plain) != 6:
-            raise BenchError(f"{path}: {words[0]} has {len(plain) - 2} terminals, not 4")
-        devices.append((words[0], kind, [net.lower() for net in plain[1:5]]))
+            raise BenchError(f"{path}: {name} is a {plain[-1]}, neither an LV nor an HV MOS")
+        if len(terminals) != 4:
+            raise BenchError(f"{path}: {name} has {len(terminals)} terminals, not 4")
+        devices.append((name, kind, terminals))
+    return devices
+
+
+def read_devices(path, subckt=None):
+    bodies, own = read_netlist(path)
+    if subckt is None:
+        if len(own) != 1:
+            raise BenchError(f"{path}: {len(own)} subcircuits, name one")
+        subckt = own[0]
+    subckt = subckt.lower()
+    if subckt not in bodies:
+        raise BenchError(f"{path}: no subcircuit {subckt}")
+
+    devices = flatten(bodies, subckt, {}, "", path, (subckt,))
     if not devices:
         raise BenchError(f"{path}: {subckt} holds no device")
     return devices
@@ -171,18 +212,26 @@ def held_level(time, excess, hold):
     return best
 
 
+def waveform(nets, net):
+    # signoff probes an extracted cell's inner nets under their flat names (xcore.n becomes xcore_n)
+    if net in nets:
+        return nets[net]
+    return nets.get(net.replace(".", "_"))
+
+
 def worst_pairs(devices, time, nets, supplies, hold):
     if time[-1] - time[0] < hold:
         raise BenchError(f"the run lasts {time[-1] - time[0]:.3e} s, shorter than the hold")
     results = {kind: (0.0, 0.0, None, None) for kind in supplies}
     for name, kind, terminals in devices:
-        missing = [net for net in terminals + [supplies[kind]] if net not in nets]
+        missing = [net for net in terminals + [supplies[kind]] if waveform(nets, net) is None]
         if missing:
             raise BenchError(f"no waveform for net {missing[0]} of {name}")
-        limit = nets[supplies[kind]]
+        limit = waveform(nets, supplies[kind])
         held, peak, held_at, peak_at = results[kind]
         for first, second in itertools.combinations(sorted(set(terminals)), 2):
-            excess = [abs(a - b) - top for a, b, top in zip(nets[first], nets[second], limit)]
+            levels = zip(waveform(nets, first), waveform(nets, second), limit)
+            excess = [abs(a - b) - top for a, b, top in levels]
             pair = f"{name} {first}-{second}"
             top = max(excess)
             if top > peak:

@@ -33,12 +33,30 @@ def run_folder(tmp_path):
     return tmp_path
 
 
-def run_deck(folder, deck, standin, params):
-    """Run a bench deck in folder against a stand-in cell, the way signoff feeds it parameters."""
+def inline(lines, folder):
+    """Lines with each .include read in place, relative to the file that names it, as signoff reads them."""
+    text = []
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            assert len(words) == 2, f"'{line}' does not name one file"
+            path = Path(words[1].strip("'\"").replace("$ROOT", str(ROOT)))
+            path = path if path.is_absolute() else folder / path
+            assert path.is_file(), f"{path} is missing"
+            text += inline(path.read_text().splitlines(), path.parent)
+        else:
+            text.append(line)
+    return text
+
+
+def run_deck(folder, deck, standins, params):
+    """Run a bench deck in folder against stand-in cells, the way signoff feeds it parameters."""
+    standins = [standins] if isinstance(standins, str) else standins
     lines = (ROOT / "benches" / deck).read_text().splitlines()
     settings = " ".join(f"{name}={value}" for name, value in params.items())
-    header = [lines[0], f".param {settings}", f".include {CASES / standin}"]
-    (folder / "run.sp").write_text("\n".join(header + lines[1:]) + "\n")
+    header = [f".param {settings}"] + [f".include {CASES / standin}" for standin in standins]
+    body = inline(header + lines[1:], ROOT / "benches")
+    (folder / "run.sp").write_text("\n".join([lines[0]] + body) + "\n")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return result.stdout

@@ -50,45 +50,61 @@ def test_held_excess_of_a_simulated_overshoot(run_folder):
     assert found["lv_excess_mv"] == pytest.approx(0, abs=0.01)
 
 
-def test_threshold_edges(run_folder):
-    found = figures(run_deck(run_folder, "threshold_lsconv1.sp", "bench_standin_threshold.spice", SUPPLIES))
+# the lsgate1 decks share their body with the lsconv1 ones, and the gate stand-in leaves X at half
+# VDDH unless the deck enables the cell
+CELLS = {"lsconv1": [], "lsgate1": ["bench_standin_gate.spice"]}
+BOTH = pytest.mark.parametrize("cell", CELLS)
+
+
+def shared(folder, bench, cell, standin, params):
+    return run_deck(folder, f"{bench}_{cell}.sp", [standin] + CELLS[cell], params)
+
+
+@BOTH
+def test_threshold_edges(run_folder, cell):
+    found = figures(shared(run_folder, "threshold", cell, "bench_standin_threshold.spice", SUPPLIES))
     assert found["rise_frac"] == pytest.approx(0.7 / 1.2, abs=0.003)
     assert found["fall_frac"] == pytest.approx(0.5 / 1.2, abs=0.003)
 
 
-def flip(folder, trip):
+def flip(folder, trip, cell="lsconv1"):
     params = {**SUPPLIES, "vddh": 3.6, "standin_trip": trip}
-    return run_deck(folder, "flip_lsconv1.sp", "bench_standin_flip.spice", params)
+    return shared(folder, "flip", cell, "bench_standin_flip.spice", params)
 
 
-def test_flip_finds_lowest_supply(run_folder):
+@BOTH
+def test_flip_finds_lowest_supply(run_folder, cell):
     # X reaches 90% of VDDH once A is ln(9)/200 above the trip level
-    found = figures(flip(run_folder, 0.7))
+    found = figures(flip(run_folder, 0.7, cell))
     assert found["vdd_min_v"] == pytest.approx(0.7 + math.log(9) / 200, abs=0.5e-3)
     assert found["vdd_min_v"] >= 0.7 + math.log(9) / 200
 
 
-def test_flip_passing_at_the_floor_reports_the_floor(run_folder):
-    assert figures(flip(run_folder, 0.1))["vdd_min_v"] == pytest.approx(0.3)
+@BOTH
+def test_flip_passing_at_the_floor_reports_the_floor(run_folder, cell):
+    assert figures(flip(run_folder, 0.1, cell))["vdd_min_v"] == pytest.approx(0.3)
 
 
-def test_flip_failing_at_the_top_prints_no_figure(run_folder):
-    output = flip(run_folder, 1.6)
+@BOTH
+def test_flip_failing_at_the_top_prints_no_figure(run_folder, cell):
+    output = flip(run_folder, 1.6, cell)
     assert "vdd_min_v" not in figures(output)
     assert "misses an edge" in output
 
 
+@BOTH
 @pytest.mark.parametrize("joined", [0, 1], ids=["rise slower", "fall slower"])
-def test_speed_reports_the_slower_edge(run_folder, joined):
+def test_speed_reports_the_slower_edge(run_folder, cell, joined):
     params = {**SUPPLIES, "standin_early": "300p", "standin_late": "500p", "standin_or": joined}
-    found = figures(run_deck(run_folder, "speed_lsconv1.sp", "bench_standin_speed.spice", params))
+    found = figures(shared(run_folder, "speed", cell, "bench_standin_speed.spice", params))
     slow, fast = (found["tp_rise"], found["tp_fall"]) if joined == 0 else (found["tp_fall"], found["tp_rise"])
     assert slow == pytest.approx(500e-12, abs=2e-12)
     assert fast == pytest.approx(300e-12, abs=2e-12)
     assert found["tp_max_ps"] == pytest.approx(500, abs=2)
 
 
-def test_speed_without_an_output_edge_prints_no_figure(run_folder):
+@BOTH
+def test_speed_without_an_output_edge_prints_no_figure(run_folder, cell):
     params = {**SUPPLIES, "standin_trip": 5}
-    found = figures(run_deck(run_folder, "speed_lsconv1.sp", "bench_standin_flip.spice", params))
+    found = figures(shared(run_folder, "speed", cell, "bench_standin_flip.spice", params))
     assert "tp_max_ps" not in found

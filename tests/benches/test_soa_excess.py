@@ -49,6 +49,30 @@ def test_lv_device_judged_against_vdd():
 
 
 @pytest.mark.parametrize(
+    "waves, device",
+    [("bench_soa_nested_inner.txt", "Xhalf.XMN1"), ("bench_soa_nested_outer.txt", "XMN2")],
+    ids=["inner device greater", "outer device greater"],
+)
+def test_devices_of_an_included_instance(waves, device):
+    result = run_soa(CASES / "bench_soa_nested.spice", "--waves", CASES / waves)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["hv_excess_mv"] == pytest.approx(90, abs=0.01)
+    assert f"hv held excess on {device} " in result.stdout
+
+
+def test_instance_port_takes_the_net_of_the_level_above():
+    # Y of the instance is OUT above it, the only net raised here
+    found = measure("bench_soa_nested.spice", "bench_soa_nested_port.txt")
+    assert found["hv_excess_mv"] == pytest.approx(110, abs=0.01)
+
+
+def test_inner_net_under_its_extracted_name():
+    found = measure("bench_soa_nested.spice", "bench_soa_nested_flat.txt")
+    assert found["hv_excess_mv"] == pytest.approx(90, abs=0.01)
+
+
+@pytest.mark.parametrize(
     "netlist, waves",
     [
         ("bench_soa_hv.spice", "bench_soa_absent.txt"),
@@ -57,8 +81,16 @@ def test_lv_device_judged_against_vdd():
         ("bench_soa_pair.spice", "bench_soa_spike.txt"),
         ("bench_soa_resistor.spice", "bench_soa_spike.txt"),
         ("bench_soa_hv.spice", "bench_soa_short.txt"),
+        ("bench_soa_nested_missing.spice", "bench_soa_nested_inner.txt"),
+        ("bench_soa_nested_loop.spice", "bench_soa_nested_inner.txt"),
+        ("bench_soa_nested_ports.spice", "bench_soa_nested_inner.txt"),
+        ("bench_soa_nested_inside.spice", "bench_soa_nested_inner.txt"),
+        ("bench_soa_nested.spice", "bench_soa_held_60mv.txt"),
     ],
-    ids=["missing waves", "missing netlist", "garbled line", "missing net", "unknown device", "short run"],
+    ids=[
+        "missing waves", "missing netlist", "garbled line", "missing net", "unknown device", "short run",
+        "missing include", "include loop", "instance port count", "instance inside itself", "missing inner net",
+    ],
 )
 def test_unreadable_input_fails(netlist, waves):
     result = run_soa(CASES / netlist, "--waves", CASES / waves)

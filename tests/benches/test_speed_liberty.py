@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from conftest import CASES, ROOT, figures
+from conftest import CASES, ROOT, figures, inline
 
 LIBERTY = ROOT / "lib" / "amvel_sg13g2_typ.lib"
 EXTRACTED = ROOT / "build" / "extracted" / "amvel_lsconv_1.spice"
@@ -51,7 +51,7 @@ def interpolate(slews, loads, values, slew, load):
 
 def bench_slew_ns():
     # the bench gives its edge from 0 to 100 %, Liberty from 20 % to 80 % of the same ramp
-    deck = (ROOT / "benches" / "speed_lsconv1.sp").read_text()
+    deck = "\n".join(inline((ROOT / "benches" / "speed_lsconv1.sp").read_text().splitlines(), ROOT / "benches"))
     edge = re.search(r"^\.param edge=([\d.]+)p", deck, re.M)
     assert edge, "the speed bench gives no edge"
     return float(edge.group(1)) * 0.6 / 1000

@@ -22,7 +22,10 @@ LOAD = "total_output_net_capacitance"
 ARROWS = {"+=>": "positive_unate", "-=>": "negative_unate", "=>": "non_unate"}
 
 # the input that toggles and the level of every other input in the simulation
-BENCHES = {"amvel_lsconv_1": ("A", "X", {})}
+BENCHES = {
+    "amvel_lsconv_1": ("A", "X", {}),
+    "amvel_lsgate_1": ("A", "X", {"EN": 0, "ENB": 1, "EN_MUX": 0}),
+}
 
 PATH = re.compile(
     r"(?:if\s*\((?P<test>.*)\)\s*|(?P<ifnone>ifnone)\s+)?"

@@ -1,0 +1,77 @@
+truth_lsgate1: amvel_lsgate_1 truth table, settled supply current and device voltages
+
+* 100 ps from 20% to 80%, so 167 ps rail to rail
+.param edge=166.67p
+
+* enabled with both edges of A, gated with both edges of A, enabled again with A low, then the
+* high-impedance row from 280 ns with A toggling at 100 MHz
+vvdd vdd 0 {vdd}
+vvddh vddh 0 {vddh}
+vvss vss 0 0
+va a 0 pwl(0 0 40n 0 {40n+edge} {vdd} 80n {vdd} {80n+edge} 0 160n 0 {160n+edge} {vdd} 200n {vdd} {200n+edge} 0
++ 282n 0 {282n+edge} {vdd} 287n {vdd} {287n+edge} 0 292n 0 {292n+edge} {vdd} 300n {vdd})
+ven en 0 pwl(0 0 120n 0 {120n+edge} {vddh} 240n {vddh} {240n+edge} 0 280n 0 {280n+edge} {vddh} 300n {vddh})
+venb enb 0 pwl(0 {vddh} 120n {vddh} {120n+edge} 0 240n 0 {240n+edge} {vddh} 280n {vddh} {280n+edge} 0 300n 0)
+ven_mux en_mux 0 pwl(0 0 120n 0 {120n+edge} {vddh} 240n {vddh} {240n+edge} 0 300n 0)
+xdut a en enb en_mux x vdd vddh vss amvel_lsgate_1
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p 300n 0 20p
+
+* enabled: X follows A
+meas tran x_start find v(x) at=39n
+meas tran x_high find v(x) at=79n
+meas tran x_low find v(x) at=119n
+
+* gated: X stays high through each edge of A
+meas tran x_gated min v(x) from=149n to=160n
+meas tran x_gated_rise min v(x) from=160n to=200n
+meas tran x_gated_fall min v(x) from=200n to=240n
+
+* enabled again, which leaves NODE_B high for the next row
+meas tran x_back find v(x) at=279n
+
+* high impedance: X must hold its level from the entry to the end of the run
+meas tran x_held max v(x) from=280n to=300n
+
+* Every current is averaged, because trapezoidal ringing leaves microamps on the instantaneous
+* supply current. The high-impedance row is not held past 20 ns, so its window is the last 5 ns,
+* which start 3 ns after the last edge of A.
+meas tran idd_start avg i(vvdd) from=29n to=39n
+meas tran idd_high avg i(vvdd) from=69n to=79n
+meas tran idd_low avg i(vvdd) from=109n to=119n
+meas tran idd_gated avg i(vvdd) from=149n to=159n
+meas tran idd_gated_rise avg i(vvdd) from=189n to=199n
+meas tran idd_gated_fall avg i(vvdd) from=229n to=239n
+meas tran idd_back avg i(vvdd) from=269n to=279n
+meas tran idd_held avg i(vvdd) from=295n to=300n
+meas tran iddh_start avg i(vvddh) from=29n to=39n
+meas tran iddh_high avg i(vvddh) from=69n to=79n
+meas tran iddh_low avg i(vvddh) from=109n to=119n
+meas tran iddh_gated avg i(vvddh) from=149n to=159n
+meas tran iddh_gated_rise avg i(vvddh) from=189n to=199n
+meas tran iddh_gated_fall avg i(vvddh) from=229n to=239n
+meas tran iddh_back avg i(vvddh) from=269n to=279n
+meas tran iddh_held avg i(vvddh) from=295n to=300n
+
+let rail = vddh[0]
+let wrong_enabled = (x_start gt 0.1 * rail) + (x_high lt 0.9 * rail) + (x_low gt 0.1 * rail) + (x_back gt 0.1 * rail)
+let wrong_gated = (x_gated lt 0.9 * rail) + (x_gated_rise lt 0.9 * rail) + (x_gated_fall lt 0.9 * rail)
+let wrong_held = x_held gt 0.1 * rail
+let hungry_start = (abs(idd_start) gt 1e-6) or (abs(iddh_start) gt 1e-6)
+let hungry_high = (abs(idd_high) gt 1e-6) or (abs(iddh_high) gt 1e-6)
+let hungry_low = (abs(idd_low) gt 1e-6) or (abs(iddh_low) gt 1e-6)
+let hungry_gated = (abs(idd_gated) gt 1e-6) or (abs(iddh_gated) gt 1e-6)
+let hungry_gated_rise = (abs(idd_gated_rise) gt 1e-6) or (abs(iddh_gated_rise) gt 1e-6)
+let hungry_gated_fall = (abs(idd_gated_fall) gt 1e-6) or (abs(iddh_gated_fall) gt 1e-6)
+let hungry_back = (abs(idd_back) gt 1e-6) or (abs(iddh_back) gt 1e-6)
+let hungry_held = (abs(idd_held) gt 1e-6) or (abs(iddh_held) gt 1e-6)
+let hungry = hungry_start + hungry_high + hungry_low + hungry_gated + hungry_gated_rise + hungry_gated_fall + hungry_back + hungry_held
+let mismatches = wrong_enabled + wrong_gated + wrong_held + hungry
+print mismatches
+
+wrdata soa_waves.txt v(a) v(en) v(enb) v(en_mux) v(x) v(vdd) v(vddh) v(vss) v(xdut.node_b) v(xdut.xcore.inv_out) v(xdut.xcore.node_a) v(xdut.xcore.na) v(xdut.xcore.nb) v(xdut.xcore.pa) v(xdut.nk)
+.endc
+.end

@@ -1,0 +1,111 @@
+import os
+
+import pytest
+
+from conftest import ROOT, figures, run_deck, run_soa
+
+SUPPLIES = {"vdd": 1.2, "vddh": 3.3}
+TRUTH = {
+    "standin_low": 0,
+    "standin_high": 1,
+    "standin_sense": 1,
+    "standin_gating": 1,
+    "standin_droop": 0,
+    "standin_leak_ohm": "1e12",
+    "standin_core_leak_ohm": "1e12",
+    "standin_floating_amp": 0,
+    "standin_overshoot": 0,
+}
+GATED = {"standin_iddh": 0, "standin_edge_charge": 0, "standin_couple": "1f"}
+
+
+def truth(folder, **changes):
+    params = {**SUPPLIES, **TRUTH, **changes}
+    return figures(run_deck(folder, "truth_lsgate1.sp", "bench_standin_gate_truth.spice", params))
+
+
+def gated(folder, **changes):
+    params = {**SUPPLIES, **GATED, **changes}
+    return figures(run_deck(folder, "gated_lsgate1.sp", "bench_standin_gated.spice", params))
+
+
+def test_truth_clean_cell(run_folder):
+    assert truth(run_folder)["mismatches"] == 0
+
+
+# eight settled states: four enabled, three gated and the high-impedance row
+@pytest.mark.parametrize("current, expected", [(0.9e-6, 0), (1.1e-6, 8)])
+def test_truth_settled_vddh_current(run_folder, current, expected):
+    found = truth(run_folder, standin_leak_ohm=SUPPLIES["vddh"] / current)
+    assert found["mismatches"] == expected
+
+
+@pytest.mark.parametrize("current, expected", [(0.9e-6, 0), (1.1e-6, 8)])
+def test_truth_settled_vdd_current(run_folder, current, expected):
+    found = truth(run_folder, standin_core_leak_ohm=SUPPLIES["vdd"] / current)
+    assert found["mismatches"] == expected
+
+
+@pytest.mark.parametrize("current, expected", [(0.9e-6, 0), (1.1e-6, 1)])
+def test_truth_current_in_the_high_impedance_row(run_folder, current, expected):
+    assert truth(run_folder, standin_floating_amp=current)["mismatches"] == expected
+
+
+@pytest.mark.parametrize("high, expected", [(0.91, 0), (0.89, 4)])
+def test_truth_high_level(run_folder, high, expected):
+    # X is high after the rise when enabled, and in all three gated states
+    assert truth(run_folder, standin_high=high)["mismatches"] == expected
+
+
+@pytest.mark.parametrize("low, expected", [(0.09, 0), (0.11, 4)])
+def test_truth_low_level(run_folder, low, expected):
+    # three enabled states, and X as it enters the high-impedance row
+    assert truth(run_folder, standin_low=low)["mismatches"] == expected
+
+
+def test_truth_inverted_cell(run_folder):
+    assert truth(run_folder, standin_sense=-1)["mismatches"] == 5
+
+
+def test_truth_cell_that_ignores_the_gate(run_folder):
+    # X follows A in the gated row, so it is low before the rise of A and after its fall, and the
+    # state across the rise starts low as well
+    assert truth(run_folder, standin_gating=0)["mismatches"] == 3
+
+
+@pytest.mark.parametrize("droop, expected", [(0.09, 0), (0.11, 1)])
+def test_truth_droop_in_the_high_impedance_row(run_folder, droop, expected):
+    # the stand-in reaches its full droop 19 ns into the row, so the whole 20 ns must be watched
+    found = truth(run_folder, standin_droop=droop)
+    assert found["x_held"] == pytest.approx(droop * SUPPLIES["vddh"], rel=1e-3)
+    assert found["mismatches"] == expected
+
+
+def test_held_excess_of_a_simulated_overshoot(run_folder):
+    # NODE_A climbs 300 mV over VDDH in 2 ns and falls back in 4 ns, so it spends 1 ns above
+    # 300 * (1 - 1/6) = 250 mV. The real schematic names the devices, so every net that they
+    # reach must be in the waves.
+    truth(run_folder, standin_overshoot=0.3)
+    schematic = ROOT / "cells" / "amvel_lsgate_1" / "amvel_lsgate_1.spice"
+    result = run_soa(schematic, env=dict(os.environ, SIGNOFF_DIR=str(run_folder)))
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["hv_excess_mv"] == pytest.approx(250, abs=1)
+    assert found["hv_peak_mv"] == pytest.approx(300, abs=1)
+    assert found["lv_excess_mv"] == pytest.approx(0, abs=0.01)
+
+
+@pytest.mark.parametrize("current", [0.9e-6, 1.1e-6, -0.9e-6], ids=["under", "over", "fed back"])
+def test_gated_current_is_the_mean(run_folder, current):
+    found = gated(run_folder, standin_iddh=current)
+    assert found["iddh_na"] == pytest.approx(abs(current) * 1e9, abs=0.5)
+
+
+def test_gated_charge_on_every_edge(run_folder):
+    # two edges of A a period at 100 MHz, 1 fC each, give 200 nA
+    assert gated(run_folder, standin_edge_charge="1f")["iddh_na"] == pytest.approx(200, abs=0.5)
+
+
+def test_gated_capacitance_cancels_over_whole_periods(run_folder):
+    # 1 pF on A moves 1.2 pC on each edge, 15 uA over the window for one edge too many
+    assert gated(run_folder, standin_couple="1p")["iddh_na"] == pytest.approx(0, abs=0.5)
