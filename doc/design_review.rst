@@ -43,7 +43,8 @@ First review
      - ``truth_lsconv1`` on the extracted amvel_lsconv_1 in ``signoff run``: at the fast
        corner hv_peak_mv = 411 while hv_excess_mv = 0. Unit cases in
        tests/benches/test_soa_excess.py: a 100 ps spike of 400 mV gives 0, a held 60 mV is
-       reported as 60. amvel_lsgate_1 follows in build step 3.
+       reported as 60. ``truth_lsgate1`` in the same run: hv_excess_mv at most 5.7 against a
+       raw peak of 588 mV (doc/cells/amvel_lsgate_1.rst).
    * - 4
      - Reversing the T3 to T5 ratio moves the flip voltage the good way and only slows the
        fall, so neither the flip nor the speed row catches the planted fault.
@@ -51,8 +52,9 @@ First review
      - The catch is the arcs check of amvel_lsgate_1, with the speed row at slow where the
        patched copy misses it. T3 gets about half the W/L of T5. Each catch is confirmed with
        ``signoff sim`` before its ``[[fault]]`` entry is written.
-     - Faults check in ``signoff run`` (build step 3; pending as
-       ``plan:fault:pullup_ratio_reversed``).
+     - Faults check in ``signoff run``: entries pullup_ratio_reversed (arcs, the A to X fall
+       at slow 1887 ps against 1213 ps in the table) and pullup_ratio_reversed_speed (1845 ps
+       at slow against the 1500 ps row).
    * - 5
      - CI took longer than the hard limit on 2 cores.
      - blocker
@@ -74,14 +76,17 @@ First review
      - major
      - The row is checked as held for 20 ns with A toggling and with the settled supply
        current under 1 uA.
-     - ``truth_lsgate1`` at fast (build step 3).
+     - ``truth_lsgate1`` at every corner, fast included: X held within 10 % of its rail for
+       the 20 ns, with the settled supply current under 1 uA. A keeper now holds a high
+       NODE_B at VDDH in this row (doc/cells/amvel_lsgate_1.rst).
    * - 8
      - With EN swapped for EN_MUX in the mux, X stays within 10 % of a rail while 124 to
        199 uA flows from VDDH, so the logic check can pass.
      - major
      - Every truth bench counts a row with more than 1 uA of settled supply current as a
        mismatch (``truth_lsconv1`` already does).
-     - Faults check with ``fails = "spec:lsmux2_truth"`` (build steps 3 and 4).
+     - Faults check entry en_mux_swapped with ``fails = "spec:lsgate1_truth"`` (one mismatch
+       at every corner); ``spec:lsmux2_truth`` follows with the mux in build step 4.
    * - 9
      - The shared NODE_B of the mux takes the slow-corner delay past 1500 ps once 2 to 3 fF
        of wiring is added.
@@ -96,8 +101,8 @@ First review
      - major
      - Every fault's build is ``make extract``, which regenerates layout and extraction and
        keeps the committed Liberty.
-     - Faults check time in report.json and each fault's build log (build step 3). The
-       ``extract`` target exists from this step on.
+     - Every ``[[fault]]`` has ``build = "make extract"``; the faults check of ``signoff
+       run`` took 57 s for its three entries.
    * - 11
      - Rows of amvel_lsbidir_1, the tie and fill leak rows and the clamps' powerdown current
        had no bench or cell, so SIGNOFF PASS could not be reached.

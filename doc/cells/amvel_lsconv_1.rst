@@ -143,16 +143,16 @@ From ``signoff run signoff/amvel.toml`` on the netlist that ``signoff extract`` 
      - 0.801
      - 0.639
    * - lsconv1_rise_threshold (of VDD)
-     - 0.609
+     - 0.610
      - 0.666
      - 0.522
-     - 0.739
+     - 0.740
      - 0.564
    * - lsconv1_fall_threshold (of VDD)
      - 0.495
-     - 0.490
+     - 0.489
      - 0.501
-     - 0.522
+     - 0.521
      - 0.466
    * - lsconv1_soa_lv held excess (mV)
      - 0.065
@@ -161,7 +161,7 @@ From ``signoff run signoff/amvel.toml`` on the netlist that ``signoff extract`` 
      - 0.006
      - 0.220
 
-At skew_sf with 30 mismatch samples: flip 0.815 V, rising threshold 0.753 and falling
+At skew_sf with 30 mismatch samples: flip 0.815 V, rising threshold 0.754 and falling
 threshold 0.499 of VDD (mean plus or minus 3 sigma). The truth and soa_hv rows are 0 at
 every corner; the raw HV peak over VDDH is 411 mV at fast and is not held for 1 ns. The
 600 ps stretch row is missed at typ, slow and skew_fs.
@@ -286,17 +286,17 @@ with X high, because the latch keeps its state from one sweep point to the next.
      - Rising
      - Falling
    * - threshold bench, 2 us ramp
-     - 0.7391
-     - 0.5220
+     - 0.7404
+     - 0.5210
    * - DC sweep of A
      - 0.5998
      - 0.5257
 
-On the rising edge the two readings differ by 0.139 of VDD (150 mV). In the DC sweep, once
+On the rising edge the two readings differ by 0.141 of VDD (152 mV). In the DC sweep, once
 AN has fallen and XMN2 is off, leakage through XMP2 lifts N2 to 1.35 V just before X
 switches, which weakens XMP1. On the ramp there is no time for this. N2 is instead coupled
 below VSS as AN falls and N1 sags, down to -0.208 V at A = 0.773 V (2.431 us into
 threshold_lsconv1_ramp.sp, which repeats the bench's readings), so XMN1 needs a higher A to
-pull N1 down. On the falling edge both latch nodes stay driven, and the ramp reads only 4 mV
+pull N1 down. On the falling edge both latch nodes stay driven, and the ramp reads only 5 mV
 below the DC sweep. The 2 us ramp reading is the figure the specification counts. The test
 holds the rising gap between 0.09 and 0.18 of VDD and the falling one within 0.01 of VDD.

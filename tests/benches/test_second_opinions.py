@@ -15,7 +15,7 @@ WITHIN = 20e-9
 MARGIN = 0.02
 SWEEP = [round(0.5 + 0.05 * step, 2) for step in range(17)]
 
-# ramp reading less DC reading at skew_sf, in VDD, was 0.139 rising and -0.004 falling. The rising
+# ramp reading less DC reading at skew_sf, in VDD, was 0.141 rising and -0.005 falling. The rising
 # band is a third either side, so a halved or doubled gap (0.07, 0.28) or DC edges read the wrong
 # way round (0.21) fall outside it. The falling bound is under a tenth of the 0.21 between edges.
 RISE_GAP = (0.09, 0.18)

@@ -1,0 +1,312 @@
+amvel_lsgate_1
+==============
+
+amvel_lsgate_1 is the gated, contention-reduced translator of the reference paper on the
+gated level translator (section III, Fig. 2, Table I), sized for SG13G2. X follows A while
+the cell is enabled and is held at 1 while it is gated. A is in the VDD domain; EN, ENB,
+EN_MUX and X are in the VDDH domain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - EN
+     - ENB
+     - EN_MUX
+     - X
+   * - 0
+     - 1
+     - 0
+     - A (enabled)
+   * - 1
+     - 0
+     - 1
+     - 1 (gated)
+   * - 1
+     - 0
+     - 0
+     - not allowed: NODE_B floats
+
+The Liberty function is ``(A & !EN) | EN_MUX`` with ``legal = "(EN ^ ENB) & !(EN ^ EN_MUX)"``.
+The Verilog model drives X to x in any other control state, so in simulation the output
+event follows the control that arrives last.
+
+Circuit
+-------
+
+The gated core (cells/common/amvel_gated_core.spice) is shared with the later mux, x4,
+three-state and clamp cells. Its device names follow Fig. 2 of the paper. The input
+inverter makes INV_OUT from A on the core supply. T4 over the footer T10 pulls NODE_A down
+while A is low, T7 over the footer T8 pulls NODE_B down while A is high, and the
+cross-coupled pull-ups are the weak T3 under the header T1 and the stronger T5. T2 lifts
+NODE_A towards VDD less a threshold when A rises. While gated, T6 parks NODE_A at VDDH so
+that T5 is off, and T9 pulls NODE_B low. The output inverter drives X from NODE_B.
+
+Two groups of devices are this library's own and not in the paper:
+
+* T11 (gate INV_OUT) holds NB, between T7 and T8, at VSS while A is low. Without it the
+  falling ENB couples NB about 0.24 V below VSS on entering the high-impedance row, and T7
+  then holds 330 mV more than VDDH across it until A next rises.
+* The keeper XMK1 (gate ENB) over XMK2 (gate X) holds a high NODE_B at VDDH while ENB is low.
+  In the high-impedance row NODE_B floats, and the rising NODE_A (through T5) and each rising
+  edge of A (through T7) push it 80 mV to 180 mV above VDDH, which T9 and the output NMOS
+  then hold across them. The keeper is off whenever the cell is enabled, so it costs nothing
+  in delay, flip voltage or threshold. While gated it is off because X is high.
+
+Both were found with the truth bench on the schematic and its post script, which names the
+device and terminal pair of the held excess: T7 (NODE_B to NB) at 320 mV, then T7 and the
+output NMOS (NODE_B to VSS) at 150 mV to 250 mV with T11 alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Model
+     - W/L (um)
+     - Fingers
+   * - XMI0, XMI1 (input inverter)
+     - sg13_lv_nmos, sg13_lv_pmos
+     - 1.0/0.13, 1.6/0.13
+     - 2, 2
+   * - T2
+     - sg13_hv_nmos
+     - 0.3/0.45
+     - 1
+   * - T4 over T10
+     - sg13_hv_nmos
+     - 5.0/0.45 over 2.2/0.45
+     - 2, 1
+   * - T7 over T8
+     - sg13_hv_nmos
+     - 8.1/0.45 over 2.7/0.45
+     - 3, 1
+   * - T9, T11
+     - sg13_hv_nmos
+     - 0.3/0.45, 1.0/0.45
+     - 1
+   * - T1
+     - sg13_hv_pmos
+     - 0.5/0.4
+     - 1
+   * - T3, T5
+     - sg13_hv_pmos
+     - 0.3/0.8, 0.3/0.4
+     - 1
+   * - T6
+     - sg13_hv_pmos
+     - 0.3/0.4
+     - 1
+   * - XMN3, XMP3 (output inverter)
+     - sg13_hv_nmos, sg13_hv_pmos
+     - 2.0/0.45, 1.0/0.4
+     - 1
+   * - XMK1 over XMK2 (keeper)
+     - sg13_hv_pmos
+     - 1.0/0.6 each
+     - 1
+
+T3 has half the W/L of T5, as the paper asks. The starting point was the schematic study of
+the plan. T5 was then narrowed from 0.4 um to 0.3 um: at skew_sf this lowered the rising
+threshold by 0.031 of VDD and the flip voltage by 33 mV on the schematic, for 117 ps more
+at slow (``signoff sim signoff/amvel.toml speed_lsgate1 flip_lsgate1 threshold_lsgate1
+--schematic --corner slow,skew_sf --samples 0``). With the wider T5 the rising threshold
+with mismatch at skew_sf was 0.7998 after extraction, too close to its limit of 0.8. T2 at
+0.3, 1.0 and 2.0 um moved the threshold by less than 0.003 of VDD. T8 is one finger of
+2.7 um, which shortened the diffusion row by three sites against two fingers of 1.6 um.
+
+Layout
+------
+
+cellgen draws the inverter at the left edge, all eleven HV NMOS fingers in the lower row
+with their gate contacts above the diffusion, and the seven HV PMOS in the VDDH island of
+the upper row. The shared core is drawn flat, with its devices and inner nets named
+``Xcore/...``. The cell is 35 sites, 16.80 um by 7.56 um, 127.0 um2 (the
+amvel_lsgate_1.area_um2 figure of ``signoff run``), against 87.1 um2 for amvel_lsconv_1 and
+the goal of 95.2 um2. The goal is missed and stands in signoff/pending. The width is set by
+the HV NMOS row and its NW.d1 clearance to the right-edge well stub. In an earlier variant
+with a 0.3 um T11 and 0.6 um keeper devices, the VDDH island of seven PMOS with its NW.b1
+clearances on both sides set the width at 34 sites (cellgen's summary line in ``make
+cells``). A cell under the goal therefore needs both fewer devices in the island and HV NMOS
+placed beside it in the upper row, which cellgen cannot do yet.
+
+Extracted figures
+-----------------
+
+From ``signoff run signoff/amvel.toml`` on the netlist that ``signoff extract`` writes. The
+figures of amvel_lsconv_1 come from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Cell
+     - typ
+     - slow
+     - fast
+     - skew_sf
+     - skew_fs
+   * - speed (ps)
+     - amvel_lsgate_1
+     - 666.4
+     - 1139.7
+     - 444.9
+     - 631.5
+     - 945.7
+   * - 
+     - amvel_lsconv_1
+     - 682.0
+     - 1188.2
+     - 435.1
+     - 596.7
+     - 1017.5
+   * - flip at VDDH = 3.6 V (V)
+     - amvel_lsgate_1
+     - 0.766
+     - 0.768
+     - 0.719
+     - 0.826
+     - 0.666
+   * - 
+     - amvel_lsconv_1
+     - 0.741
+     - 0.745
+     - 0.693
+     - 0.801
+     - 0.639
+   * - rising threshold (of VDD)
+     - amvel_lsgate_1
+     - 0.631
+     - 0.685
+     - 0.547
+     - 0.764
+     - 0.588
+   * - 
+     - amvel_lsconv_1
+     - 0.610
+     - 0.666
+     - 0.522
+     - 0.740
+     - 0.564
+   * - falling threshold (of VDD)
+     - amvel_lsgate_1
+     - 0.500
+     - 0.497
+     - 0.505
+     - 0.526
+     - 0.472
+   * - 
+     - amvel_lsconv_1
+     - 0.495
+     - 0.489
+     - 0.501
+     - 0.521
+     - 0.466
+   * - hv_excess_mv held (mV)
+     - amvel_lsgate_1
+     - 1.4
+     - 5.7
+     - 0.2
+     - 0.3
+     - 4.7
+   * - gated iddh_na (nA)
+     - amvel_lsgate_1
+     - 0.070
+     - 0.012
+     - 0.082
+     - 0.067
+     - 0.193
+
+The truth row has no mismatch at any corner, and lv_excess_mv is under 1 mV. With 30
+mismatch samples at skew_sf the flip voltage is 0.836 V and the rising and falling
+thresholds 0.774 and 0.507 of VDD (mean plus or minus 3 sigma), against 0.815 V, 0.754 and
+0.499 for amvel_lsconv_1.
+
+The three figures the library is judged on:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - amvel_lsgate_1
+     - amvel_lsconv_1
+     - Library aim
+   * - flip at skew_sf with mismatch (V)
+     - 0.836
+     - 0.815
+     - 0.90
+   * - delay at skew_sf (ps)
+     - 631.5
+     - 596.7
+     - 800 at the worst corner
+   * - area (um2)
+     - 127.0
+     - 87.1
+     - 75
+
+The gated cell is 4 % faster than the conventional one at slow, its worst corner, and 6 %
+slower at skew_sf. It flips 25 mV higher at skew_sf, 21 mV with mismatch. Its worst-corner delay of 1140 ps misses
+the library's aim of 800 ps, and the 600 ps stretch row is missed at every corner but fast.
+The paper's gains came from a rising edge set by the contention at NODE_A. Here the slow
+corner's falling edge, set by the weak T5 charging NODE_B against the T7 drain, is the
+worst for both cells, and T5 cannot be made stronger without losing the threshold row at
+skew_sf.
+
+Liberty
+-------
+
+cellchar writes one timing group from each of A, EN, ENB and EN_MUX. The three controls are
+one legal group, switched together once, and the same tables stand under each of them. At
+96.6 ps and 10 fF (the typ library, which the Verilog specify block follows):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Sense
+     - cell_rise (ps)
+     - cell_fall (ps)
+   * - A to X
+     - positive_unate
+     - 396.8
+     - 666.6
+   * - EN, EN_MUX to X
+     - positive_unate
+     - 696.1
+     - 556.0
+   * - ENB to X
+     - negative_unate
+     - 696.1
+     - 556.0
+
+Pin capacitance at typ is 24.9 fF on A, 15.7 fF on ENB, 1.2 fF on EN_MUX and 0.8 fF on EN.
+The cell carries the level-shifter attributes and, for the enable, ``is_isolation_cell``
+with ``isolation_cell_enable_pin`` on the three controls, which is what OpenSTA reads of
+an enable level shifter, and ``level_shifter_enable_pin``.
+
+signoff's arcs check notes that it does not simulate the control arcs and the control pin
+capacitances of this cell. ``python3 -m pytest -q -rP tests/benches/test_control_arc_liberty.py``
+sets the group switch against a plain transient of the extracted netlist at typ, 96.6 ps and
+10 fF: 556.0 ps falling and 696.1 ps rising in both, for each of the three pins. The control
+pin capacitances are not compared with a second simulation.
+
+tests/tools/test_control_arcs.py runs OpenSTA on a netlist in which ENB (then EN, then
+EN_MUX) arrives 2 ns after the other controls, and the arrival at X follows the late pin.
+It also runs Icarus Verilog with specify delays on both arrival orders of EN and ENB: X
+stays high or unknown until the later control, and falls 0.556 ns after it.
+
+Planted faults
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Caught by
+     - Seen with ``signoff`` on a patched copy after ``make extract``
+   * - tests/faults/pullup_ratio_reversed.patch
+     - arcs; spec row lsgate1_speed
+     - A to X fall 1887 ps against 1213 ps in the table at slow (329 ps, 10 fF); speed row
+       1845 ps at slow
+   * - tests/faults/en_mux_swapped.patch
+     - spec row lsgate1_truth
+     - one mismatch at every corner: in the high-impedance row T9 now sees EN and pulls
+       NODE_B down, so X rises

@@ -5,7 +5,8 @@ Amvel is a library of 1.2 V to 3.3 V interface cells for IHP SG13G2. The cells a
 | Cell | Function | State |
 |---|---|---|
 | amvel_lsconv_1 | X = A, conventional cross-coupled up-shifter | layout, LEF, Liberty at five corners, Verilog, benches |
-| amvel_lsgate_1, amvel_lsmux2_1, amvel_lsgate_4, amvel_lsgatez_1, amvel_lsdown_1, amvel_isolo_1, amvel_isohi_1, amvel_tapdh, amvel_filldh_1/_2/_4, amvel_lsbidir_1 | see doc/design_review.rst and signoff/pending | not built yet |
+| amvel_lsgate_1 | X = A while EN = 0, ENB = 1, EN_MUX = 0; X = 1 while EN = 1, ENB = 0, EN_MUX = 1 | layout, LEF, Liberty at five corners, Verilog, benches, planted faults; area goal missed |
+| amvel_lsmux2_1, amvel_lsgate_4, amvel_lsgatez_1, amvel_lsdown_1, amvel_isolo_1, amvel_isohi_1, amvel_tapdh, amvel_filldh_1/_2/_4, amvel_lsbidir_1 | see doc/design_review.rst and signoff/pending | not built yet |
 
 ## Use
 
@@ -50,7 +51,8 @@ The specification is signoff/amvel.limits.toml. It is a locked copy and is never
 
 | Path | Contents |
 |---|---|
-| cells/NAME/ | schematic (NAME.spice), placement recipe (NAME.place) and the cell's notes |
+| cells/NAME/ | schematic (NAME.spice), placement recipe (NAME.place), characterisation description (NAME.char.toml) and functional model (NAME.v) |
+| cells/common/ | subcircuits that several cells include, such as the gated core |
 | tech/sg13g2.rules | every layout value cellgen uses, with its rule and section in the SG13G2 layout rules |
 | tools/cellgen/ | the layout generator |
 | tools/cellchar/ | the characteriser; cells/amvel_sg13g2.char.toml and cells/CELL/CELL.char.toml describe what it measures |
@@ -61,4 +63,5 @@ The specification is signoff/amvel.limits.toml. It is a locked copy and is never
 | scripts/verilog_views.py | Liberty to Verilog specify blocks |
 | signoff/ | configuration, locked limits and the pending list |
 | doc/ | design review, flow timing, cell notes |
-| tests/ | unit tests; inputs written here are in tests/cases/ |
+| tools/soacheck/ | static check that no thin-oxide terminal sits on a net that reaches VDDH |
+| tests/ | unit tests; inputs written here are in tests/cases/, planted faults in tests/faults/ |
