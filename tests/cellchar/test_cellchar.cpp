@@ -277,7 +277,8 @@ TEST(measure, unsettled_output_names_the_point) {
     EXPECT_THROW(read_point(setup, c, values, 0.002, 20.1, "case"), Error);
 }
 
-// energy by hand: 1 pC from 1.2 V with no leakage, less nothing for a falling output
+// energy from the printed charges: 1 pC from 1.2 V over 1 ns less 1 uA of leakage, and less
+// the 2 fF load charged to 1.2 V by the rising output
 
 TEST(measure, energy_and_charge_by_hand) {
     Inverter inverter;
