@@ -44,13 +44,13 @@ that T5 is off, and T9 pulls NODE_B low. The output inverter drives X from NODE_
 Two groups of devices are this library's own and not in the paper:
 
 * T11 (gate INV_OUT) holds NB, between T7 and T8, at VSS while A is low. Without it the
-  falling ENB couples NB about 0.24 V below VSS on entering the high-impedance row, and T7
+  falling ENB couples NB about 0.2 V below VSS on entering the high-impedance row, and T7
   then holds 330 mV more than VDDH across it until A next rises.
 * The keeper XMK1 (gate ENB) over XMK2 (gate X) holds a high NODE_B at VDDH while ENB is low.
   In the high-impedance row NODE_B floats, and the rising NODE_A (through T5) and each rising
   edge of A (through T7) push it 80 mV to 180 mV above VDDH, which T9 and the output NMOS
-  then hold across them. The keeper is off whenever the cell is enabled, so it costs nothing
-  in delay, flip voltage or threshold. While gated it is off because X is high.
+  then hold across them. The keeper is off whenever the cell is enabled, so it never fights
+  T7; only the drain of XMK2 adds to NODE_B. While gated it is off because X is high.
 
 Both were found with the truth bench on the schematic and its post script, which names the
 device and terminal pair of the held excess: T7 (NODE_B to NB) at 320 mV, then T7 and the
