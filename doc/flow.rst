@@ -10,10 +10,11 @@ nothing else runs beside it.
 Measured step times
 -------------------
 
-Measured with ``bash scripts/time_ci.sh`` in a fresh clone of commit 645eabc (amvel_lsconv_1
-with its Liberty at five corners and its Verilog), once on this machine's 8 cores and once
-under ``taskset -c 0,1``. Processor time is user plus system time of the step and all it
-started, which is the step's cost in core-seconds.
+Measured with ``bash scripts/time_ci.sh`` in a fresh clone of commit 64eeac5
+(amvel_lsconv_1 and amvel_lsgate_1, each with Liberty at five corners, Verilog, benches,
+and the three planted faults), once on this machine's 8 cores and once under
+``taskset -c 0,1``. Processor time is user plus system time of the step and all it started,
+which is the step's cost in core-seconds.
 
 .. list-table::
    :header-rows: 1
@@ -24,53 +25,59 @@ started, which is the step's cost in core-seconds.
      - 2 cores, wall (s)
      - 2 cores, processor (s)
    * - package install
+     - 4.3
      - 4.0
-     - 3.9
-     - 5.0
      - 4.9
+     - 4.7
    * - tools (cellgen, cellchar, unit tests built)
-     - 12.4
-     - 60.0
-     - 29.6
-     - 57.2
+     - 12.2
+     - 64.1
+     - 35.0
+     - 68.1
    * - cells and extraction
-     - 4.6
-     - 5.3
-     - 3.9
-     - 3.9
-   * - unit tests (ctest, pytest)
-     - 82.3
-     - 135.2
-     - 90.1
-     - 101.5
+     - 11.2
+     - 12.5
+     - 11.6
+     - 11.7
+   * - unit tests (ctest, soacheck, pytest)
+     - 122.7
+     - 174.5
+     - 123.6
+     - 135.5
    * - characterisation, 5 corners (``make lib``)
-     - 31.8
-     - 166.5
-     - 81.5
-     - 159.1
+     - 145.8
+     - 972.9
+     - 421.2
+     - 833.2
    * - Verilog views
-     - 1.0
-     - 1.8
-     - 0.7
-     - 0.8
-   * - ``signoff run``
-     - 44.6
-     - 341.0
-     - 178.6
-     - 352.0
+     - 2.0
+     - 3.5
+     - 2.4
+     - 2.4
+   * - ``signoff run``, faults included
+     - 191.4
+     - 1178.9
+     - 618.9
+     - 1125.1
    * - total
-     - 180.7
-     - 713.7
-     - 389.4
-     - 679.4
+     - 489.6
+     - 2410.4
+     - 1217.6
+     - 2180.7
 
-The whole run cost 11.9 core-minutes on 8 cores and 11.3 on 2, against the bound of
-204 core-minutes for the parallel work of the finished library. Characterising one cell at
-five corners cost 2.8 core-minutes, of the 100 that the plan sets aside for characterisation.
-The pytest cases that run ngspice and signoff (the second opinions) take most of the unit
-test time. The plan's budget for the finished library gives about 46 minutes on 8 cores and
-about 131 minutes on 2, so the 60-minute limit cannot be held on 2 cores once the library is
-complete, and that stands in signoff/pending as ``plan:ci:two_core_budget``.
+The whole run cost 40.2 core-minutes on 8 cores and 36.3 on 2, against the bound of 204
+core-minutes for the parallel work of the finished library. The same script at commit
+645eabc, with amvel_lsconv_1 alone, took 180.7 s on 8 cores (11.9 core-minutes) and 389.4 s
+on 2.
+
+Characterisation is the step that grows fastest. Two cells cost 16.2 core-minutes, of which
+amvel_lsgate_1 with its three group runs took most, against the 100 core-minutes that the
+plan sets aside for the whole library. At this rate the finished library will pass that
+figure unless the group runs get cheaper. The pytest cases that run ngspice and signoff (the
+second opinions) take most of the unit test time. The plan's budget for the finished
+library gives about 46 minutes on 8 cores and about 131 minutes on 2, so the 60-minute limit
+cannot be held on 2 cores once the library is complete, and that stands in signoff/pending
+as ``plan:ci:two_core_budget``.
 
 ngspice threads
 ---------------
