@@ -70,9 +70,10 @@ core-minutes for the parallel work of the finished library. The same script at c
 645eabc, with amvel_lsconv_1 alone, took 180.7 s on 8 cores (11.9 core-minutes) and 389.4 s
 on 2.
 
-Characterisation is the step that grows fastest. Two cells cost 16.2 core-minutes, of which
-amvel_lsgate_1 with its three group runs took most, against the 100 core-minutes that the
-plan sets aside for the whole library. At this rate the finished library will pass that
+Characterisation is the step that grows fastest. Two cells cost 16.2 core-minutes against
+the 100 core-minutes that the plan sets aside for the whole library. amvel_lsconv_1 alone
+cost 2.8 at 645eabc, so most of it is amvel_lsgate_1, whose four switches (each edge of A and
+each edge of the control group) run to the quiet supply current at every grid point. At this rate the finished library will pass that
 figure unless the group runs get cheaper. The pytest cases that run ngspice and signoff (the
 second opinions) take most of the unit test time. The plan's budget for the finished
 library gives about 46 minutes on 8 cores and about 131 minutes on 2, so the 60-minute limit
