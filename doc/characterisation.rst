@@ -81,13 +81,16 @@ Index
 
 The tables use the kit's 7 x 7 index (slews 18.6 ps to 2507 ps, loads 1 fF to 300 fF) with
 10 fF added, where the specification reads its delay and the Verilog specify delays are
-taken. A cellchar run on a copy of the library settings with the midpoint of every interval
-added to both indexes found bilinear interpolation of the 7 x 8 points within 3.9 % or 2 ps
-of the simulated midpoints at every corner (the largest gap: rise_transition at skew_sf,
-951.9 ps and 1 fF). No further points were added. The comparison script of that run was not
-kept.
+taken. amvel_lsconv_1 was characterised at all five corners with ``build/cmake/cellchar
+--library COPY ...`` on a copy of the library settings that adds the midpoint of every
+interval to both indexes. Bilinear interpolation of the 7 x 8 points came within 3.9 % or
+2 ps of the simulated midpoints everywhere (the largest gap: rise_transition at skew_sf,
+951.9 ps and 1 fF), so no further points were added. The comparison script of that run was
+not kept.
 
-The time step was chosen against a run with steps of 1 % of the ramp between 0.1 ps and
-1 ps at slow and fast: with 5 % between 1 ps and 5 ps every delay lies within 0.3 ps and
-every slew within 1.2 % of it. With 10 % between 1 ps and 20 ps the rising slew at fast
-was off by up to 13 %, which the arcs check of ``signoff run`` also reported.
+The time step was chosen the same way on amvel_lsconv_1 at slow and fast (``--corner slow
+--corner fast``), against a copy of the settings with steps of 1 % of the ramp between
+0.1 ps and 1 ps. With 5 % between 1 ps and 5 ps every delay lay within 0.3 ps and every slew
+within 1.2 % of that run. With 10 % between 1 ps and 20 ps the rising slew at fast was off
+by up to 13 %, which the arcs check of ``signoff run`` also reported. The comparison script
+was not kept either.

@@ -1,9 +1,7 @@
-import subprocess
-
 import pytest
 
 from conftest import figures
-from test_second_opinions import ROOT, corner, model_lines
+from test_second_opinions import ROOT, run_case
 from test_speed_liberty import interpolate, table
 
 LIBERTY = ROOT / "lib" / "amvel_sg13g2_typ.lib"
@@ -14,16 +12,8 @@ LOAD_PF = 0.01
 
 
 def run_group_switch(folder):
-    assert EXTRACTED.is_file(), f"{EXTRACTED} is missing, run make extract"
-    settings = corner("typ")
-    lines = CASE.read_text().splitlines()
-    header = [lines[0], *model_lines(settings["process"]), f".temp {settings['temp']}",
-              f".param vdd={settings['vdd']} vddh={settings['params']['vddh']}", f".include {EXTRACTED}"]
-    (folder / "run.sp").write_text("\n".join(header + lines[1:]) + "\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    found = figures(result.stdout)
-    assert "en_fall" in found and "en_rise" in found, result.stdout
+    found = figures(run_case(folder, CASE.name, netlist=EXTRACTED, at="typ"))
+    assert "en_fall" in found and "en_rise" in found, "the case printed no delay"
     return found["en_fall"] * 1e9, found["en_rise"] * 1e9
 
 

@@ -51,9 +51,10 @@ def model_lines(process):
     return [f".lib {models / name} {section}" for name, section in sections]
 
 
-def run_case(folder, case, vdd=None, vddh=None):
-    netlist = extracted()
-    settings = corner(CORNER)
+def run_case(folder, case, vdd=None, vddh=None, netlist=None, at=CORNER):
+    netlist = extracted() if netlist is None else netlist
+    assert netlist.is_file(), f"{netlist} is missing, run make extract"
+    settings = corner(at)
     vdd = settings["vdd"] if vdd is None else vdd
     vddh = settings["params"]["vddh"] if vddh is None else vddh
     lines = (CASES / case).read_text().splitlines()

@@ -73,6 +73,18 @@ std::vector<std::string> need_strings(const toml::table& table, const std::strin
     return values;
 }
 
+std::vector<const toml::table*> entries(const toml::table& table, const std::string& key, const std::string& path) {
+    auto array = table[key].as_array();
+    if (!array || array->empty()) throw Error(where(path, "has no [[" + key + "]]"));
+    std::vector<const toml::table*> found;
+    for (const auto& node : *array) {
+        auto entry = node.as_table();
+        if (!entry) throw Error(where(path, "a [[" + key + "]] is not a table"));
+        found.push_back(entry);
+    }
+    return found;
+}
+
 bool is_word(const std::string& text) {
     if (text.empty() || std::isdigit(static_cast<unsigned char>(text[0]))) return false;
     return std::all_of(text.begin(), text.end(),
@@ -160,13 +172,9 @@ std::vector<std::string> Cell::outputs() const {
 
 std::vector<Corner> load_corners(const std::string& path) {
     auto table = parse_toml(path);
-    auto array = table["corner"].as_array();
-    if (!array || array->empty()) throw Error(where(path, "has no [[corner]]"));
     std::vector<Corner> corners;
     std::set<std::string> names;
-    for (const auto& node : *array) {
-        auto entry = node.as_table();
-        if (!entry) throw Error(where(path, "a [[corner]] is not a table"));
+    for (const auto* entry : entries(table, "corner", path)) {
         Corner corner;
         corner.name = need_string(*entry, "name", path);
         corner.process = need_string(*entry, "process", path);
@@ -210,11 +218,7 @@ Library load_library(const std::string& path) {
     if (!in_index(library.slews, library.reference_slew) || !in_index(library.loads, library.reference_load))
         throw Error(where(path, "the reference slew and load must be index points"));
 
-    auto supplies = table["supply"].as_array();
-    if (!supplies || supplies->empty()) throw Error(where(path, "has no [[supply]]"));
-    for (const auto& node : *supplies) {
-        auto entry = node.as_table();
-        if (!entry) throw Error(where(path, "a [[supply]] is not a table"));
+    for (const auto* entry : entries(table, "supply", path)) {
         Supply supply;
         supply.name = need_string(*entry, "name", path);
         supply.voltage = need_string(*entry, "voltage", path);
@@ -245,12 +249,8 @@ Cell load_cell(const std::string& path, const Library& library) {
     cell.output_range = maybe_string(table, "output_voltage_range", path);
     cell.attributes = attributes(table, "attributes", path);
 
-    auto pins = table["pin"].as_array();
-    if (!pins || pins->empty()) throw Error(where(path, "has no [[pin]]"));
     std::set<std::string> names;
-    for (const auto& node : *pins) {
-        auto entry = node.as_table();
-        if (!entry) throw Error(where(path, "a [[pin]] is not a table"));
+    for (const auto* entry : entries(table, "pin", path)) {
         Pin pin;
         pin.name = need_string(*entry, "name", path);
         pin.direction = need_string(*entry, "direction", path);
