@@ -52,8 +52,9 @@ Two groups of devices are this library's own and not in the paper:
   then hold across them. The keeper is off whenever the cell is enabled, so it never fights
   T7; only the drain of XMK2 adds to NODE_B. While gated it is off because X is high.
 
-Both were found with the truth bench on the schematic and its post script, which names the
-device and terminal pair of the held excess: T7 (NODE_B to NB) at 320 mV, then T7 and the
+Both were found with ``signoff sim signoff/amvel.toml truth_lsgate1 --schematic --corner
+typ,fast --samples 0`` and the post script's line that names the device and terminal pair of
+the held excess: T7 (NODE_B to NB) at 320 mV, then T7 and the
 output NMOS (NODE_B to VSS) at 150 mV to 250 mV with T11 alone.
 
 .. list-table::
@@ -109,9 +110,11 @@ the plan. T5 was then narrowed from 0.4 um to 0.3 um: at skew_sf this lowered th
 threshold by 0.031 of VDD and the flip voltage by 33 mV on the schematic, for 117 ps more
 at slow (``signoff sim signoff/amvel.toml speed_lsgate1 flip_lsgate1 threshold_lsgate1
 --schematic --corner slow,skew_sf --samples 0``). With the wider T5 the rising threshold
-with mismatch at skew_sf was 0.7998 after extraction, too close to its limit of 0.8. T2 at
-0.3, 1.0 and 2.0 um moved the threshold by less than 0.003 of VDD. T8 is one finger of
-2.7 um, which shortened the diffusion row by three sites against two fingers of 1.6 um.
+with mismatch at skew_sf was 0.7998 after extraction (``signoff sim signoff/amvel.toml
+threshold_lsgate1 --corner skew_sf``), too close to its limit of 0.8. In the same schematic
+runs as for T5, T2 at 0.3, 1.0 and 2.0 um moved the threshold by less than 0.003 of VDD. T8
+is one finger of 2.7 um, which shortened the cell by three sites against two fingers of
+1.6 um (cellgen's summary line in ``make cells``).
 
 Layout
 ------
