@@ -138,3 +138,38 @@ TEST(place, edge_contract_broken_by_a_short_rail) {
         if (s.layer == Layer::Metal1 && s.net == "VDD" && s.rect.x0 == 0 && s.rect.x1 == layout.width) s.rect.x0 = 5;
     EXPECT_THROW(check_edges(layout, rules), cellgen::Error);
 }
+
+namespace {
+
+// n devices of one finger each, chained through shared nets
+std::vector<std::vector<Finger>> chain(int n) {
+    std::vector<std::vector<Finger>> devices;
+    for (int k = 0; k < n; ++k)
+        devices.push_back({finger("d" + std::to_string(k), "N" + std::to_string(k), "N" + std::to_string(k + 1))});
+    return devices;
+}
+
+}  // namespace
+
+TEST(place, region_of_18_devices_is_ordered_and_19_fail) {
+    auto rules = kit_rules();
+    EXPECT_TRUE(order_fingers(chain(18), rules).size() == 18);
+    EXPECT_THROW(order_fingers(chain(19), rules), cellgen::Error);
+}
+
+TEST(place, start_moves_an_hv_region_right_and_never_left) {
+    auto rules = kit_rules();
+    auto subckt = parse_subckt(".subckt inv A Y VDDH VSS\nXM0 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u\n"
+                               "XM1 Y A VDDH VDDH sg13_hv_pmos w=1u l=0.4u\n.ends\n", "t", "inv");
+    auto left_edge = [&](const std::string& extra) {
+        auto recipe = parse_recipe("cell inv\nregion n hvn lower up XM0\nregion p hvp upper down XM1\n" + extra, "t");
+        auto placement = place(subckt, recipe, rules);
+        return placement.regions[1].bbox.x0;
+    };
+    Coord least = left_edge("");
+    EXPECT_TRUE(left_edge("start p 100\n") == least);
+    Coord asked = least + 2000;
+    Coord moved = left_edge("start p " + std::to_string(asked) + "\n");
+    // the diffusion edge lies within a grid snap of the column past the asked x
+    EXPECT_TRUE(moved >= asked && moved < asked + 100);
+}

@@ -123,3 +123,56 @@ TEST(route, generation_is_repeatable) {
     EXPECT_TRUE(shape_list(a, "x") == shape_list(b, "x"));
     EXPECT_TRUE(cell_lef(a, "x") == cell_lef(b, "x"));
 }
+
+TEST(route, union_area_counts_overlaps_once) {
+    EXPECT_TRUE(union_area({{0, 0, 300, 300}, {100, 100, 400, 400}}) == 90000 + 90000 - 40000);
+    EXPECT_TRUE(union_area({{0, 0, 300, 300}, {0, 0, 300, 300}}) == 90000);
+    EXPECT_TRUE(union_area({}) == 0);
+}
+
+TEST(route, touching_groups_join_only_what_touches) {
+    auto groups = touching_groups({{0, 0, 100, 100}, {500, 0, 600, 100}, {100, 0, 200, 100}});
+    ASSERT_TRUE(groups.size() == 2);
+    EXPECT_TRUE(groups[0].size() + groups[1].size() == 3);
+}
+
+namespace {
+
+Coord least_metal1_piece(const Placement& pl, const std::vector<Shape>& wires, const std::string& net) {
+    std::vector<Rect> rects;
+    for (const auto& t : pl.terminals)
+        if (t.net == net && t.layer == Layer::Metal1) rects.push_back(t.rect);
+    for (const auto& w : wires)
+        if (w.net == net && w.layer == Layer::Metal1) rects.push_back(w.rect);
+    Coord least = -1;
+    for (const auto& group : touching_groups(rects)) {
+        std::vector<Rect> piece;
+        for (size_t k : group) piece.push_back(rects[k]);
+        Coord area = union_area(piece);
+        if (least < 0 || area < least) least = area;
+    }
+    return least;
+}
+
+}  // namespace
+
+TEST(route, small_metal1_piece_grows_to_the_area_rule) {
+    auto rules = kit_rules();
+    // two gate terminals joined over Metal2 leave only the contact and via pads on Metal1
+    Placement pl;
+    pl.width = 4800;
+    pl.height = 7560;
+    pl.terminals.push_back({"A", Layer::GatPoly, {1000, 2000, 1450, 2300}, false});
+    pl.terminals.push_back({"A", Layer::GatPoly, {3400, 5000, 3850, 5300}, false});
+    pl.shapes.push_back({Layer::GatPoly, {1000, 2000, 1450, 2300}, "A"});
+    pl.shapes.push_back({Layer::GatPoly, {3400, 5000, 3850, 5300}, "A"});
+    // Metal1 and poly between them are taken, so the join must climb to Metal2
+    pl.shapes.push_back({Layer::Metal1, {2000, 0, 2800, 7560}, "B"});
+    pl.shapes.push_back({Layer::Activ, {2000, 0, 2800, 7560}, ""});
+    pl.terminals.push_back({"B", Layer::Metal1, {2000, 0, 2800, 7560}, false});
+    auto wires = route(pl, rules, {"A"}, 1);
+    bool metal2 = false;
+    for (const auto& w : wires) metal2 = metal2 || (w.net == "A" && w.layer == Layer::Metal2);
+    ASSERT_TRUE(metal2);
+    EXPECT_TRUE(least_metal1_piece(pl, wires, "A") >= rules["m1_area"]);
+}

@@ -89,3 +89,24 @@ TEST(rules, schematic_missing_include_fails) {
 TEST(rules, schematic_unknown_subcircuit_fails) {
     EXPECT_THROW(parse_subckt(".subckt c A Y\nX1 A Y nostage\n.ends\n", "t", "c"), cellgen::Error);
 }
+
+TEST(rules, recipe_start_and_passes) {
+    auto r = parse_recipe("cell c\nregion a hvp upper down X1\nstart a 8300\npasses 16\n", "t");
+    EXPECT_TRUE(r.regions[0].start == 8300);
+    EXPECT_TRUE(r.passes == 16);
+    EXPECT_TRUE(parse_recipe("cell c\nregion a hvp upper down X1\n", "t").passes == 8);
+}
+TEST(rules, recipe_start_of_an_unknown_region_fails) {
+    EXPECT_THROW(parse_recipe("cell c\nregion a hvp upper down X1\nstart b 8300\n", "t"), cellgen::Error);
+}
+TEST(rules, recipe_start_of_a_core_supply_region_fails) {
+    EXPECT_THROW(parse_recipe("cell c\nregion a lvn lower up X1\nstart a 8300\n", "t"), cellgen::Error);
+}
+TEST(rules, recipe_garbled_start_fails) {
+    EXPECT_THROW(parse_recipe("cell c\nregion a hvp upper down X1\nstart a 8.3um\n", "t"), cellgen::Error);
+}
+TEST(rules, recipe_passes_past_the_limits_fail) {
+    EXPECT_NO_THROW(parse_recipe("cell c\nregion a hvp upper down X1\npasses 64\n", "t"));
+    EXPECT_THROW(parse_recipe("cell c\nregion a hvp upper down X1\npasses 65\n", "t"), cellgen::Error);
+    EXPECT_THROW(parse_recipe("cell c\nregion a hvp upper down X1\npasses 0\n", "t"), cellgen::Error);
+}

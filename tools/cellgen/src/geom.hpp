@@ -32,6 +32,12 @@ struct Rect {
 
 Rect bounding(const Rect& a, const Rect& b);
 
+// area covered by a set of rectangles, overlaps counted once
+Coord union_area(const std::vector<Rect>& rects);
+
+// groups of rectangles that overlap or touch, as indices into rects
+std::vector<std::vector<size_t>> touching_groups(const std::vector<Rect>& rects);
+
 struct Shape {
     Layer layer;
     Rect rect;

@@ -50,7 +50,7 @@ int main(int argc, char** argv) {
         RouteStats stats;
         std::set<std::string> pins;
         for (const auto& pin : recipe.pins) pins.insert(pin.name);
-        auto wires = route(placement, rules, recipe.route_order, 8, &stats, pins);
+        auto wires = route(placement, rules, recipe.route_order, recipe.passes, &stats, pins);
         Layout layout = finish(placement, wires, recipe, subckt.ports, rules);
         check_spacing(layout.shapes, rules);
         check_edges(layout, rules);

@@ -79,7 +79,7 @@ Coord sequence_width(const std::vector<Finger>& fingers, const Rules& rules) {
 std::vector<Finger> order_fingers(const std::vector<std::vector<Finger>>& devices, const Rules& rules) {
     if (devices.empty()) throw Error("region without devices");
     size_t n = devices.size();
-    if (n > 10) throw Error("a region holds at most 10 devices");
+    if (n > 18) throw Error("a region holds at most 18 devices");
     std::vector<std::vector<Finger>> candidates;
     for (int reversed = 0; reversed < 2; ++reversed) {
         for (unsigned flips = 0; flips < (1u << n); ++flips) {
@@ -238,10 +238,11 @@ Placement place(const Subckt& subckt, const Recipe& recipe, const Rules& r) {
     bool any_hvp = false, any_hv = false;
     for (auto& region : out.regions) {
         if (region.spec.kind == RegionKind::HvN) {
-            shift(region, std::max(out.lv_nwell_right + r["nwell_space_nact_hv"], tgo_clear));
+            shift(region, std::max({out.lv_nwell_right + r["nwell_space_nact_hv"], tgo_clear, region.spec.start}));
             hvn_right = std::max(hvn_right, region.columns.back().cx + p.half_cont + p.encl);
         } else if (region.spec.kind == RegionKind::HvP) {
-            shift(region, std::max(out.lv_nwell_right + r["nwell_space_diff_net"] + r["nwell_encl_pact_hv"], tgo_clear));
+            shift(region, std::max({out.lv_nwell_right + r["nwell_space_diff_net"] + r["nwell_encl_pact_hv"], tgo_clear,
+                                    region.spec.start}));
             hvp_right = std::max(hvp_right, region.columns.back().cx + p.half_cont + p.encl);
             any_hvp = true;
         } else {

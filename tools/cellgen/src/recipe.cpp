@@ -40,6 +40,9 @@ Recipe parse_recipe(const std::string& text, const std::string& origin) {
             recipe.cell = words[1];
         } else if (key == "sites") {
             if (words.size() != 2 || !parse_int(words[1], recipe.sites)) throw Error(where + "sites COUNT");
+        } else if (key == "passes") {
+            if (words.size() != 2 || !parse_int(words[1], recipe.passes) || recipe.passes < 1 || recipe.passes > 64)
+                throw Error(where + "passes COUNT (1 to 64)");
         } else if (key == "region") {
             // region NAME KIND HALF GATES DEVICE...
             if (words.size() < 6) throw Error(where + "region NAME lvn|lvp|hvn|hvp lower|upper up|down DEVICE...");
@@ -62,6 +65,19 @@ Recipe parse_recipe(const std::string& text, const std::string& origin) {
             for (const auto& other : recipe.regions)
                 if (other.name == region.name) throw Error(where + "region " + region.name + " given twice");
             recipe.regions.push_back(region);
+        } else if (key == "start") {
+            // start REGION NM: an HV region begins no further left than this
+            int at;
+            if (words.size() != 3 || !parse_int(words[2], at)) throw Error(where + "start REGION NM");
+            bool found = false;
+            for (auto& region : recipe.regions)
+                if (region.name == words[1]) {
+                    if (region.kind != RegionKind::HvN && region.kind != RegionKind::HvP)
+                        throw Error(where + "only an HV region can be started further right");
+                    region.start = at;
+                    found = true;
+                }
+            if (!found) throw Error(where + "start names region " + words[1] + ", which is not given above");
         } else if (key == "fingers") {
             int count;
             if (words.size() != 3 || !parse_int(words[2], count) || count < 1 || count > 32)

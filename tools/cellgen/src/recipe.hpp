@@ -14,6 +14,7 @@ struct RegionSpec {
     RegionKind kind;
     bool upper = false;     // upper row of the double-height cell
     bool gates_up = false;  // gate stubs leave the diffusion upwards
+    Coord start = 0;        // HV regions: the least x of the diffusion, 0 for the rules' least
     std::vector<std::string> devices;
 };
 
@@ -25,6 +26,7 @@ struct PinSpec {
 struct Recipe {
     std::string cell;
     int sites = 0;  // 0: as narrow as the rules allow
+    int passes = 8;  // router rip-up passes
     std::vector<RegionSpec> regions;
     std::map<std::string, int> fingers;
     std::vector<std::string> route_order;

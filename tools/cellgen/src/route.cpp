@@ -397,6 +397,56 @@ private:
             blocked_ = "no Metal1 can be reached for the pin";
             return false;
         }
+        return grow_small_metal1(net);
+    }
+
+    // a piece of Metal1 under the area rule, such as the pads of a contact and a via stacked on
+    // one node, runs on in a free direction until it meets the rule
+    bool grow_small_metal1(int net) {
+        const std::string& name = names_[net];
+        std::vector<Rect> rects;
+        for (const auto& t : pl_.terminals)
+            if (t.net == name && t.layer == Layer::Metal1) rects.push_back(t.rect);
+        for (const auto& w : wires_)
+            if (w.net == name && w.layer == Layer::Metal1) rects.push_back(w.rect);
+        const Coord need = r_["m1_area"], half = params_[kM1].width / 2;
+        for (const auto& group : touching_groups(rects)) {
+            std::vector<Rect> piece;
+            for (size_t k : group) piece.push_back(rects[k]);
+            if (union_area(piece) >= need) continue;
+
+            // grid nodes inside the piece, where a wire may start
+            std::vector<std::pair<int, int>> starts;
+            for (const auto& rect : piece)
+                for (int j = static_cast<int>(ceil_div(rect.y0 + half, g_)); j * g_ <= rect.y1 - half; ++j)
+                    for (int i = static_cast<int>(ceil_div(rect.x0 + half, g_)); i * g_ <= rect.x1 - half; ++i)
+                        if (i >= 0 && j >= 0 && i < nx_ && j < ny_) starts.push_back({i, j});
+            bool grown = false;
+            const int di[4] = {1, -1, 0, 0}, dj[4] = {0, 0, 1, -1};
+            for (const auto& [i, j] : starts) {
+                for (int k = 0; k < 4 && !grown; ++k) {
+                    std::vector<Rect> trial = piece;
+                    for (int step = 1; step <= 16; ++step) {
+                        int ni = i + di[k] * step, nj = j + dj[k] * step;
+                        if (ni < 0 || nj < 0 || ni >= nx_ || nj >= ny_ || !wire_ok(kM1, ni, nj, net)) break;
+                        Rect run{std::min(i, ni) * g_ - half, std::min(j, nj) * g_ - half,
+                                 std::max(i, ni) * g_ + half, std::max(j, nj) * g_ + half};
+                        trial.push_back(run);
+                        if (union_area(trial) >= need) {
+                            add_wire(kM1, run, net);
+                            grown = true;
+                            break;
+                        }
+                        trial.pop_back();
+                    }
+                }
+                if (grown) break;
+            }
+            if (!grown) {
+                blocked_ = "a piece of Metal1 under " + r_.entry("m1_area").rule + " has no room to grow";
+                return false;
+            }
+        }
         return true;
     }
 
