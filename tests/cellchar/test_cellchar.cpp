@@ -195,6 +195,22 @@ TEST(deck, maximum_step_follows_the_slew) {
     EXPECT_DOUBLE_EQ(max_step_ps(library, 2.5), 5.0);
 }
 
+TEST(deck, settling_stop_waits_for_the_end_of_the_ramp) {
+    Library library = case_library();
+    Cell cell = load_cell(case_path("inv.char.toml"), library);
+    Corner corner{"typ", "tt", 1.2, 25, {{"vddh", 3.3}}};
+    CornerSetup setup{library, cell, corner, {"A", "Y", "VDD", "VSS"}, case_path("case_inv.spice"), "/kit"};
+    Case c{"Y_A", {"A"}, {{"A", false}}, {{"A", true}}, "Y", false};
+    std::string deck = timing_deck(setup, c);
+    // the case library's slews are 0.05 and 0.2 ns, so the ramps end 0.05 / 0.6 and 0.2 / 0.6 ns
+    // after the edge starts at 0.1 ns
+    size_t first = deck.find("stop when v(y) < ");
+    size_t last = deck.rfind("stop when v(y) < ");
+    ASSERT_NE(first, std::string::npos);
+    EXPECT_EQ(deck.substr(first, deck.find('\n', first) - first), "stop when v(y) < 0.012 when time > 0.1833333333n");
+    EXPECT_EQ(deck.substr(last, deck.find('\n', last) - last), "stop when v(y) < 0.012 when time > 0.4333333333n");
+}
+
 TEST(deck, unknown_process_fails) {
     Library library = case_library();
     Cell cell = load_cell(case_path("inv.char.toml"), library);

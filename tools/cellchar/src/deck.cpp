@@ -146,7 +146,8 @@ std::string timing_deck(const CornerSetup& setup, const Case& c) {
             deck << "alterparam ramp=" << number(ramp) << "n\n";
             deck << "alterparam cl=" << number(library.loads[l]) << "p\n";
             deck << "reset\n";
-            deck << "stop when " << stop << "\n";
+            // an output that settles before the input ramp ends must still let the trigger pass
+            deck << "stop when " << stop << " when time > " << number(edge_start_ns + ramp) << "n\n";
             deck << "tran " << number(step_ps) << "p " << number(end_ns) << "n 0 " << number(step_ps) << "p\n";
             deck << "meas tran cc_delay trig v(" << lower(lead) << ") val=" << number(in_swing / 2) << " "
                  << in_edge << " targ v(" << out << ") val=" << number(out_swing / 2) << " " << out_edge << "\n";
