@@ -2,7 +2,7 @@ PYTHON  ?= $(or $(PYTHON_EXE),python3)
 # liberty-parser is installed for python3, not for the kit tools' interpreter
 PYTHON_VIEWS ?= python3
 JOBS    ?= $(shell nproc)
-CELLS   := amvel_lsconv_1 amvel_lsgate_1
+CELLS   := amvel_lsconv_1 amvel_lsgate_1 amvel_lsmux2_1
 RULES   := tech/sg13g2.rules
 CELLGEN := build/cmake/cellgen
 CELLCHAR := build/cmake/cellchar

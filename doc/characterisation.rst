@@ -51,9 +51,13 @@ are those that signoff's decks load for the same corner. The input is a straight
 covers 20 % to 80 % of its swing in the slew of the index, so the whole ramp lasts the slew
 divided by 0.6. The maximum time step is 5 % of the ramp, held between 1 ps and 5 ps.
 
-A transient stops when the output is within 1 % of its new rail, and then goes on until
-every supply current has fallen below 0.1 uA, because latch nodes still charge after the
-output has settled. A run that reaches neither within 100 ns after the ramp fails, naming
+A transient stops when the output is within 1 % of its new rail and the input ramp has
+ended, and then goes on until every supply current has fallen below 0.1 uA, because latch
+nodes still charge after the output has settled. The ramp's end is part of the condition
+because an output can settle before the input reaches 50 %. On the slowest ramp, the S and
+SN switch of the first amvel_lsmux2_1 design turned the arriving core on while the leaving
+one was still on, and X settled before S crossed its midpoint, so the delay's trigger was
+never reached. Such a delay is negative and is kept. A run that reaches neither within 100 ns after the ramp fails, naming
 the cell, arc, corner and grid point, and so does a missing or unreadable measurement or a
 failed ngspice run.
 

@@ -77,24 +77,31 @@ First review
      - The row is checked as held for 20 ns with A toggling and with the settled supply
        current under 1 uA.
      - ``truth_lsgate1`` at every corner, fast included: X held within 10 % of its rail for
-       the 20 ns, with the settled supply current under 1 uA. A keeper now holds a high
-       NODE_B at VDDH in this row (doc/cells/amvel_lsgate_1.rst).
+       the 20 ns, with the settled supply current under 1 uA. The row is entered with A low
+       and with A high, and a transmission-gate keeper holds NODE_B at either level in it
+       (doc/cells/amvel_lsgate_1.rst).
    * - 8
      - With EN swapped for EN_MUX in the mux, X stays within 10 % of a rail while 124 to
        199 uA flows from VDDH, so the logic check can pass.
      - major
      - Every truth bench counts a row with more than 1 uA of settled supply current as a
        mismatch (``truth_lsconv1`` already does).
-     - Faults check entry en_mux_swapped with ``fails = "spec:lsgate1_truth"`` (one mismatch
-       at every corner); ``spec:lsmux2_truth`` follows with the mux in build step 4.
+     - Faults check entries en_mux_swapped with ``fails = "spec:lsgate1_truth"`` and
+       en_mux_swapped_mux with ``fails = "spec:lsmux2_truth"`` (14 mismatches at every corner
+       in ``signoff sim`` on a patched copy).
    * - 9
      - The shared NODE_B of the mux takes the slow-corner delay past 1500 ps once 2 to 3 fF
        of wiring is added.
      - major
      - The mux is sized on the schematic with 3 fF on NODE_B, its recipe mirrors the two
-       cores about one NODE_B drain column, and T5 uses the 0.40 um HV PMOS gate.
-     - ``signoff sim signoff/amvel.toml speed_lsmux2 --corner slow``, first with
-       ``--schematic`` and the capacitor, then extracted (build step 4).
+       cores about one NODE_B drain column, and T5 uses the 0.40 um HV PMOS gate. If it still
+       misses, the way the cores meet at the output is changed.
+     - ``signoff sim signoff/amvel.toml speed_lsmux2 --schematic --corner slow --at
+       nodeb_wire=3e-15`` gave 1273.0 ps with the other data input low and 1478.9 ps at its
+       slower level, and the extracted layout 1558.4 ps, so the row is missed and stands in
+       signoff/pending. An output NOR of two NODE_B nodes met it at 1203.2 ps but glitched X
+       to 0.68 of VDDH on a legal select switch, and was not kept
+       (doc/cells/amvel_lsmux2_1.rst).
    * - 10
      - With ``make`` as the faults' build, each fault would characterise most of the library
        again.
@@ -132,10 +139,10 @@ shortest run that shows each case was made where the part exists.
    * - 1
      - SN and ENB trigger output edges of amvel_lsmux2_1 and amvel_lsgate_1 but appear in no
        Liberty function, so a late control edge is missing from timing analysis.
-     - cellchar now writes a legal group's switch, with the slower side state, under every
-       pin of the group, so SN and ENB get their own arcs once the cells exist. Timing
-       analysis of a late SN and the Verilog arrival orders wait for the cells.
-     - ``review2:case1:control_arcs`` in signoff/pending (build steps 3 and 4).
+     - cellchar writes a legal group's switch, with the slower side state, under every pin of
+       the group, so SN and ENB have their own arcs.
+     - Closed: tests/tools/test_control_arcs.py runs OpenSTA with a late SN, S, ENB, EN or
+       EN_MUX, and the arrival at X follows the late pin.
    * - 2
      - The slow Liberty (ss, 1.08 V, 3.00 V, 125 C) might not be the slowest corner of an
        up-shifter, because skew_sf has no Liberty.
@@ -175,10 +182,10 @@ amvel_lsbidir_1. The findings of its review are numbered on from the first revie
      - major
      - The Verilog model drives X to x while the controls are in no legal state, so the
        output event comes from the later control through its own specify path.
-     - Icarus Verilog with specify delays, both arrival orders of S and SN and of EN and ENB
-       (build steps 3 and 4; pending as ``review2:case1:control_arcs``). The generator that
-       writes the specify blocks exists (scripts/verilog_views.py, with ``when`` conditions
-       and non_unate paths in its tests).
+     - tests/tools/test_control_arcs.py runs Icarus Verilog with specify delays on both
+       arrival orders of S and SN, with each data pair, and of EN and ENB. X changes only
+       after the later select, and with A0 = A1 it never changes. The two faulty model forms
+       of the case are in tests/cases and fail the same checks.
    * - 13
      - With Liberty at five corners the budget is 226 core-minutes, 131 minutes on 2 cores,
        past CI's limit. About 40 of 185 characterisation sessions repeat a legal group's
@@ -219,3 +226,53 @@ amvel_lsbidir_1. The findings of its review are numbered on from the first revie
      - Not met yet: cellgen writes neither the landing nor the antenna data. Pending as
        ``plan:lef:pin_landing_antenna``; the routed block of build step 5 and a LEF test of
        the landing spot cover it.
+
+Findings while building the mux
+-------------------------------
+
+These came from the benches of amvel_lsmux2_1 and from a probe of the gated core that they
+prompted. Rows 17 and 18 are fixed in the shared core and in amvel_lsgate_1 and held by the
+truth benches. Row 19 is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 17
+     - A core disabled or gated with A high leaves NA floating. The falling ENB couples it
+       0.26 V to 0.29 V below VSS while T6 holds NODE_A at VDDH, so T4 holds 251 mV to
+       301 mV more than VDDH in the mux, and up to 269 mV in amvel_lsgate_1.
+     - major
+     - T12 (gate A) holds NA at VSS while A is high. With A toggling in the gated row it
+       pumps NA, and the gated VDDH current of amvel_lsgate_1 rose from 0.193 nA to 443 nA,
+       within the 1000 nA row; a PMOS holding NA at VDDH is planned
+       (``plan:core:na_pumping`` in signoff/pending).
+     - ``truth_lsmux2`` leaves core 1 with A1 high, and ``truth_lsgate1`` now enters the gated
+       and high-impedance rows with A high. Both meet their HV excess rows after extraction
+       (doc/cells/amvel_lsmux2_1.rst, doc/cells/amvel_lsgate_1.rst).
+   * - 18
+     - The PMOS-stack keeper of amvel_lsgate_1 leaves its inner node floating whenever both
+       devices are off. Leaving the gated row with A high, a legal switch, couples it above
+       VDDH and XMK2 holds 309 mV to 411 mV more than VDDH. A low NODE_B in the high-impedance
+       row is pushed down to -0.59 V by the edges of A.
+     - major
+     - A transmission-gate keeper: XMK2 and XMK3 drive NK, the inverse of X, in every state,
+       and XMK1 and XMK4 tie it to NODE_B only while EN is high and ENB low.
+     - ``truth_lsgate1`` with both entries at every corner: ``lsgate1_soa_hv`` met after
+       extraction.
+   * - 19
+     - speed_lsmux2 held the deselected data input low. With it high, the deselected core's
+       T7 hangs its NB node on the shared NODE_B, and the delay at slow is 1558.4 ps against
+       the 1381.8 ps the bench read, past the 1500 ps row. The Liberty, which takes the
+       slowest side state, showed 1557 ps for A1.
+     - major
+     - The bench holds each data path with the other data input low and high and reads the
+       slowest of the four cells. The row is missed and stands in signoff/pending; an output
+       NOR met it but glitched on select switches (row 9).
+     - ``signoff sim signoff/amvel.toml speed_lsmux2 --corner slow`` (doc/cells/amvel_lsmux2_1.rst);
+       the four-cell pick is tested on stand-ins in tests/benches/test_decks_lsmux2.py.

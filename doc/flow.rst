@@ -73,12 +73,16 @@ on 2.
 Characterisation is the step that grows fastest. Two cells cost 16.2 core-minutes against
 the 100 core-minutes that the plan sets aside for the whole library. amvel_lsconv_1 alone
 cost 2.8 at 645eabc, so most of it is amvel_lsgate_1, whose four switches (each edge of A and
-each edge of the control group) run to the quiet supply current at every grid point. At this rate the finished library will pass that
-figure unless the group runs get cheaper. The pytest cases that run ngspice and signoff (the
-second opinions) take most of the unit test time. The plan's budget for the finished
-library gives about 46 minutes on 8 cores and about 131 minutes on 2, so the 60-minute limit
-cannot be held on 2 cores once the library is complete, and that stands in signoff/pending
-as ``plan:ci:two_core_budget``.
+each edge of the control group) run to the quiet supply current at every grid point. With
+amvel_lsmux2_1 the library has three cells, and ``make lib JOBS=8`` took 17.6 minutes and
+125.8 core-minutes on this machine's 8 cores. That run shared the machine with bench runs
+and is not a step time of scripts/time_ci.sh, which was not run again for this library. The
+mux has twelve switches per corner, each data pin with both levels of the other data input
+and the select group with both data orders, and each of its runs takes two to three times
+as long as those of amvel_lsgate_1. The library is past the 100 core-minutes already. The
+pytest cases that run ngspice and signoff (the second opinions) take most of the unit test
+time. The 60-minute limit cannot be held on 2 cores, and that stands in signoff/pending as
+``plan:ci:two_core_budget``.
 
 ngspice threads
 ---------------

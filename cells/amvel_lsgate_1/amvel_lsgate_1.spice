@@ -10,7 +10,10 @@ Xcore A NODE_B EN ENB EN_MUX VDD VDDH VSS amvel_gated_core
 XMN3 X NODE_B VSS VSS sg13_hv_nmos w=2u l=0.45u
 XMP3 X NODE_B VDDH VDDH sg13_hv_pmos w=1u l=0.4u
 
-* keeper for the high-impedance row: holds a high NODE_B at VDDH while ENB is low
-XMK1 NK ENB VDDH VDDH sg13_hv_pmos w=1u l=0.6u
-XMK2 NODE_B X NK VDDH sg13_hv_pmos w=1u l=0.6u
+* keeper for the high-impedance row: NK is the inverse of X, and the transmission gate XMK1,
+* XMK4 ties it back to NODE_B while EN is high and ENB low. NK is driven in every state.
+XMK2 NK X VDDH VDDH sg13_hv_pmos w=0.3u l=0.6u
+XMK3 NK X VSS VSS sg13_hv_nmos w=0.3u l=0.6u
+XMK1 NODE_B ENB NK VDDH sg13_hv_pmos w=0.3u l=0.6u
+XMK4 NODE_B EN NK VSS sg13_hv_nmos w=0.3u l=0.6u
 .ends amvel_lsgate_1

@@ -41,21 +41,36 @@ cross-coupled pull-ups are the weak T3 under the header T1 and the stronger T5. 
 NODE_A towards VDD less a threshold when A rises. While gated, T6 parks NODE_A at VDDH so
 that T5 is off, and T9 pulls NODE_B low. The output inverter drives X from NODE_B.
 
-Two groups of devices are this library's own and not in the paper:
+Three groups of devices are this library's own and not in the paper:
 
 * T11 (gate INV_OUT) holds NB, between T7 and T8, at VSS while A is low. Without it the
   falling ENB couples NB about 0.2 V below VSS on entering the high-impedance row, and T7
   then holds 330 mV more than VDDH across it until A next rises.
-* The keeper XMK1 (gate ENB) over XMK2 (gate X) holds a high NODE_B at VDDH while ENB is low.
-  In the high-impedance row NODE_B floats, and the rising NODE_A (through T5) and each rising
-  edge of A (through T7) push it 80 mV to 180 mV above VDDH, which T9 and the output NMOS
-  then hold across them. The keeper is off whenever the cell is enabled, so it never fights
-  T7; only the drain of XMK2 adds to NODE_B. While gated it is off because X is high.
+* T12 (gate A) holds NA, between T4 and T10, at VSS while A is high. Without it the falling
+  ENB couples NA 0.26 V to 0.29 V below VSS when the core is gated or disabled with A high,
+  and T4 then holds 223 mV to 269 mV more than VDDH across it.
+* A keeper holds NODE_B in the high-impedance row, where it floats. Without it the rising
+  NODE_A (through T5) and each edge of A (through T7) push a high NODE_B 80 mV to 180 mV
+  above VDDH and a low one down to -0.59 V, and T3, T9 and the output inverter hold the
+  difference. XMK2 and XMK3 make NK, the inverse of X, and the transmission gate XMK1 (gate
+  ENB) and XMK4 (gate EN) ties NK to NODE_B while EN is high and ENB low. The gate is off
+  whenever the cell is enabled, so the keeper never fights T5 or T7. While gated it agrees
+  with T9.
 
-Both were found with ``signoff sim signoff/amvel.toml truth_lsgate1 --schematic --corner
-typ,fast --samples 0`` and the post script's line that names the device and terminal pair of
-the held excess: T7 (NODE_B to NB) at 320 mV, then T7 and the
-output NMOS (NODE_B to VSS) at 150 mV to 250 mV with T11 alone.
+The first keeper was a PMOS stack, XMK1 (gate ENB) over XMK2 (gate X), which held only a
+high NODE_B. The node between its devices floated whenever both were off, and leaving the
+gated row with A high coupled it to 3.50 V to 4.15 V, so XMK2 held 309 mV to 411 mV more than
+VDDH in that legal switch. With the stack turned round the same node was coupled above VDDH
+by the rise of X and held 408 mV across XMK1 while the cell was enabled. NK of the
+transmission-gate keeper is driven in every state.
+
+T11 and the first keeper were found with ``signoff sim signoff/amvel.toml truth_lsgate1
+--schematic --corner typ,fast --samples 0`` and the post script's line that names the device
+and terminal pair of the held excess. T12 and the transmission-gate keeper followed once truth_lsgate1
+also entered the gated and high-impedance rows with A high, which it did not before. The
+figures above come from that deck (``signoff sim signoff/amvel.toml truth_lsgate1
+--schematic --corner typ,slow,fast,skew_sf,skew_fs --samples 0``), each device pair split
+by row with a script that calls the functions of benches/soa_excess.py and was not kept.
 
 .. list-table::
    :header-rows: 1
@@ -80,9 +95,9 @@ output NMOS (NODE_B to VSS) at 150 mV to 250 mV with T11 alone.
      - sg13_hv_nmos
      - 8.1/0.45 over 2.7/0.45
      - 3, 1
-   * - T9, T11
+   * - T9, T11, T12
      - sg13_hv_nmos
-     - 0.3/0.45, 1.0/0.45
+     - 0.3/0.45, 1.0/0.45, 1.0/0.45
      - 1
    * - T1
      - sg13_hv_pmos
@@ -100,9 +115,13 @@ output NMOS (NODE_B to VSS) at 150 mV to 250 mV with T11 alone.
      - sg13_hv_nmos, sg13_hv_pmos
      - 2.0/0.45, 1.0/0.4
      - 1
-   * - XMK1 over XMK2 (keeper)
-     - sg13_hv_pmos
-     - 1.0/0.6 each
+   * - XMK2, XMK3 (keeper inverter)
+     - sg13_hv_pmos, sg13_hv_nmos
+     - 0.3/0.6 each
+     - 1
+   * - XMK1, XMK4 (keeper transmission gate)
+     - sg13_hv_pmos, sg13_hv_nmos
+     - 0.3/0.6 each
      - 1
 
 T3 has half the W/L of T5, as the paper asks. The starting point was the schematic study of
@@ -119,23 +138,22 @@ is one finger of 2.7 um, which shortened the cell by three sites against two fin
 Layout
 ------
 
-cellgen draws the inverter at the left edge, all eleven HV NMOS fingers in the lower row
+cellgen draws the inverter at the left edge, all fourteen HV NMOS fingers in the lower row
 with their gate contacts above the diffusion, and the seven HV PMOS in the VDDH island of
 the upper row. The shared core is drawn flat, with its devices and inner nets named
-``Xcore/...``. The cell is 35 sites, 16.80 um by 7.56 um, 127.0 um2 (the
+``Xcore/...``. The cell is 41 sites, 19.68 um by 7.56 um, 148.8 um2 (the
 amvel_lsgate_1.area_um2 figure of ``signoff run``), against 87.1 um2 for amvel_lsconv_1 and
 the goal of 95.2 um2. The goal is missed and stands in signoff/pending. The width is set by
-the HV NMOS row and its NW.d1 clearance to the right-edge well stub. In an earlier variant
-with a 0.3 um T11 and 0.6 um keeper devices, the VDDH island of seven PMOS with its NW.b1
-clearances on both sides set the width at 34 sites (cellgen's summary line in ``make
-cells``). A cell under the goal therefore needs both fewer devices in the island and HV NMOS
-placed beside it in the upper row, which cellgen cannot do yet.
+the HV NMOS row and its NW.d1 clearance to the right-edge well stub. T12 added one site, and
+the two NMOS of the transmission-gate keeper five more (35, 36 and 41 sites in cellgen's
+summary line in ``make cells``). A cell under the goal needs HV NMOS placed beside the
+island in the upper row, which cellgen cannot do yet.
 
 Extracted figures
 -----------------
 
-From ``signoff run signoff/amvel.toml`` on the netlist that ``signoff extract`` writes. The
-figures of amvel_lsconv_1 come from the same run.
+From ``signoff run signoff/amvel.toml`` on the netlist that ``signoff extract`` writes, with
+T12 and the transmission-gate keeper. The figures of amvel_lsconv_1 come from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -149,12 +167,12 @@ figures of amvel_lsconv_1 come from the same run.
      - skew_fs
    * - speed (ps)
      - amvel_lsgate_1
-     - 666.4
-     - 1139.7
-     - 444.9
-     - 631.5
-     - 945.7
-   * - 
+     - 658.2
+     - 1120.2
+     - 442.1
+     - 616.3
+     - 933.7
+   * -
      - amvel_lsconv_1
      - 682.0
      - 1188.2
@@ -163,12 +181,12 @@ figures of amvel_lsconv_1 come from the same run.
      - 1017.5
    * - flip at VDDH = 3.6 V (V)
      - amvel_lsgate_1
-     - 0.766
-     - 0.768
-     - 0.719
-     - 0.826
-     - 0.666
-   * - 
+     - 0.765
+     - 0.767
+     - 0.718
+     - 0.825
+     - 0.664
+   * -
      - amvel_lsconv_1
      - 0.741
      - 0.745
@@ -177,12 +195,12 @@ figures of amvel_lsconv_1 come from the same run.
      - 0.639
    * - rising threshold (of VDD)
      - amvel_lsgate_1
-     - 0.631
-     - 0.685
-     - 0.547
+     - 0.630
+     - 0.684
+     - 0.546
      - 0.764
-     - 0.588
-   * - 
+     - 0.587
+   * -
      - amvel_lsconv_1
      - 0.610
      - 0.666
@@ -196,7 +214,7 @@ figures of amvel_lsconv_1 come from the same run.
      - 0.505
      - 0.526
      - 0.472
-   * - 
+   * -
      - amvel_lsconv_1
      - 0.495
      - 0.489
@@ -205,23 +223,31 @@ figures of amvel_lsconv_1 come from the same run.
      - 0.466
    * - hv_excess_mv held (mV)
      - amvel_lsgate_1
-     - 1.4
-     - 5.7
-     - 0.2
-     - 0.3
-     - 4.7
+     - 8.6
+     - 22.7
+     - 3.6
+     - 11.1
+     - 20.0
    * - gated iddh_na (nA)
      - amvel_lsgate_1
-     - 0.070
-     - 0.012
-     - 0.082
-     - 0.067
-     - 0.193
+     - 397
+     - 369
+     - 443
+     - 297
+     - 408
 
 The truth row has no mismatch at any corner, and lv_excess_mv is under 1 mV. With 30
-mismatch samples at skew_sf the flip voltage is 0.836 V and the rising and falling
-thresholds 0.774 and 0.507 of VDD (mean plus or minus 3 sigma), against 0.815 V, 0.754 and
+mismatch samples at skew_sf the flip voltage is 0.838 V and the rising and falling
+thresholds 0.775 and 0.508 of VDD (mean plus or minus 3 sigma), against 0.815 V, 0.754 and
 0.499 for amvel_lsconv_1.
+
+The gated VDDH current rose from at most 0.193 nA to 297 nA to 443 nA with T12, under the
+row's 1000 nA. While the cell is gated, T6 holds NODE_A at VDDH, and with A toggling T4 now
+charges NA from NODE_A each time A falls and T12 empties it to VSS each time A rises. On the
+schematic at typ the same bench reads 192 nA with T12 and 0.004 nA without it (``signoff sim
+signoff/amvel.toml gated_lsgate1 --schematic --corner typ,fast``). Holding NA at VDDH
+through a PMOS gated by ENB would keep T4 within VDDH without the pumping. It was not built
+in this step and stands in signoff/pending.
 
 The three figures the library is judged on:
 
@@ -233,25 +259,25 @@ The three figures the library is judged on:
      - amvel_lsconv_1
      - Library aim
    * - flip at skew_sf with mismatch (V)
-     - 0.836
+     - 0.838
      - 0.815
      - 0.90
    * - delay at skew_sf (ps)
-     - 631.5
+     - 616.3
      - 596.7
      - 800 at the worst corner
    * - area (um2)
-     - 127.0
+     - 148.8
      - 87.1
      - 75
 
-The gated cell is 4 % faster than the conventional one at slow, its worst corner, and 6 %
-slower at skew_sf. It flips 25 mV higher at skew_sf, 21 mV with mismatch. Its worst-corner delay of 1140 ps misses
-the library's aim of 800 ps, and the 600 ps stretch row is missed at every corner but fast.
-The paper's gains came from a rising edge set by the contention at NODE_A. Here the slow
-corner's falling edge, set by the weak T5 charging NODE_B against the T7 drain, is the
-worst for both cells, and T5 cannot be made stronger without losing the threshold row at
-skew_sf.
+The gated cell is 6 % faster than the conventional one at slow, its worst corner, and
+3 % slower at skew_sf. It flips 24 mV higher at skew_sf, 22 mV with mismatch. Its
+worst-corner delay of 1120 ps misses the library's aim of 800 ps, and the 600 ps stretch row
+is missed at every corner but fast. The paper's gains came from a rising edge set by the
+contention at NODE_A. Here the slow corner's falling edge, set by the weak T5 charging NODE_B
+against the T7 drain, is the worst for both cells, and T5 cannot be made stronger without
+losing the threshold row at skew_sf.
 
 Liberty
 -------
@@ -269,18 +295,18 @@ one legal group, switched together once, and the same tables stand under each of
      - cell_fall (ps)
    * - A to X
      - positive_unate
-     - 396.8
-     - 666.6
+     - 389.1
+     - 657.4
    * - EN, EN_MUX to X
      - positive_unate
-     - 696.1
-     - 556.0
+     - 612.0
+     - 568.8
    * - ENB to X
      - negative_unate
-     - 696.1
-     - 556.0
+     - 612.0
+     - 568.8
 
-Pin capacitance at typ is 24.9 fF on A, 15.7 fF on ENB, 1.2 fF on EN_MUX and 0.8 fF on EN.
+Pin capacitance at typ is 27.1 fF on A, 14.9 fF on ENB, 6.4 fF on EN and 1.1 fF on EN_MUX.
 The cell carries the level-shifter attributes and, for the enable, ``is_isolation_cell``
 with ``isolation_cell_enable_pin`` on the three controls, which is what OpenSTA reads of
 an enable level shifter, and ``level_shifter_enable_pin``.
@@ -288,13 +314,14 @@ an enable level shifter, and ``level_shifter_enable_pin``.
 signoff's arcs check notes that it does not simulate the control arcs and the control pin
 capacitances of this cell. ``python3 -m pytest -q -rP tests/benches/test_control_arc_liberty.py``
 sets the group switch against a plain transient of the extracted netlist at typ, 96.6 ps and
-10 fF: 556.0 ps falling and 696.1 ps rising in both, for each of the three pins. The control
+10 fF: 568.8 ps falling and 612.0 ps rising in both, for each of the three pins. The control
 pin capacitances are not compared with a second simulation.
 
 tests/tools/test_control_arcs.py runs OpenSTA on a netlist in which ENB (then EN, then
 EN_MUX) arrives 2 ns after the other controls, and the arrival at X follows the late pin.
 It also runs Icarus Verilog with specify delays on both arrival orders of EN and ENB: X
-stays high or unknown until the later control, and falls 0.556 ns after it.
+stays high or unknown until the later control, and falls by the late pin's specify delay
+after it.
 
 Planted faults
 --------------
@@ -307,9 +334,12 @@ Planted faults
      - Seen with ``signoff`` on a patched copy after ``make extract``
    * - tests/faults/pullup_ratio_reversed.patch
      - arcs; spec row lsgate1_speed
-     - A to X fall 1887 ps against 1213 ps in the table at slow (329 ps, 10 fF); speed row
-       1845 ps at slow
+     - A to X fall 1778 ps against 1186 ps in the table at slow (329 ps, 10 fF); speed row
+       1738 ps at slow
    * - tests/faults/en_mux_swapped.patch
      - spec row lsgate1_truth
-     - one mismatch at every corner: in the high-impedance row T9 now sees EN and pulls
-       NODE_B down, so X rises
+     - one mismatch at every corner: T9 now sees EN, which is high in the high-impedance
+       row
+
+The figures come from the faults check of ``signoff run signoff/amvel.toml`` with T12 and
+the transmission-gate keeper (build/signoff/amvel/faults/NAME/run.log).

@@ -15,6 +15,7 @@ TRUTH = {
     "standin_core_leak_ohm": "1e12",
     "standin_floating_amp": 0,
     "standin_overshoot": 0,
+    "standin_na_dip": 0,
 }
 GATED = {"standin_iddh": 0, "standin_edge_charge": 0, "standin_couple": "1f"}
 
@@ -33,27 +34,30 @@ def test_truth_clean_cell(run_folder):
     assert truth(run_folder)["mismatches"] == 0
 
 
-# eight settled states: four enabled, three gated and the high-impedance row
-@pytest.mark.parametrize("current, expected", [(0.9e-6, 0), (1.1e-6, 8)])
+# twelve settled states: six enabled, four gated and two in the high-impedance row, since the
+# gated and high-impedance rows are each entered with A high as well
+@pytest.mark.parametrize("current, expected", [(0.9e-6, 0), (1.1e-6, 12)])
 def test_truth_settled_vddh_current(run_folder, current, expected):
     found = truth(run_folder, standin_leak_ohm=SUPPLIES["vddh"] / current)
     assert found["mismatches"] == expected
 
 
-@pytest.mark.parametrize("current, expected", [(0.9e-6, 0), (1.1e-6, 8)])
+@pytest.mark.parametrize("current, expected", [(0.9e-6, 0), (1.1e-6, 12)])
 def test_truth_settled_vdd_current(run_folder, current, expected):
     found = truth(run_folder, standin_core_leak_ohm=SUPPLIES["vdd"] / current)
     assert found["mismatches"] == expected
 
 
-@pytest.mark.parametrize("current, expected", [(0.9e-6, 0), (1.1e-6, 1)])
+# the high-impedance row is entered twice, once with A low and once with A high
+@pytest.mark.parametrize("current, expected", [(0.9e-6, 0), (1.1e-6, 2)])
 def test_truth_current_in_the_high_impedance_row(run_folder, current, expected):
     assert truth(run_folder, standin_floating_amp=current)["mismatches"] == expected
 
 
-@pytest.mark.parametrize("high, expected", [(0.91, 0), (0.89, 4)])
+@pytest.mark.parametrize("high, expected", [(0.91, 0), (0.89, 8)])
 def test_truth_high_level(run_folder, high, expected):
-    # X is high after the rise when enabled, and in all three gated states
+    # X is high in three enabled states, in all four gated states and in the high-impedance row
+    # entered with A high, which keeps the level that X had on entry
     assert truth(run_folder, standin_high=high)["mismatches"] == expected
 
 
@@ -64,7 +68,9 @@ def test_truth_low_level(run_folder, low, expected):
 
 
 def test_truth_inverted_cell(run_folder):
-    assert truth(run_folder, standin_sense=-1)["mismatches"] == 5
+    # all six enabled states and both high-impedance rows, and the gated row entered with A high
+    # is watched from the edge, where the inverted X is still low
+    assert truth(run_folder, standin_sense=-1)["mismatches"] == 9
 
 
 def test_truth_cell_that_ignores_the_gate(run_folder):
@@ -73,11 +79,13 @@ def test_truth_cell_that_ignores_the_gate(run_folder):
     assert truth(run_folder, standin_gating=0)["mismatches"] == 3
 
 
-@pytest.mark.parametrize("droop, expected", [(0.09, 0), (0.11, 1)])
+@pytest.mark.parametrize("droop, expected", [(0.09, 0), (0.11, 2)])
 def test_truth_droop_in_the_high_impedance_row(run_folder, droop, expected):
-    # the stand-in reaches its full droop 19 ns into the row, so the whole 20 ns must be watched
+    # The stand-in reaches its full droop 19 ns into the row, so the whole 20 ns must be watched.
+    # X droops up from low in the first row and down from high in the second, so both count.
     found = truth(run_folder, standin_droop=droop)
     assert found["x_held"] == pytest.approx(droop * SUPPLIES["vddh"], rel=1e-3)
+    assert found["x_held_high"] == pytest.approx((1 - droop) * SUPPLIES["vddh"], rel=1e-3)
     assert found["mismatches"] == expected
 
 
@@ -93,6 +101,18 @@ def test_held_excess_of_a_simulated_overshoot(run_folder):
     assert found["hv_excess_mv"] == pytest.approx(250, abs=1)
     assert found["hv_peak_mv"] == pytest.approx(300, abs=1)
     assert found["lv_excess_mv"] == pytest.approx(0, abs=0.01)
+
+
+def test_held_excess_when_enb_falls_with_a_high(run_folder):
+    # The stand-in pulls NA 250 mV below VSS while ENB is low, but only after ENB fell with A
+    # high, so the excess shows only if the deck enters a disabled row with A high. T4 is the
+    # device that the missing T12 left with NA below VSS.
+    truth(run_folder, standin_na_dip=0.25)
+    schematic = ROOT / "cells" / "amvel_lsgate_1" / "amvel_lsgate_1.spice"
+    result = run_soa(schematic, env=dict(os.environ, SIGNOFF_DIR=str(run_folder)))
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["hv_excess_mv"] == pytest.approx(250, abs=1)
+    assert "hv held excess on Xcore.XT4 xcore.na-xcore.node_a" in result.stdout.splitlines()
 
 
 @pytest.mark.parametrize("current", [0.9e-6, 1.1e-6, -0.9e-6], ids=["under", "over", "fed back"])

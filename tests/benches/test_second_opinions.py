@@ -73,16 +73,16 @@ def run_case(folder, case, vdd=None, vddh=None, netlist=None, at=CORNER):
     return output
 
 
-def signoff_run(folder, bench, *options):
+def signoff_run(folder, bench, *options, at=CORNER):
     extracted()
-    command = ["signoff", "sim", "signoff/amvel.toml", bench, "--corner", CORNER, "--samples", "0"]
+    command = ["signoff", "sim", "signoff/amvel.toml", bench, "--corner", at, "--samples", "0"]
     command += ["--out", str(folder), *options]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     logs = list((folder / "spec" / bench).glob("*/run.log"))
     assert len(logs) == 1, f"signoff sim left {len(logs)} runs of {bench}, not one"
     deck = (logs[0].parent / "run.sp").read_text().splitlines()
-    missing = set(model_lines(corner(CORNER)["process"])) - set(deck)
+    missing = set(model_lines(corner(at)["process"])) - set(deck)
     assert not missing, f"signoff ran {bench} with other models than {sorted(missing)}"
     return logs[0].read_text()
 

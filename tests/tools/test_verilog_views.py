@@ -25,6 +25,7 @@ ARROWS = {"+=>": "positive_unate", "-=>": "negative_unate", "=>": "non_unate"}
 BENCHES = {
     "amvel_lsconv_1": ("A", "X", {}),
     "amvel_lsgate_1": ("A", "X", {"EN": 0, "ENB": 1, "EN_MUX": 0}),
+    "amvel_lsmux2_1": ("A0", "X", {"A1": 0, "S": 0, "SN": 1}),
 }
 
 PATH = re.compile(

@@ -1,0 +1,325 @@
+amvel_lsmux2_1
+==============
+
+amvel_lsmux2_1 is the level-shifting 2:1 mux of the reference paper on the gated level
+translator (section IV.B, Fig. 3, Table II). Two gated cores share NODE_B and drive one
+output inverter. A0 and A1 are in the VDD domain; S, SN and X are in the VDDH domain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - S
+     - SN
+     - X
+   * - 0
+     - 1
+     - A0 (core 0 enabled, core 1 high impedance)
+   * - 1
+     - 0
+     - A1 (core 1 enabled, core 0 high impedance)
+   * - equal
+     - equal
+     - not allowed
+
+The Liberty function is ``(A0 & !S) | (A1 & S)`` with ``legal = "S ^ SN"``. The Verilog
+model drives X to x while S equals SN, unless A0 and A1 are equal, so in simulation the
+output event follows the later select and equal data never pulses.
+
+Circuit
+-------
+
+Both cores are the gated core of cells/common/amvel_gated_core.spice, described in
+doc/cells/amvel_lsgate_1.rst. Core 0 takes EN = S and ENB = SN, core 1 takes EN = SN and
+ENB = S, and both EN_MUX inputs are tied to VSS inside the cell, so T9 of each core is
+always off. The disabled core parks its NODE_A at VDDH through T6, which turns its T5 off,
+and its footers T8 and T10 are off, so it leaves NODE_B to the enabled core. The output
+inverter has the x1 strength of amvel_lsgate_1: XMN3 2.0/0.45 um and XMP3 1.0/0.4 um. The
+cell has no keeper, because the enabled core always drives NODE_B.
+
+The device sizes are those of the shared core, with T5 at the shortest HV PMOS gate of
+0.40 um. The core gained T12 (NA to VSS, gate A, 1.0/0.45 um) while the mux was built.
+truth_lsmux2 leaves core 1 in its high-impedance state with A1 high at 400 ns. The falling S
+coupled NA, the floating node between T4 and T10, 0.26 V to 0.29 V below VSS while T6 held
+NODE_A at VDDH, and T4 then held 251 mV to 301 mV more than VDDH at every corner (``signoff
+sim signoff/amvel.toml truth_lsmux2 --schematic``). T12 holds NA at VSS whenever A is high, as
+T11 holds NB while A is low.
+
+Speed
+-----
+
+Following design-review row 9, the speed row was checked on the schematic with 3 fF added on
+NODE_B before the layout was drawn (the deck's ``nodeb_wire`` parameter, 0 in every signoff
+run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - speed_lsmux2 at slow (ps)
+     - other data input low
+     - slowest of both levels
+   * - schematic, no added wiring
+     - 1178.5
+     -
+   * - schematic, 3 fF on NODE_B
+     - 1273.0
+     - 1478.9
+   * - extracted
+     - 1381.8
+     - 1558.4
+
+The first speed bench held the other data input low and read 1381.8 ps after extraction.
+The characterised Liberty, which takes the slowest side state, gave 1557 ps for A1 at the
+same point, so the bench now holds four cells, each data path with the other data input low
+and with it high, and reads the slowest. With the deselected input high, the deselected
+core's T7 is on and hangs NB, with the drains of T8 and T11, on NODE_B. The weak T5 must
+charge that too, and the falling edge of X at slow takes 1558.4 ps, past the 1500 ps row.
+The row is missed and stands in signoff/pending. The schematic rows come from ``signoff sim
+signoff/amvel.toml speed_lsmux2 --schematic --corner slow`` with and without ``--at
+nodeb_wire=3e-15``, the extracted ones from the same command without ``--schematic``.
+
+Two other ways for the cores to meet were tried, as the plan asks for a miss:
+
+* The footer T8 above T7. NB then stays on NODE_B through T8 in the enabled core, and the
+  schematic's falling edge took 1966 ps at slow with 3 fF.
+* Two NODE_B nodes, each core gated while deselected (EN_MUX tied to its EN), joined by an
+  HV NOR with the series PMOS at 2.0/0.4 um. Each NODE_B then carries one core, and the
+  extracted cell (68 sites) met the row at 1203.2 ps at slow, with the flip, threshold and
+  truth rows met as well. But when the selects switch with both data inputs low, the leaving
+  core pulls its NODE_B down before the arriving core's T5 lifts the other, and X rises
+  towards VDDH. ``signoff sim signoff/amvel.toml glitch_lsmux2`` on the extracted NOR cell
+  read peaks of 0.43 and 0.68 of VDDH at slow for the two simultaneous switches, and a full
+  VDDH pulse for as long as both selects are high. The same bench on the extracted
+  shared-NODE_B cell keeps X within 0.7 % of its rail in all twelve cases at every corner
+  (``--corner typ,slow,fast,skew_sf,skew_fs``), because both cores then agree on NODE_B or
+  leave it floating where it was.
+
+A glitch that crosses VDDH/2 on a legal select switch would be invisible to static timing,
+while the delay miss is in the Liberty that timing reads, so the shared NODE_B was kept. Which
+of the two the library should carry is a question for the specification's owner.
+
+Select overlap
+--------------
+
+S and SN come from separate cells and do not switch together. benches/contention_lsmux2.sp
+switches them 2 ns apart in all eight orders, with A0 = 1 and A1 = 0 and then the reverse.
+It measures the VDDH current between the two select edges, and just before the later edge
+starts, where it has settled. It also measures how long X takes, after the later edge, to
+come within 10 % of its final rail. No specification row reads this bench. The table gives
+the larger figure of each pair of mirror cases, from ``signoff sim signoff/amvel.toml
+contention_lsmux2 --corner typ,slow,fast,skew_sf,skew_fs --samples 0`` on the extracted
+netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Overlap
+     - Figure
+     - typ
+     - slow
+     - fast
+     - skew_sf
+     - skew_fs
+   * - both high, the leaving core's data wins (X falls)
+     - mean / peak / settled IDDH (uA)
+     - 78 / 134 / 80
+     - 43 / 93 / 46
+     - 120 / 186 / 120
+     - 106 / 175 / 112
+     - 49 / 99 / 50
+   * -
+     - X settled after the later edge (ps)
+     - 763
+     - 1209
+     - 568
+     - 563
+     - 1109
+   * - both high, the arriving core's data wins (X rises)
+     - mean / peak / settled IDDH (uA)
+     - 112 / 284 / 79
+     - 75 / 150 / 46
+     - 157 / 459 / 119
+     - 153 / 335 / 111
+     - 79 / 179 / 50
+   * -
+     - X settled after the later edge (ps)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - both low, X rises
+     - mean / peak / settled IDDH (uA)
+     - 15 / 138 / 0.1
+     - 14 / 98 / 0.1
+     - 17 / 182 / -0.2
+     - 15 / 174 / 0.1
+     - 14 / 102 / 0.1
+   * -
+     - X settled after the later edge (ps)
+     - 530
+     - 962
+     - 327
+     - 536
+     - 768
+   * - both low, X falls
+     - mean / peak / settled IDDH (uA)
+     - 2.1 / 78 / 0.1
+     - 2.1 / 66 / 0.0
+     - 2.2 / 88 / 0.1
+     - 2.1 / 88 / 0.1
+     - 2.1 / 67 / 0.0
+   * -
+     - X settled after the later edge (ps)
+     - 949
+     - 1612
+     - 651
+     - 785
+     - 1400
+
+While both selects are high, both cores' footers are on. The core whose data is high pulls
+NODE_B down through T7 against the other core's T5, so 46 uA to 120 uA flows from VDDH for as
+long as the overlap lasts, up to 0.4 mW, and up to 157 uA on average over the first 2 ns. X
+goes to the level of the core that pulls down. If that is the arriving core, X has already
+settled when the later select arrives. If it is the leaving core, X waits for the later
+select. While both selects are low, both cores are disabled and NODE_B floats. Only the
+charging of the parked NODE_A nodes draws current, and X keeps its level until the later
+select arrives. X then settles up to 1612 ps after the later edge at slow, later than the
+data delay of 1558 ps. The Liberty arcs from S and SN are characterised with both selects
+switched together. With equal data inputs X stays within 0.7 % of its rail in either overlap
+(the glitch bench above).
+
+Layout
+------
+
+cellgen draws both input inverters at the left edge, and all 23 HV NMOS fingers in the lower
+row in one region. Core 0's devices run from the left to the shared NODE_B drain column
+between the two T7 devices, and core 1's mirror them to the right. T9 of both cores and XMN3
+follow at the right end. The nine HV PMOS sit in the VDDH island of the upper row, core 0's
+on the left and core 1's mirrored about XMP3. The recipe starts the island at x = 8.3 um,
+to the right of where the rules allow, so that it lies over the NODE_B column, and allows the
+router 16 passes, where cellgen's default is 8. The cell is 62 sites, 29.76 um by 7.56 um,
+225.0 um2 (cellgen's summary line in ``make cells``), against the goal of 190.4 um2. The goal
+is missed and stands in signoff/pending. The width is set by the HV NMOS row and its NW.d1
+clearance to the right-edge well stub.
+
+Extracted figures
+-----------------
+
+From ``signoff run signoff/amvel.toml`` on the netlist that ``signoff extract`` writes.
+Every row of amvel_lsmux2_1 but speed is met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - typ
+     - slow
+     - fast
+     - skew_sf
+     - skew_fs
+     - Limit
+   * - speed (ps)
+     - 948.5
+     - 1558.4
+     - 665.4
+     - 810.7
+     - 1361.6
+     - 1500
+   * - flip at VDDH = 3.6 V (V)
+     - 0.768
+     - 0.771
+     - 0.720
+     - 0.827
+     - 0.668
+     - 0.95
+   * - rising threshold (of VDD)
+     - 0.631
+     - 0.686
+     - 0.547
+     - 0.765
+     - 0.589
+     - 0.8
+   * - falling threshold (of VDD)
+     - 0.500
+     - 0.496
+     - 0.504
+     - 0.526
+     - 0.471
+     - 0.2
+   * - truth mismatches
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - lv_excess_mv held (mV)
+     - 1.1
+     - 0.9
+     - 0.3
+     - 0.4
+     - 1.0
+     - 50
+   * - hv_excess_mv held (mV)
+     - 23.8
+     - 38.6
+     - 8.7
+     - 8.3
+     - 36.7
+     - 50
+
+With 30 mismatch samples at skew_sf the flip voltage is 0.838 V and the rising and falling
+thresholds 0.775 and 0.509 of VDD (mean plus or minus 3 sigma). The largest held HV excess
+is across T2 of core 0, between A0 and NODE_A, at slow, and its margin of 11 mV is the
+smallest of the met rows. signoff's faults check plants tests/faults/en_mux_swapped.patch in
+a copy and sees spec row lsmux2_truth fail: the disabled core's T9 then sees EN and beats
+the enabled core's T5 (14 mismatches at every corner in ``signoff sim`` on the patched copy,
+with X held high and 101 uA from VDDH at typ).
+
+The benches time both data paths. speed_lsmux2 holds four cells, flip_lsmux2 and
+threshold_lsmux2 one cell on each path (A0 with S = 0, A1 with S = 1), and each passes the
+shared measurement files an X that is the last of its outputs to reach the level A asks for.
+truth_lsmux2 selects A0, then A1, then A0 again. Each selected input rises and falls, and the
+other input toggles at 100 MHz once with X high and once with X low. Every settled window
+draws under 1 uA.
+
+Liberty
+-------
+
+cellchar writes timing groups from A0, A1, S and SN. S and SN are one legal group, switched
+together once, and the same tables stand under both. Each data arc takes the slower level of
+the other data input at every grid point. At 96.6 ps and 10 fF (the typ library, which the
+Verilog specify block follows):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Sense
+     - cell_rise (ps)
+     - cell_fall (ps)
+   * - A0 to X
+     - positive_unate
+     - 459.6
+     - 930.2
+   * - A1 to X
+     - positive_unate
+     - 457.0
+     - 947.6
+   * - S, SN to X
+     - non_unate
+     - 414.8
+     - 861.2
+
+The senses come from the simulated switch: with A0 = 1 and A1 = 0 the rise of S makes X
+fall, and with the data the other way round it makes X rise. Pin capacitance at typ is
+27.3 fF on A0, 31.2 fF on A1, 16.6 fF on S and 17.2 fF on SN. The cell carries the
+level-shifter attributes, with A0 and A1 as data pins.
+
+tests/tools/test_control_arcs.py runs OpenSTA on a netlist in which SN (then S, A0 and A1)
+arrives 2 ns after the other inputs, and the path to X starts at the late pin. It also runs
+Icarus Verilog with the specify delays on both arrival orders of S and SN, from either
+select, with each pair of unequal data: X goes to x after the first select and settles after
+the second, by that pin's delay. With A0 = A1 = 1 and with A0 = A1 = 0 X has no event at
+all. The two model forms of design-review row 12 are in tests/cases and fail the same
+checks.

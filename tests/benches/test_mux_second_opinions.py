@@ -1,0 +1,276 @@
+import re
+import sys
+from functools import cache
+
+import pytest
+
+from conftest import CASES, figures
+from test_second_opinions import ROOT, figure, run_case, signoff_run
+from test_speed_liberty import interpolate, table
+
+CELL = "amvel_lsmux2_1"
+LIBERTY = ROOT / "lib" / "amvel_sg13g2_typ.lib"
+EXTRACTED = ROOT / "build" / "extracted" / "amvel_lsmux2_1.spice"
+SLEW_NS = 0.0966
+LOAD_PF = 0.01
+CURRENT_SHARE = 0.02
+DELAY_SHARE = 0.05
+IDLE_UA = 0.1
+HOLD_PA = 1000
+
+
+def agree(name, measured, expected, share):
+    print(f"{name}: {measured:.4g} against {expected:.4g}")
+    assert measured > 0 and expected > 0, f"{name}: {measured:.4g} and {expected:.4g} are not both positive"
+    assert abs(measured - expected) <= share * expected, (
+        f"{name}: {measured:.4g} and {expected:.4g} differ by more than {share:.0%}")
+
+
+def slower(first, second):
+    return max(first, second)
+
+
+def idle(name, current_ua):
+    print(f"{name}: {current_ua:.4g} uA")
+    assert abs(current_ua) < IDLE_UA, f"{name}: {current_ua:.4g} uA is not under {IDLE_UA} uA"
+
+
+# a held node that some device drives takes microamps, not picoamps
+def floating(name, current_pa):
+    print(f"current into the held {name}: {current_pa:.3g} pA")
+    assert abs(current_pa) < HOLD_PA, f"{name} takes {current_pa:.4g} pA, so it is driven, not floating"
+
+
+def run(folder, case):
+    return run_case(folder, case, netlist=EXTRACTED, at="typ")
+
+
+@cache
+def lookup(path, pin, name):
+    assert re.search(rf"\bcell\s*\(\s*\"?{CELL}\"?\s*\)", path.read_text()), f"{path} has no {CELL}"
+    slews, loads, values = table(path, CELL, "X", pin, name)
+    return interpolate(slews, loads, values, SLEW_NS, LOAD_PF)
+
+
+def liberty(pin, name):
+    return lookup(LIBERTY, pin, name)
+
+
+def delays(output, pairs):
+    found = {}
+    for (pin, name), runs in pairs.items():
+        values = [figure(output, label) * 1e9 for label in runs]
+        print(f"{pin} {name}: " + ", ".join(f"{label} {value * 1000:.1f} ps" for label, value in zip(runs, values)))
+        found[pin, name] = slower(*values)
+    return found
+
+
+def against_liberty(found):
+    misses = []
+    for (pin, name), measured in found.items():
+        try:
+            agree(f"{pin} {name} (ns), transient against Liberty", measured, liberty(pin, name), DELAY_SHARE)
+        except AssertionError as error:
+            misses.append(str(error).splitlines()[0])
+    assert not misses, "\n".join(misses)
+
+
+@pytest.fixture(scope="module")
+def contention(tmp_path_factory):
+    assert EXTRACTED.is_file(), f"{EXTRACTED} is missing, run make extract"
+    return signoff_run(tmp_path_factory.mktemp("signoff"), "contention_lsmux2", at="typ")
+
+
+# select overlap current
+
+@pytest.mark.parametrize(
+    "case",
+    [
+        pytest.param(1, marks=pytest.mark.xfail(strict=True, reason=(
+            "the .op gave 123.6 uA against 79.9 uA from the bench. At DC core 0's NODE_A leaks down "
+            "to 0.89 V, so its own T5 joins core 1's T5 against its T7 on NODE_B"))),
+        pytest.param(5, marks=pytest.mark.xfail(strict=True, reason=(
+            "the .op gave 123.6 uA against 79.5 uA from the bench. At DC core 1's NODE_A leaks down "
+            "to 0.89 V, so its own T5 joins core 0's T5 against its T7 on NODE_B"))),
+    ],
+)
+def test_overlap_current_at_dc(run_folder, contention, case):
+    output = run(run_folder, "overlap_lsmux2_op.sp")
+    print(f"NODE_A of the core whose input is high: {figure(output, f'node_a_high_{case}'):.3f} V")
+    print(f"NODE_B: {figure(output, f'node_b_high_{case}'):.3f} V")
+    agree(f"case {case} VDDH current (uA), .op against the bench", figure(output, f"iddh_high_ua_{case}"),
+          figure(contention, f"iddh_end_ua_{case}"), CURRENT_SHARE)
+
+
+@pytest.mark.parametrize("case, deck", [(1, "overlap_lsmux2_held_core0.sp"), (5, "overlap_lsmux2_held_core1.sp")])
+def test_overlap_current_with_node_a_held(run_folder, contention, case, deck):
+    output = run(run_folder, deck)
+    voltages = {name: value for name, value in figures(output).items()
+                if name.endswith(f"_{case}") and not name.startswith(("iddh", "hold"))}
+    print("held .op: " + ", ".join(f"{name} {value:.3f} V" for name, value in voltages.items()))
+    floating("NODE_A", figure(output, f"hold_pa_{case}"))
+    agree(f"case {case} VDDH current (uA), held .op against the bench", figure(output, f"iddh_held_ua_{case}"),
+          figure(contention, f"iddh_end_ua_{case}"), CURRENT_SHARE)
+
+
+def test_holding_a_driven_node_fails(run_folder):
+    output = run(run_folder, "overlap_lsmux2_held_driven.sp")
+    with pytest.raises(AssertionError, match="is driven"):
+        floating("NODE_A of core 1", figure(output, "hold_pa_1"))
+
+
+def test_no_current_with_both_selects_low(run_folder):
+    output = run(run_folder, "overlap_lsmux2_op.sp")
+    for case in (1, 5):
+        idle(f"case {case} VDDH current, S and SN low", figure(output, f"iddh_low_ua_{case}"))
+
+
+# select and data arcs
+
+def test_select_switch_against_the_typ_liberty(run_folder):
+    output = run(run_folder, "select_arc_lsmux2.sp")
+
+    # X rises as S falls with A0 = 1 (run 1) and as S rises with A1 = 1 (run 2), and falls on the
+    # other edge of each. cellchar keeps the slower data state at each grid point, so each X edge
+    # is set against the slower of its two runs.
+    found = delays(output, {
+        ("S", "cell_rise"): ("s_fall_x_rise_1", "s_rise_x_rise_2"),
+        ("S", "cell_fall"): ("s_rise_x_fall_1", "s_fall_x_fall_2"),
+        ("SN", "cell_rise"): ("sn_rise_x_rise_1", "sn_fall_x_rise_2"),
+        ("SN", "cell_fall"): ("sn_fall_x_fall_1", "sn_rise_x_fall_2"),
+    })
+    against_liberty(found)
+
+
+def test_data_arcs_against_the_typ_liberty(run_folder):
+    output = run(run_folder, "data_arc_lsmux2.sp")
+
+    # the other data input is low in run 1 and high in run 2, and the slower run is compared
+    found = delays(output, {
+        (pin, f"cell_{edge}"): (f"{pin.lower()}_{edge}_1", f"{pin.lower()}_{edge}_2")
+        for pin in ("A0", "A1") for edge in ("rise", "fall")
+    })
+    against_liberty(found)
+
+
+@pytest.mark.parametrize("deck", ["select_arc_lsmux2.sp", "data_arc_lsmux2.sp"])
+def test_ramps_of_the_cases_match_the_slew(deck):
+    assert "ramp=161p" in (CASES / deck).read_text()
+    assert 0.161 * 0.6 == pytest.approx(SLEW_NS, abs=0.0005)
+
+
+# the comparisons themselves
+
+@pytest.mark.parametrize(
+    "factor, passes",
+    [(1.019, True), (1.021, False), (0.981, True), (0.979, False), (2.0, False), (0.5, False), (-1.0, False)],
+    ids=["just inside above", "just past above", "just inside below", "just past below", "doubled", "halved",
+         "sign swapped"],
+)
+def test_current_comparison_limits(factor, passes):
+    if passes:
+        agree("current", 79.9 * factor, 79.9, CURRENT_SHARE)
+    else:
+        with pytest.raises(AssertionError):
+            agree("current", 79.9 * factor, 79.9, CURRENT_SHARE)
+
+
+@pytest.mark.parametrize(
+    "factor, passes",
+    [(1.049, True), (1.051, False), (0.951, True), (0.949, False), (2.0, False), (0.5, False)],
+    ids=["just inside above", "just past above", "just inside below", "just past below", "doubled", "halved"],
+)
+def test_delay_comparison_limits(factor, passes):
+    if passes:
+        agree("delay", 0.8 * factor, 0.8, DELAY_SHARE)
+    else:
+        with pytest.raises(AssertionError):
+            agree("delay", 0.8 * factor, 0.8, DELAY_SHARE)
+
+
+@pytest.mark.parametrize("pin", ["S", "SN", "A0", "A1"])
+def test_swapped_edges_fail_against_the_liberty(pin):
+    rise = liberty(pin, "cell_rise")
+    fall = liberty(pin, "cell_fall")
+    with pytest.raises(AssertionError):
+        agree(f"{pin} cell_rise given the fall delay", fall, rise, DELAY_SHARE)
+    with pytest.raises(AssertionError):
+        agree(f"{pin} cell_fall given the rise delay", rise, fall, DELAY_SHARE)
+
+
+@pytest.mark.parametrize("pin", ["S", "SN", "A0", "A1"])
+@pytest.mark.parametrize("name", ["cell_rise", "cell_fall"])
+def test_doubled_delay_fails_against_the_liberty(pin, name):
+    with pytest.raises(AssertionError):
+        agree(f"{pin} {name} doubled", 2 * liberty(pin, name), liberty(pin, name), DELAY_SHARE)
+
+
+@pytest.mark.parametrize("current_ua, passes", [(0.0999, True), (0.1001, False), (-0.1001, False)],
+                         ids=["just under", "just over", "just over and negative"])
+def test_idle_current_limit(current_ua, passes):
+    if passes:
+        idle("current", current_ua)
+    else:
+        with pytest.raises(AssertionError):
+            idle("current", current_ua)
+
+
+@pytest.mark.parametrize("current_pa, passes", [(999, True), (1001, False), (-1001, False)],
+                         ids=["just under", "just over", "just over and negative"])
+def test_hold_current_limit(current_pa, passes):
+    if passes:
+        floating("node", current_pa)
+    else:
+        with pytest.raises(AssertionError):
+            floating("node", current_pa)
+
+
+@pytest.mark.parametrize("first, second", [(0.4016, 0.4148), (0.4148, 0.4016)], ids=["second slower", "first slower"])
+def test_slower_takes_the_greater_delay(first, second):
+    assert slower(first, second) == 0.4148
+
+
+def test_slower_run_is_compared():
+    output = "s_fall_x_rise_1 = 4.016e-10\ns_rise_x_rise_2 = 4.148e-10\n"
+    found = delays(output, {("S", "cell_rise"): ("s_fall_x_rise_1", "s_rise_x_rise_2")})
+    assert found["S", "cell_rise"] == pytest.approx(0.4148)
+
+
+def test_failed_measurement_fails():
+    output = (CASES / "select_arc_lsmux2_failed.txt").read_text()
+    with pytest.raises(AssertionError, match="s_rise_x_fall_1"):
+        delays(output, {("S", "cell_fall"): ("s_rise_x_fall_1", "s_fall_x_fall_2")})
+
+
+def test_missing_netlist_asks_for_extraction(monkeypatch, tmp_path):
+    monkeypatch.setattr(sys.modules[__name__], "EXTRACTED", tmp_path / "amvel_lsmux2_1.spice")
+    with pytest.raises(AssertionError, match="run make extract"):
+        run(tmp_path, "overlap_lsmux2_op.sp")
+
+
+def test_liberty_reads_the_row_of_the_slew_and_the_column_of_the_load():
+    assert lookup(CASES / "liberty_lsmux2_data_only.lib", "A0", "cell_rise") == pytest.approx(0.45)
+
+
+@pytest.mark.parametrize(
+    "name, pin, table_name, message",
+    [
+        ("liberty_typ.lib", "S", "cell_rise", f"has no {CELL}"),
+        ("liberty_lsmux2_data_only.lib", "S", "cell_rise", "no cell_rise from S"),
+        ("liberty_lsmux2_data_only.lib", "A0", "cell_fall", "has no cell_fall"),
+        ("liberty_lsmux2_garbled.lib", "A0", "cell_rise", "UnexpectedEndOfFile"),
+    ],
+    ids=["no mux cell", "no select arc", "no fall table", "garbled"],
+)
+def test_unreadable_liberty_fails(name, pin, table_name, message):
+    with pytest.raises(Exception, match=message):
+        lookup(CASES / name, pin, table_name)
+
+
+def test_every_comparison_is_judged(monkeypatch):
+    monkeypatch.setattr(sys.modules[__name__], "LIBERTY", CASES / "liberty_lsmux2_data_only.lib")
+    against_liberty({("A0", "cell_rise"): 0.46})
+    with pytest.raises(AssertionError, match="A0 cell_rise"):
+        against_liberty({("A0", "cell_rise"): 0.48})
+    with pytest.raises(AssertionError, match="no cell_rise from S"):
+        against_liberty({("A0", "cell_rise"): 0.45, ("S", "cell_rise"): 0.45})
