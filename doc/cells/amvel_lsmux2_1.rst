@@ -75,7 +75,8 @@ core's T7 is on and hangs NB, with the drains of T8 and T11, on NODE_B. The weak
 charge that too, and the falling edge of X at slow takes 1558.4 ps, past the 1500 ps row.
 The row is missed and stands in signoff/pending. The schematic rows come from ``signoff sim
 signoff/amvel.toml speed_lsmux2 --schematic --corner slow`` with and without ``--at
-nodeb_wire=3e-15``, the extracted ones from the same command without ``--schematic``.
+nodeb_wire=3e-15``, the extracted ones from the same command without ``--schematic``. The
+first two schematic rows were run before T12 was added, which loads NA and A but not NODE_B.
 
 Two other ways for the cores to meet were tried, as the plan asks for a miss:
 
@@ -83,8 +84,9 @@ Two other ways for the cores to meet were tried, as the plan asks for a miss:
   schematic's falling edge took 1966 ps at slow with 3 fF.
 * Two NODE_B nodes, each core gated while deselected (EN_MUX tied to its EN), joined by an
   HV NOR with the series PMOS at 2.0/0.4 um. Each NODE_B then carries one core, and the
-  extracted cell (68 sites) met the row at 1203.2 ps at slow, with the flip, threshold and
-  truth rows met as well. But when the selects switch with both data inputs low, the leaving
+  extracted cell (68 sites) met the row at 1203.2 ps at slow. Its flip, threshold and truth
+  rows were met at the five corners, and with mismatch at skew_sf the flip voltage was
+  0.840 V and the thresholds 0.777 and 0.511 of VDD. But when the selects switch with both data inputs low, the leaving
   core pulls its NODE_B down before the arriving core's T5 lifts the other, and X rises
   towards VDDH. ``signoff sim signoff/amvel.toml glitch_lsmux2`` on the extracted NOR cell
   read peaks of 0.43 and 0.68 of VDDH at slow for the two simultaneous switches, and a full
@@ -323,3 +325,43 @@ select, with each pair of unequal data: X goes to x after the first select and s
 the second, by that pin's delay. With A0 = A1 = 1 and with A0 = A1 = 0 X has no event at
 all. The two model forms of design-review row 12 are in tests/cases and fail the same
 checks.
+
+signoff's arcs check simulates the arcs from A0, A1, S and SN and the four pin capacitances
+of this cell again, and all agree with the tables.
+
+Second opinions
+---------------
+
+``python3 -m pytest -q -rP tests/benches/test_mux_second_opinions.py`` compares the figures
+that no specification row reads with second simulations of the extracted netlist at typ:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench or table
+     - Second simulation
+   * - settled VDDH current with both selects high, A0 = 1, A1 = 0 (uA)
+     - 79.9 (contention_lsmux2)
+     - 79.5 (.op with the floating NODE_A held at VDDH)
+   * - the same, A0 = 0, A1 = 1 (uA)
+     - 79.5
+     - 79.5
+   * - S, SN to X, cell_rise / cell_fall (ps)
+     - 414.8 / 861.2 (typ Liberty)
+     - 414.8 / 856.6 (transient, slower data order)
+   * - A0 to X, cell_rise / cell_fall (ps)
+     - 459.6 / 930.2
+     - 459.6 / 930.2 (transient, slower level of A1)
+   * - A1 to X, cell_rise / cell_fall (ps)
+     - 457.0 / 947.6
+     - 457.0 / 947.6
+
+With both selects high, the NODE_A of the core whose data input is high is driven by nothing
+but T2 and the leakage of the devices on it. Within the 2 ns of the bench it stays near VDDH,
+so that core's T5 stays off. A plain operating point lets it leak down to 0.889 V, and then
+that core's T5 conducts too and the current reads 123.6 uA. The plain comparison is kept in
+the test as an expected failure, and the comparison with NODE_A held at VDDH (0.6 pA into
+the holding source) is the one that passes. The settling times of the overlap bench have no
+second opinion.
+
