@@ -281,6 +281,10 @@ with X held high and 101 uA from VDDH at typ).
 The benches time both data paths. speed_lsmux2 holds four cells, flip_lsmux2 and
 threshold_lsmux2 one cell on each path (A0 with S = 0, A1 with S = 1), and each passes the
 shared measurement files an X that is the last of its outputs to reach the level A asks for.
+flip_lsmux2 and threshold_lsmux2 hold the other data input low only. Copies of both decks
+with it high, run with ``signoff sim --corner skew_sf,typ --samples 0`` on the same
+extracted netlist, read the same flip voltages (0.827 V and 0.768 V) and thresholds within
+0.001 of VDD.
 truth_lsmux2 selects A0, then A1, then A0 again. Each selected input rises and falls, and the
 other input toggles at 100 MHz once with X high and once with X low. Every settled window
 draws under 1 uA.
