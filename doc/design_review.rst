@@ -98,10 +98,10 @@ First review
        misses, the way the cores meet at the output is changed.
      - ``signoff sim signoff/amvel.toml speed_lsmux2 --schematic --corner slow --at
        nodeb_wire=3e-15`` gave 1273.0 ps with the other data input low and 1478.9 ps at its
-       slower level, and the extracted layout 1558.4 ps, so the row is missed and stands in
-       signoff/pending. An output NOR of two NODE_B nodes met it at 1203.2 ps but glitched X
-       to 0.68 of VDDH on a legal select switch, and was not kept
-       (doc/cells/amvel_lsmux2_1.rst).
+       slower level, and the extracted layout 1558.4 ps (1537.3 ps with the final T12), so
+       the row is missed and stands in signoff/pending. An output NOR of two NODE_B nodes met
+       it at 1203.2 ps but glitched X to 0.68 of VDDH on a legal select switch, and was not
+       kept (doc/cells/amvel_lsmux2_1.rst).
    * - 10
      - With ``make`` as the faults' build, each fault would characterise most of the library
        again.
@@ -248,10 +248,9 @@ truth benches. Row 19 is open.
        0.26 V to 0.29 V below VSS while T6 holds NODE_A at VDDH, so T4 holds 251 mV to
        301 mV more than VDDH in the mux, and up to 269 mV in amvel_lsgate_1.
      - major
-     - T12 (gate A) holds NA at VSS while A is high. With A toggling in the gated row it
-       pumps NA, and the gated VDDH current of amvel_lsgate_1 rose from 0.193 nA to 443 nA,
-       within the 1000 nA row; a PMOS holding NA at VDDH is planned
-       (``plan:core:na_pumping`` in signoff/pending).
+     - T12, an HV PMOS gated by ENB, holds NA at VDDH while the core is gated or disabled.
+       A first T12, an NMOS to VSS gated by A, pumped NA with A toggling in the gated row and
+       took the gated VDDH current of amvel_lsgate_1 from 0.193 nA to 443 nA.
      - ``truth_lsmux2`` leaves core 1 with A1 high, and ``truth_lsgate1`` now enters the gated
        and high-impedance rows with A high. Both meet their HV excess rows after extraction
        (doc/cells/amvel_lsmux2_1.rst, doc/cells/amvel_lsgate_1.rst).

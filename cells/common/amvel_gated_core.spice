@@ -27,9 +27,11 @@ XT5 NODE_B NODE_A VDDH VDDH sg13_hv_pmos w=0.3u l=0.4u
 XT6 NODE_A ENB VDDH VDDH sg13_hv_pmos w=0.3u l=0.4u
 XT9 NODE_B EN_MUX VSS VSS sg13_hv_nmos w=0.3u l=0.45u
 
-* T11 holds NB at VSS while A is low, and T12 holds NA at VSS while A is high. Without them
-* the falling ENB couples the floating footer node below VSS on entering the high-impedance
-* row, and T7 or T4 then holds more than VDDH across it.
+* T11 holds NB at VSS while A is low. Without it the falling ENB couples NB below VSS on
+* entering the high-impedance row, and T7 then holds more than VDDH across it.
 XT11 NB INV_OUT VSS VSS sg13_hv_nmos w=1u l=0.45u
-XT12 NA A VSS VSS sg13_hv_nmos w=1u l=0.45u
+
+* T12 holds NA at VDDH, level with the parked NODE_A, while ENB is low. Without it the falling
+* ENB couples NA below VSS when A is high, and T4 then holds more than VDDH across it.
+XT12 NA ENB VDDH VDDH sg13_hv_pmos w=0.3u l=0.4u
 .ends amvel_gated_core

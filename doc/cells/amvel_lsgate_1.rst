@@ -46,9 +46,15 @@ Three groups of devices are this library's own and not in the paper:
 * T11 (gate INV_OUT) holds NB, between T7 and T8, at VSS while A is low. Without it the
   falling ENB couples NB about 0.2 V below VSS on entering the high-impedance row, and T7
   then holds 330 mV more than VDDH across it until A next rises.
-* T12 (gate A) holds NA, between T4 and T10, at VSS while A is high. Without it the falling
-  ENB couples NA 0.26 V to 0.29 V below VSS when the core is gated or disabled with A high,
-  and T4 then holds 223 mV to 269 mV more than VDDH across it.
+* T12, an HV PMOS gated by ENB, holds NA, between T4 and T10, at VDDH while the cell is
+  gated or disabled, level with the NODE_A that T6 parks there. Without it the falling ENB
+  couples NA 0.26 V to 0.29 V below VSS when the core is gated or disabled with A high, and
+  T4 then holds 223 mV to 269 mV more than VDDH across it. A first T12, an NMOS from NA to
+  VSS gated by A, also kept T4 within VDDH. But with A toggling in the gated row, T4 then
+  charged NA from the parked NODE_A each time A fell and T12 emptied it each time A rose,
+  and the gated VDDH current rose from at most 0.193 nA to 297 nA to 443 nA after extraction
+  (``signoff run signoff/amvel.toml`` on the work tree of commit f944ed2; on the schematic at typ 192 nA with
+  it and 0.004 nA without, ``signoff sim signoff/amvel.toml gated_lsgate1 --schematic``).
 * A keeper holds NODE_B in the high-impedance row, where it floats. Without it the rising
   NODE_A (through T5) and each edge of A (through T7) push a high NODE_B 80 mV to 180 mV
   above VDDH and a low one down to -0.59 V, and T3, T9 and the output inverter hold the
@@ -95,9 +101,13 @@ by row with a script that calls the functions of benches/soa_excess.py and was n
      - sg13_hv_nmos
      - 8.1/0.45 over 2.7/0.45
      - 3, 1
-   * - T9, T11, T12
+   * - T9, T11
      - sg13_hv_nmos
-     - 0.3/0.45, 1.0/0.45, 1.0/0.45
+     - 0.3/0.45, 1.0/0.45
+     - 1
+   * - T12
+     - sg13_hv_pmos
+     - 0.3/0.4
      - 1
    * - T1
      - sg13_hv_pmos
@@ -138,16 +148,16 @@ is one finger of 2.7 um, which shortened the cell by three sites against two fin
 Layout
 ------
 
-cellgen draws the inverter at the left edge, all fourteen HV NMOS fingers in the lower row
-with their gate contacts above the diffusion, and the seven HV PMOS in the VDDH island of
+cellgen draws the inverter at the left edge, all thirteen HV NMOS fingers in the lower row
+with their gate contacts above the diffusion, and the eight HV PMOS in the VDDH island of
 the upper row. The shared core is drawn flat, with its devices and inner nets named
-``Xcore/...``. The cell is 41 sites, 19.68 um by 7.56 um, 148.8 um2 (the
+``Xcore/...``. The cell is 39 sites, 18.72 um by 7.56 um, 141.5 um2 (the
 amvel_lsgate_1.area_um2 figure of ``signoff run``), against 87.1 um2 for amvel_lsconv_1 and
 the goal of 95.2 um2. The goal is missed and stands in signoff/pending. The width is set by
-the HV NMOS row and its NW.d1 clearance to the right-edge well stub. T12 added one site, and
-the two NMOS of the transmission-gate keeper five more (35, 36 and 41 sites in cellgen's
-summary line in ``make cells``). A cell under the goal needs HV NMOS placed beside the
-island in the upper row, which cellgen cannot do yet.
+the HV NMOS row and its NW.d1 clearance to the right-edge well stub. The two NMOS of the
+transmission-gate keeper took the cell from 35 to 39 sites (cellgen's summary line in
+``make cells``). A cell under the goal needs HV NMOS placed beside the island in the upper
+row, which cellgen cannot do yet.
 
 Extracted figures
 -----------------

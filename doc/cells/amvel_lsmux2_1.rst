@@ -37,12 +37,12 @@ inverter has the x1 strength of amvel_lsgate_1: XMN3 2.0/0.45 um and XMP3 1.0/0.
 cell has no keeper, because the enabled core always drives NODE_B.
 
 The device sizes are those of the shared core, with T5 at the shortest HV PMOS gate of
-0.40 um. The core gained T12 (NA to VSS, gate A, 1.0/0.45 um) while the mux was built.
-truth_lsmux2 leaves core 1 in its high-impedance state with A1 high at 400 ns. The falling S
-coupled NA, the floating node between T4 and T10, 0.26 V to 0.29 V below VSS while T6 held
-NODE_A at VDDH, and T4 then held 251 mV to 301 mV more than VDDH at every corner (``signoff
-sim signoff/amvel.toml truth_lsmux2 --schematic``). T12 holds NA at VSS whenever A is high, as
-T11 holds NB while A is low.
+0.40 um. The core gained T12 while the mux was built. truth_lsmux2 leaves core 1 in its
+high-impedance state with A1 high at 400 ns. The falling S coupled NA, the floating node
+between T4 and T10, 0.26 V to 0.29 V below VSS while T6 held NODE_A at VDDH, and T4 then held
+251 mV to 301 mV more than VDDH at every corner (``signoff sim signoff/amvel.toml
+truth_lsmux2 --schematic``). T12, an HV PMOS gated by ENB, now holds NA at VDDH while its
+core is disabled (doc/cells/amvel_lsgate_1.rst gives why it is not an NMOS to VSS).
 
 Speed
 -----
@@ -63,20 +63,23 @@ run).
    * - schematic, 3 fF on NODE_B
      - 1273.0
      - 1478.9
-   * - extracted
+   * - extracted, first T12 (NMOS)
      - 1381.8
      - 1558.4
+   * - extracted
+     -
+     - 1537.3
 
 The first speed bench held the other data input low and read 1381.8 ps after extraction.
 The characterised Liberty, which takes the slowest side state, gave 1557 ps for A1 at the
 same point, so the bench now holds four cells, each data path with the other data input low
 and with it high, and reads the slowest. With the deselected input high, the deselected
 core's T7 is on and hangs NB, with the drains of T8 and T11, on NODE_B. The weak T5 must
-charge that too, and the falling edge of X at slow takes 1558.4 ps, past the 1500 ps row.
+charge that too, and the falling edge of X at slow takes 1537.3 ps, past the 1500 ps row.
 The row is missed and stands in signoff/pending. The schematic rows come from ``signoff sim
 signoff/amvel.toml speed_lsmux2 --schematic --corner slow`` with and without ``--at
 nodeb_wire=3e-15``, the extracted ones from the same command without ``--schematic``. The
-first two schematic rows were run before T12 was added, which loads NA and A but not NODE_B.
+first two schematic rows were run before T12 was added, which loads NA but not NODE_B.
 
 Two other ways for the cores to meet were tried, as the plan asks for a miss:
 
@@ -193,14 +196,14 @@ switched together. With equal data inputs X stays within 0.7 % of its rail in ei
 Layout
 ------
 
-cellgen draws both input inverters at the left edge, and all 23 HV NMOS fingers in the lower
+cellgen draws both input inverters at the left edge, and all 21 HV NMOS fingers in the lower
 row in one region. Core 0's devices run from the left to the shared NODE_B drain column
 between the two T7 devices, and core 1's mirror them to the right. T9 of both cores and XMN3
-follow at the right end. The nine HV PMOS sit in the VDDH island of the upper row, core 0's
+follow at the right end. The eleven HV PMOS sit in the VDDH island of the upper row, core 0's
 on the left and core 1's mirrored about XMP3. The recipe starts the island at x = 8.3 um,
 to the right of where the rules allow, so that it lies over the NODE_B column, and allows the
-router 16 passes, where cellgen's default is 8. The cell is 62 sites, 29.76 um by 7.56 um,
-225.0 um2 (cellgen's summary line in ``make cells``), against the goal of 190.4 um2. The goal
+router 16 passes, where cellgen's default is 8. The cell is 59 sites, 28.32 um by 7.56 um,
+214.1 um2 (cellgen's summary line in ``make cells``), against the goal of 190.4 um2. The goal
 is missed and stands in signoff/pending. The width is set by the HV NMOS row and its NW.d1
 clearance to the right-edge well stub.
 
