@@ -53,8 +53,9 @@ Three groups of devices are this library's own and not in the paper:
   VSS gated by A, also kept T4 within VDDH. But with A toggling in the gated row, T4 then
   charged NA from the parked NODE_A each time A fell and T12 emptied it each time A rose,
   and the gated VDDH current rose from at most 0.193 nA to 297 nA to 443 nA after extraction
-  (``signoff run signoff/amvel.toml`` on the work tree of commit f944ed2; on the schematic at typ 192 nA with
-  it and 0.004 nA without, ``signoff sim signoff/amvel.toml gated_lsgate1 --schematic``).
+  (``signoff run signoff/amvel.toml`` on the work tree of commit f944ed2). On the schematic
+  at typ it read 192 nA with that T12 and 0.004 nA without it (``signoff sim
+  signoff/amvel.toml gated_lsgate1 --schematic``).
 * A keeper holds NODE_B in the high-impedance row, where it floats. Without it the rising
   NODE_A (through T5) and each edge of A (through T7) push a high NODE_B 80 mV to 180 mV
   above VDDH and a low one down to -0.59 V, and T3, T9 and the output inverter hold the
@@ -162,8 +163,8 @@ row, which cellgen cannot do yet.
 Extracted figures
 -----------------
 
-From ``signoff run signoff/amvel.toml`` on the netlist that ``signoff extract`` writes, with
-T12 and the transmission-gate keeper. The figures of amvel_lsconv_1 come from the same run.
+From ``signoff run signoff/amvel.toml`` in the clean-clone CI run of commit cffb6f1 on the netlist that ``signoff extract`` writes. The figures of amvel_lsconv_1
+come from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -177,11 +178,11 @@ T12 and the transmission-gate keeper. The figures of amvel_lsconv_1 come from th
      - skew_fs
    * - speed (ps)
      - amvel_lsgate_1
-     - 658.2
-     - 1120.2
-     - 442.1
-     - 616.3
-     - 933.7
+     - 671.0
+     - 1147.9
+     - 448.6
+     - 635.8
+     - 952.1
    * -
      - amvel_lsconv_1
      - 682.0
@@ -191,11 +192,11 @@ T12 and the transmission-gate keeper. The figures of amvel_lsconv_1 come from th
      - 1017.5
    * - flip at VDDH = 3.6 V (V)
      - amvel_lsgate_1
-     - 0.765
      - 0.767
-     - 0.718
-     - 0.825
-     - 0.664
+     - 0.770
+     - 0.719
+     - 0.827
+     - 0.667
    * -
      - amvel_lsconv_1
      - 0.741
@@ -205,11 +206,11 @@ T12 and the transmission-gate keeper. The figures of amvel_lsconv_1 come from th
      - 0.639
    * - rising threshold (of VDD)
      - amvel_lsgate_1
-     - 0.630
-     - 0.684
-     - 0.546
-     - 0.764
-     - 0.587
+     - 0.631
+     - 0.686
+     - 0.547
+     - 0.765
+     - 0.588
    * -
      - amvel_lsconv_1
      - 0.610
@@ -234,30 +235,22 @@ T12 and the transmission-gate keeper. The figures of amvel_lsconv_1 come from th
    * - hv_excess_mv held (mV)
      - amvel_lsgate_1
      - 8.6
-     - 22.7
-     - 3.6
-     - 11.1
-     - 20.0
+     - 38.2
+     - 2.9
+     - 4.7
+     - 28.7
    * - gated iddh_na (nA)
      - amvel_lsgate_1
-     - 397
-     - 369
-     - 443
-     - 297
-     - 408
+     - 0.047
+     - 0.019
+     - 0.057
+     - 0.044
+     - 0.324
 
-The truth row has no mismatch at any corner, and lv_excess_mv is under 1 mV. With 30
-mismatch samples at skew_sf the flip voltage is 0.838 V and the rising and falling
-thresholds 0.775 and 0.508 of VDD (mean plus or minus 3 sigma), against 0.815 V, 0.754 and
+The truth row has no mismatch at any corner, and lv_excess_mv is under 1.2 mV. With 30
+mismatch samples at skew_sf the flip voltage is 0.837 V and the rising and falling
+thresholds 0.774 and 0.510 of VDD (mean plus or minus 3 sigma), against 0.815 V, 0.754 and
 0.499 for amvel_lsconv_1.
-
-The gated VDDH current rose from at most 0.193 nA to 297 nA to 443 nA with T12, under the
-row's 1000 nA. While the cell is gated, T6 holds NODE_A at VDDH, and with A toggling T4 now
-charges NA from NODE_A each time A falls and T12 empties it to VSS each time A rises. On the
-schematic at typ the same bench reads 192 nA with T12 and 0.004 nA without it (``signoff sim
-signoff/amvel.toml gated_lsgate1 --schematic --corner typ,fast``). Holding NA at VDDH
-through a PMOS gated by ENB would keep T4 within VDDH without the pumping. It was not built
-in this step and stands in signoff/pending.
 
 The three figures the library is judged on:
 
@@ -269,21 +262,21 @@ The three figures the library is judged on:
      - amvel_lsconv_1
      - Library aim
    * - flip at skew_sf with mismatch (V)
-     - 0.838
+     - 0.837
      - 0.815
      - 0.90
    * - delay at skew_sf (ps)
-     - 616.3
+     - 635.8
      - 596.7
      - 800 at the worst corner
    * - area (um2)
-     - 148.8
+     - 141.5
      - 87.1
      - 75
 
-The gated cell is 6 % faster than the conventional one at slow, its worst corner, and
-3 % slower at skew_sf. It flips 24 mV higher at skew_sf, 22 mV with mismatch. Its
-worst-corner delay of 1120 ps misses the library's aim of 800 ps, and the 600 ps stretch row
+At slow, its worst corner, the gated cell is 3 % faster than the conventional one, and at skew_sf
+it is 7 % slower. It flips 25 mV higher at skew_sf, 22 mV with mismatch. Its
+worst-corner delay of 1148 ps misses the library's aim of 800 ps, and the 600 ps stretch row
 is missed at every corner but fast. The paper's gains came from a rising edge set by the
 contention at NODE_A. Here the slow corner's falling edge, set by the weak T5 charging NODE_B
 against the T7 drain, is the worst for both cells, and T5 cannot be made stronger without
@@ -305,18 +298,18 @@ one legal group, switched together once, and the same tables stand under each of
      - cell_fall (ps)
    * - A to X
      - positive_unate
-     - 389.1
-     - 657.4
+     - 383.7
+     - 670.1
    * - EN, EN_MUX to X
      - positive_unate
-     - 612.0
-     - 568.8
+     - 563.2
+     - 605.6
    * - ENB to X
      - negative_unate
-     - 612.0
-     - 568.8
+     - 563.2
+     - 605.6
 
-Pin capacitance at typ is 27.1 fF on A, 14.9 fF on ENB, 6.4 fF on EN and 1.1 fF on EN_MUX.
+Pin capacitance at typ is 24.4 fF on A, 15.3 fF on ENB, 5.1 fF on EN and 1.1 fF on EN_MUX.
 The cell carries the level-shifter attributes and, for the enable, ``is_isolation_cell``
 with ``isolation_cell_enable_pin`` on the three controls, which is what OpenSTA reads of
 an enable level shifter, and ``level_shifter_enable_pin``.
@@ -324,7 +317,7 @@ an enable level shifter, and ``level_shifter_enable_pin``.
 signoff's arcs check notes that it does not simulate the control arcs and the control pin
 capacitances of this cell. ``python3 -m pytest -q -rP tests/benches/test_control_arc_liberty.py``
 sets the group switch against a plain transient of the extracted netlist at typ, 96.6 ps and
-10 fF: 568.8 ps falling and 612.0 ps rising in both, for each of the three pins. The control
+10 fF: 605.6 ps falling and 563.2 ps rising in both, for each of the three pins. The control
 pin capacitances are not compared with a second simulation.
 
 tests/tools/test_control_arcs.py runs OpenSTA on a netlist in which ENB (then EN, then
@@ -351,5 +344,7 @@ Planted faults
      - one mismatch at every corner: T9 now sees EN, which is high in the high-impedance
        row
 
-The figures come from the faults check of ``signoff run signoff/amvel.toml`` with T12 and
-the transmission-gate keeper (build/signoff/amvel/faults/NAME/run.log).
+The figures come from the faults check of ``signoff run signoff/amvel.toml`` on the work
+tree of commit f944ed2, with the transmission-gate keeper and the first T12
+(build/signoff/amvel/faults/NAME/run.log). The clean-clone CI run of the final design
+repeats the check.

@@ -94,7 +94,7 @@ Two other ways for the cores to meet were tried, as the plan asks for a miss:
   towards VDDH. ``signoff sim signoff/amvel.toml glitch_lsmux2`` on the extracted NOR cell
   read peaks of 0.43 and 0.68 of VDDH at slow for the two simultaneous switches, and a full
   VDDH pulse for as long as both selects are high. The same bench on the extracted
-  shared-NODE_B cell keeps X within 0.7 % of its rail in all twelve cases at every corner
+  shared-NODE_B cell keeps X within 1.1 % of its rail in all twelve cases at every corner
   (``--corner typ,slow,fast,skew_sf,skew_fs``), because both cores then agree on NODE_B or
   leave it floating where it was.
 
@@ -126,25 +126,25 @@ netlist.
      - skew_fs
    * - both high, the leaving core's data wins (X falls)
      - mean / peak / settled IDDH (uA)
-     - 78 / 134 / 80
-     - 43 / 93 / 46
-     - 120 / 186 / 120
-     - 106 / 175 / 112
-     - 49 / 99 / 50
+     - 78 / 140 / 79
+     - 43 / 95 / 46
+     - 120 / 203 / 120
+     - 106 / 189 / 111
+     - 49 / 102 / 50
    * -
      - X settled after the later edge (ps)
-     - 763
-     - 1209
-     - 568
-     - 563
-     - 1109
+     - 747
+     - 1187
+     - 555
+     - 548
+     - 1088
    * - both high, the arriving core's data wins (X rises)
      - mean / peak / settled IDDH (uA)
-     - 112 / 284 / 79
-     - 75 / 150 / 46
-     - 157 / 459 / 119
-     - 153 / 335 / 111
-     - 79 / 179 / 50
+     - 110 / 279 / 79
+     - 73 / 147 / 46
+     - 154 / 450 / 120
+     - 151 / 329 / 112
+     - 78 / 176 / 50
    * -
      - X settled after the later edge (ps)
      - 0
@@ -154,44 +154,44 @@ netlist.
      - 0
    * - both low, X rises
      - mean / peak / settled IDDH (uA)
-     - 15 / 138 / 0.1
-     - 14 / 98 / 0.1
-     - 17 / 182 / -0.2
-     - 15 / 174 / 0.1
-     - 14 / 102 / 0.1
+     - 23 / 216 / 0.6
+     - 21 / 144 / 0.2
+     - 26 / 298 / -2.4
+     - 24 / 281 / 0.4
+     - 21 / 152 / 0.3
    * -
      - X settled after the later edge (ps)
-     - 530
-     - 962
-     - 327
-     - 536
-     - 768
+     - 512
+     - 933
+     - 314
+     - 523
+     - 742
    * - both low, X falls
      - mean / peak / settled IDDH (uA)
-     - 2.1 / 78 / 0.1
-     - 2.1 / 66 / 0.0
-     - 2.2 / 88 / 0.1
-     - 2.1 / 88 / 0.1
-     - 2.1 / 67 / 0.0
+     - 12 / 146 / 0.1
+     - 11 / 104 / 0.0
+     - 13 / 189 / 0.1
+     - 13 / 183 / 0.1
+     - 11 / 109 / 0.0
    * -
      - X settled after the later edge (ps)
-     - 949
-     - 1612
-     - 651
-     - 785
-     - 1400
+     - 951
+     - 1603
+     - 660
+     - 791
+     - 1394
 
 While both selects are high, both cores' footers are on. The core whose data is high pulls
 NODE_B down through T7 against the other core's T5, so 46 uA to 120 uA flows from VDDH for as
-long as the overlap lasts, up to 0.4 mW, and up to 157 uA on average over the first 2 ns. X
+long as the overlap lasts, up to 0.4 mW, and up to 154 uA on average over the first 2 ns. X
 goes to the level of the core that pulls down. If that is the arriving core, X has already
 settled when the later select arrives. If it is the leaving core, X waits for the later
 select. While both selects are low, both cores are disabled and NODE_B floats. Only the
-charging of the parked NODE_A nodes draws current, and X keeps its level until the later
-select arrives. X then settles up to 1612 ps after the later edge at slow, later than the
-data delay of 1558 ps. The Liberty arcs from S and SN are characterised with both selects
-switched together. With equal data inputs X stays within 0.7 % of its rail in either overlap
-(the glitch bench above).
+charging of the parked NODE_A nodes, and of NA through T12, draws current, and X keeps its
+level until the later select arrives. X then settles up to 1603 ps after the later edge at
+slow, later than the data delay of 1537 ps. The Liberty arcs from S and SN are characterised
+with both selects switched together. With equal data inputs X stays within 1.1 % of its rail
+in either overlap (the glitch bench above).
 
 Layout
 ------
@@ -210,8 +210,8 @@ clearance to the right-edge well stub.
 Extracted figures
 -----------------
 
-From ``signoff run signoff/amvel.toml`` on the netlist that ``signoff extract`` writes.
-Every row of amvel_lsmux2_1 but speed is met.
+From ``signoff run signoff/amvel.toml`` in the clean-clone CI run of commit cffb6f1 on the netlist that ``signoff extract`` writes. Every row of amvel_lsmux2_1 but
+speed is met.
 
 .. list-table::
    :header-rows: 1
@@ -224,24 +224,24 @@ Every row of amvel_lsmux2_1 but speed is met.
      - skew_fs
      - Limit
    * - speed (ps)
-     - 948.5
-     - 1558.4
-     - 665.4
-     - 810.7
-     - 1361.6
+     - 936.3
+     - 1537.3
+     - 657.9
+     - 796.7
+     - 1345.2
      - 1500
    * - flip at VDDH = 3.6 V (V)
      - 0.768
      - 0.771
      - 0.720
      - 0.827
-     - 0.668
+     - 0.669
      - 0.95
    * - rising threshold (of VDD)
-     - 0.631
-     - 0.686
+     - 0.632
+     - 0.687
      - 0.547
-     - 0.765
+     - 0.766
      - 0.589
      - 0.8
    * - falling threshold (of VDD)
@@ -259,27 +259,27 @@ Every row of amvel_lsmux2_1 but speed is met.
      - 0
      - 0
    * - lv_excess_mv held (mV)
-     - 1.1
-     - 0.9
+     - 0.0
+     - 0.7
+     - 0.0
+     - 0.0
      - 0.3
-     - 0.4
-     - 1.0
      - 50
    * - hv_excess_mv held (mV)
-     - 23.8
-     - 38.6
-     - 8.7
-     - 8.3
+     - 20.1
      - 36.7
+     - 2.9
+     - 6.3
+     - 34.1
      - 50
 
-With 30 mismatch samples at skew_sf the flip voltage is 0.838 V and the rising and falling
-thresholds 0.775 and 0.509 of VDD (mean plus or minus 3 sigma). The largest held HV excess
-is across T2 of core 0, between A0 and NODE_A, at slow, and its margin of 11 mV is the
+With 30 mismatch samples at skew_sf the flip voltage is 0.840 V and the rising and falling
+thresholds 0.777 and 0.507 of VDD (mean plus or minus 3 sigma). The largest held HV excess
+is across T2 of core 0, between A0 and NODE_A, at slow, and its margin of 13 mV is the
 smallest of the met rows. signoff's faults check plants tests/faults/en_mux_swapped.patch in
 a copy and sees spec row lsmux2_truth fail: the disabled core's T9 then sees EN and beats
-the enabled core's T5 (14 mismatches at every corner in ``signoff sim`` on the patched copy,
-with X held high and 101 uA from VDDH at typ).
+the enabled core's T5 (14 mismatches at every corner in ``signoff sim`` on a patched copy of
+the first-T12 design, with X held high and 101 uA from VDDH at typ).
 
 The benches time both data paths. speed_lsmux2 holds four cells, flip_lsmux2 and
 threshold_lsmux2 one cell on each path (A0 with S = 0, A1 with S = 1), and each passes the
@@ -309,20 +309,20 @@ Verilog specify block follows):
      - cell_fall (ps)
    * - A0 to X
      - positive_unate
-     - 459.6
-     - 930.2
+     - 445.8
+     - 921.5
    * - A1 to X
      - positive_unate
-     - 457.0
-     - 947.6
+     - 446.0
+     - 935.5
    * - S, SN to X
      - non_unate
-     - 414.8
-     - 861.2
+     - 386.9
+     - 875.7
 
 The senses come from the simulated switch: with A0 = 1 and A1 = 0 the rise of S makes X
 fall, and with the data the other way round it makes X rise. Pin capacitance at typ is
-27.3 fF on A0, 31.2 fF on A1, 16.6 fF on S and 17.2 fF on SN. The cell carries the
+25.9 fF on A0, 29.6 fF on A1, 18.1 fF on S and 18.1 fF on SN. The cell carries the
 level-shifter attributes, with A0 and A1 as data pins.
 
 tests/tools/test_control_arcs.py runs OpenSTA on a netlist in which SN (then S, A0 and A1)
@@ -349,20 +349,20 @@ that no specification row reads with second simulations of the extracted netlist
      - Bench or table
      - Second simulation
    * - settled VDDH current with both selects high, A0 = 1, A1 = 0 (uA)
-     - 79.9 (contention_lsmux2)
+     - 79.5 (contention_lsmux2)
      - 79.5 (.op with the floating NODE_A held at VDDH)
    * - the same, A0 = 0, A1 = 1 (uA)
-     - 79.5
+     - 79.4
      - 79.5
    * - S, SN to X, cell_rise / cell_fall (ps)
-     - 414.8 / 861.2 (typ Liberty)
-     - 414.8 / 856.6 (transient, slower data order)
+     - 386.9 / 875.7 (typ Liberty)
+     - 385.0 / 875.7 (transient, slower data order)
    * - A0 to X, cell_rise / cell_fall (ps)
-     - 459.6 / 930.2
-     - 459.6 / 930.2 (transient, slower level of A1)
+     - 445.8 / 921.5
+     - 445.8 / 921.5 (transient, slower level of A1)
    * - A1 to X, cell_rise / cell_fall (ps)
-     - 457.0 / 947.6
-     - 457.0 / 947.6
+     - 446.0 / 935.5
+     - 446.0 / 935.5
 
 With both selects high, the NODE_A of the core whose data input is high is driven by nothing
 but T2 and the leakage of the devices on it. Within the 2 ns of the bench it stays near VDDH,

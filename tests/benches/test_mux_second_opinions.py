@@ -87,10 +87,10 @@ def contention(tmp_path_factory):
     "case",
     [
         pytest.param(1, marks=pytest.mark.xfail(strict=True, reason=(
-            "the .op gave 123.6 uA against 79.9 uA from the bench. At DC core 0's NODE_A leaks down "
+            "the .op gave 123.6 uA against 79.5 uA from the bench. At DC core 0's NODE_A leaks down "
             "to 0.89 V, so its own T5 joins core 1's T5 against its T7 on NODE_B"))),
         pytest.param(5, marks=pytest.mark.xfail(strict=True, reason=(
-            "the .op gave 123.6 uA against 79.5 uA from the bench. At DC core 1's NODE_A leaks down "
+            "the .op gave 123.6 uA against 79.4 uA from the bench. At DC core 1's NODE_A leaks down "
             "to 0.89 V, so its own T5 joins core 0's T5 against its T7 on NODE_B"))),
     ],
 )
