@@ -21,7 +21,7 @@ MODELS := $(CELLS:%=build/verilog/%.v)
 SPECIFY_SLEW := 0.0966
 SPECIFY_LOAD := 0.01
 
-.PHONY: all tools cells extract lib verilog views test check pending clean
+.PHONY: all tools cells extract lib verilog views test block check pending clean
 .SECONDARY:
 .SECONDEXPANSION:
 
@@ -84,13 +84,18 @@ views: cells lib
 test: tools extract
 	cd build/cmake && ctest --output-on-failure -j $(JOBS)
 	python3 tools/soacheck/soacheck.py $(foreach c,$(CELLS),cells/$c/$c.spice)
-	python3 -m pytest -q tests
+	python3 -m pytest -q tests --ignore=tests/routed
+
+# the routed test block, from the committed LEF and Liberty and the GDS just built;
+# block/Makefile runs tools/domains and tests/routed on its netlist
+block: cells
+	$(MAKE) -C block
 
 pending:
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 
-check: test cells lib verilog pending
+check: test cells block lib verilog pending
 	signoff run signoff/amvel.toml
 
 clean:

@@ -3,5 +3,5 @@
 set -euo pipefail
 export DEBIAN_FRONTEND=noninteractive
 apt-get update -qq
-apt-get install -y -qq cmake g++ make libgtest-dev libtomlplusplus-dev > /dev/null
+apt-get install -y -qq cmake g++ make libgtest-dev libtomlplusplus-dev tcl > /dev/null
 python3 -m pip install -q --disable-pip-version-check pytest liberty-parser

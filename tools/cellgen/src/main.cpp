@@ -2,6 +2,7 @@
 #include <iostream>
 #include <map>
 
+#include "antenna.hpp"
 #include "finish.hpp"
 #include "netlist.hpp"
 #include "place.hpp"
@@ -62,6 +63,11 @@ int main(int argc, char** argv) {
         std::cout << recipe.cell << ": " << layout.width / rules["site_width"] << " sites, " << format_um(layout.width)
                   << " x " << format_um(layout.height) << " um, " << area << " um2, router passes " << stats.passes
                   << ", connections " << stats.connections << ", width set by " << placement.width_set_by << "\n";
+
+        // the platform's Metal2 tracks are 0.42 um apart from the die origin
+        TrackUse tracks = metal2_tracks(layout, 420, rules["site_width"], rules["m2_width"], rules["m2_space"]);
+        std::cout << recipe.cell << ": Metal2 " << tracks.shapes << " shapes, " << tracks.blocked_least << " to "
+                  << tracks.blocked_most << " of " << tracks.tracks << " platform tracks blocked\n";
     } catch (const Error& e) {
         std::cerr << "cellgen: " << e.what() << "\n";
         return 1;

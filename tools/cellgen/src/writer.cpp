@@ -1,6 +1,9 @@
 #include "writer.hpp"
 
+#include "antenna.hpp"
+
 #include <fstream>
+#include <iomanip>
 #include <map>
 #include <set>
 #include <sstream>
@@ -29,6 +32,12 @@ bool is_pin(const Layout& layout, const std::string& net) {
     for (const auto& p : layout.pins)
         if (p.name == net) return true;
     return false;
+}
+
+std::string area_um2(Coord nm2) {
+    std::ostringstream out;
+    out << std::fixed << std::setprecision(4) << static_cast<double>(nm2) / 1e6;
+    return out.str();
 }
 
 std::string rect_line(const Rect& r) {
@@ -67,8 +76,13 @@ std::string cell_lef(const Layout& layout, const std::string& made_by) {
         out << "    DIRECTION " << pin.direction << " ;\n";
         out << "    USE " << pin.use << " ;\n";
         if (pin.use != "SIGNAL" && pin.name != "VDDH") out << "    SHAPE ABUTMENT ;\n";
+        if (pin.use == "SIGNAL") {
+            Antenna antenna = pin_antenna(layout, pin.name);
+            if (antenna.gate > 0) out << "    ANTENNAGATEAREA " << area_um2(antenna.gate) << " ;\n";
+            if (antenna.diffusion > 0) out << "    ANTENNADIFFAREA " << area_um2(antenna.diffusion) << " ;\n";
+        }
         out << "    PORT\n";
-        for (Layer layer : {Layer::Metal1, Layer::Metal2}) {
+        for (Layer layer : {Layer::Metal1, Layer::Via1, Layer::Metal2}) {
             bool any = false;
             for (const auto& s : layout.shapes)
                 if (s.layer == layer && s.net == pin.name) {
@@ -80,8 +94,9 @@ std::string cell_lef(const Layout& layout, const std::string& made_by) {
         out << "    END\n";
         out << "  END " << pin.name << "\n";
     }
+    // the Via1 cuts go in too, or the router drops its own Via1 within V1.b of them
     out << "  OBS\n";
-    for (Layer layer : {Layer::Metal1, Layer::Metal2}) {
+    for (Layer layer : {Layer::Metal1, Layer::Via1, Layer::Metal2}) {
         bool any = false;
         for (const auto& s : layout.shapes)
             if (s.layer == layer && !is_pin(layout, s.net)) {

@@ -1,0 +1,46 @@
+# TopMetal1 strap columns and the clearance every interface cell keeps from them.
+# Lengths are integers in database units, so that a 0.30 um gap is never read as 0.2999.
+
+namespace eval amvel_keepout {
+    variable clearance_um 0.30
+
+    # strap columns as {left right} pairs over the core; pdngen puts a strap of each net in
+    # every pitch, half a pitch apart, and offset is the centre of the first
+    proc columns {core_left core_right offset pitch width} {
+        set result {}
+        set half_width [expr {$width / 2}]
+        for {set centre [expr {$core_left + $offset}]} {$centre - $half_width < $core_right} {incr centre [expr {$pitch / 2}]} {
+            lappend result [list [expr {$centre - $half_width}] [expr {$centre + $half_width}]]
+        }
+        return $result
+    }
+
+    # true when [left, right] keeps margin to every column
+    proc clear {left right columns margin} {
+        foreach value [list $left $right $margin {*}[concat {*}$columns]] {
+            if {![string is wide -strict $value]} {
+                error "amvel_keepout: '$value' is not a length in database units"
+            }
+        }
+        foreach column $columns {
+            lassign $column column_left column_right
+            if {$right + $margin > $column_left && $left < $column_right + $margin} {
+                return 0
+            }
+        }
+        return 1
+    }
+
+    # first x from start, on the site grid counted from origin, whose span of width is clear
+    proc next_clear {start width origin site limit columns margin} {
+        set offset [expr {($start - $origin) % $site}]
+        set x [expr {$offset == 0 ? $start : $start + $site - $offset}]
+        while {$x + $width <= $limit} {
+            if {[clear $x [expr {$x + $width}] $columns $margin]} {
+                return $x
+            }
+            incr x $site
+        }
+        error "amvel_keepout: no clear place of width $width from $start before $limit"
+    }
+}

@@ -1,0 +1,34 @@
+module amvel_bridge (VDD,
+    VDDH,
+    VSS,
+    clk,
+    rst_n,
+    d,
+    q);
+ inout VDD;
+ inout VDDH;
+ inout VSS;
+ input clk;
+ input rst_n;
+ input [1:0] d;
+ output q;
+
+ wire \u_bank.q[0] ;
+ wire n_high;
+
+ sg13g2_dfrbp_1 \u_bank.r0  (.RESET_B(rst_n),
+    .VSS(VSS),
+    .VDD(VDD),
+    .D(d[0]),
+    .Q(\u_bank.q[0] ),
+    .CLK(clk));
+ amvel_lsconv_1 u_shift (.A(\u_bank.q[0] ),
+    .X(n_high),
+    .VDD(VDD),
+    .VSS(VSS),
+    .VDDH(VDDH));
+ sg13g2_buf_1 u_buf (.A(n_high),
+    .X(q),
+    .VDD(VDD),
+    .VSS(VSS));
+endmodule

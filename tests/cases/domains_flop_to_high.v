@@ -1,0 +1,23 @@
+module amvel_bridge (VDD,
+    VDDH,
+    VSS,
+    clk,
+    rst_n,
+    d,
+    qh);
+ inout VDD;
+ inout VDDH;
+ inout VSS;
+ input clk;
+ input rst_n;
+ input [1:0] d;
+ output qh;
+
+
+ sg13g2_dfrbp_1 \u_bank.r0  (.RESET_B(rst_n),
+    .VSS(VSS),
+    .VDD(VDD),
+    .D(d[0]),
+    .Q(qh),
+    .CLK(clk));
+endmodule
