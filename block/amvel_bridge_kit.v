@@ -29,14 +29,11 @@ module amvel_bridge (
         end
     end
 
-    wire en_hv, enb_hv, en_mux_hv, s_hv, sn_hv;
+    wire en_hv, s_hv;
 
-    // u_gate's controls, and the mux selects, each buffered on its own
+    // u_gate's controls, and the mux selects, each buffered on its own; ENB, EN_MUX and SN have no kit counterpart
     sg13g2_buf_1 u_lift_en (.A(parked), .X(en_hv));
-    sg13g2_buf_1 u_lift_enb (.A(~parked), .X(enb_hv));
-    sg13g2_buf_1 u_lift_en_mux (.A(parked), .X(en_mux_hv));
     sg13g2_buf_1 u_lift_s (.A(select), .X(s_hv));
-    sg13g2_buf_1 u_lift_sn (.A(~select), .X(sn_hv));
 
     // data paths
     sg13g2_buf_1 u_conv (.A(data[0]), .X(q_conv));

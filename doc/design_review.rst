@@ -24,16 +24,19 @@ First review
      - blocker
      - The block gets its own PDN script with a plain Metal1 stripe pair, VSS first, 7.56 um
        pitch and 3.78 um between the pair.
-     - Routed LVS of amvel_bridge in ``signoff run`` (build step 5; pending as
-       ``amvel:routed``).
+     - Routed LVS of amvel_bridge: ``signoff run signoff/amvel.toml --only routed`` on the
+       block that ``make -C block`` built at commit edc87f5 found 2132 devices matching
+       (doc/block.rst). block/pdn_check.tcl stops the flow when a Metal1 rail is off that
+       grid.
    * - 2
      - A VDDH bar under a TopMetal1 strap column (x = 40.32 um) picks up the Metal2 pads of
        pdngen's via stack and shorts VDDH to VSS.
      - blocker
      - The floorplan script keeps every VDDH bar and the Metal4 spine 0.3 um clear of each
        strap column; the keep-out is documented for users.
-     - Unit tests of the keep-out, 0.29 um refused and 0.30 um accepted, and routed LVS
-       (build step 5).
+     - tests/block/test_keepout.py (0.29 um refused, 0.30 um accepted); block/pdn_check.tcl
+       on the shapes pdngen drew; block/vddh.tcl keeps the Metal4 spine clear with the same
+       procedure. Routed DRC and LVS at commit edc87f5 found no violation (doc/block.rst).
    * - 3
      - The SOA rows took the instantaneous peak, which capacitive kicks through the pull-downs
        push far above the 50 mV limit at the fast corner.
@@ -214,8 +217,9 @@ amvel_lsbidir_1. The findings of its review are numbered on from the first revie
      - blocker
      - The floorplan keeps every interface cell, over its whole width, 0.3 um clear of each
        strap column.
-     - Keep-out unit tests (cell edge at 0.29 um refused, 0.30 um accepted) and routed DRC
-       and LVS (build step 5; pending as ``plan:block:amvel_bridge`` and ``amvel:routed``).
+     - tests/block/test_keepout.py (cell edge at 0.29 um refused, 0.30 um accepted), the
+       check of pdngen's shapes in block/pdn_check.tcl, and routed DRC and LVS of the block
+       built at commit edc87f5: no violation, 2132 devices matching (doc/block.rst).
    * - 16
      - Pin A's Metal1 pads are 0.26 um wide, under a Via1 landing, so the router reaches A
        off-track or with a Metal2 patch. 12 to 13 of the 27 to 28 Metal2 tracks over the cell
@@ -223,9 +227,12 @@ amvel_lsbidir_1. The findings of its review are numbered on from the first revie
      - minor
      - Every signal pin offers a Via1 landing on a platform Metal2 track, Metal2 use per cell
        is reported and kept low, and pins carry ANTENNAGATEAREA or ANTENNADIFFAREA.
-     - Not met yet: cellgen writes neither the landing nor the antenna data. Pending as
-       ``plan:lef:pin_landing_antenna``; the routed block of build step 5 and a LEF test of
-       the landing spot cover it.
+     - Partly met. cellgen writes ANTENNAGATEAREA and ANTENNADIFFAREA (unit tests in
+       tests/cellgen/test_antenna.cpp, where amvel_lsconv_1's A gate area equals the sum of
+       W times L in its schematic, 2.9418 um2) and reports the blocked Metal2 tracks at every
+       placement phase. The Via1 landing on a track and the Metal2 cut are not built, and
+       stand in signoff/pending as ``plan:lef:pin_landing``. The router reaches every pin
+       of the block built at commit edc87f5 without a violation in signoff's routed DRC.
 
 Findings while building the mux
 -------------------------------

@@ -18,6 +18,7 @@ echo "cores: $(nproc)"
 step install bash scripts/install_packages.sh
 step tools make tools
 step extract make cells extract
+step block make block
 step tests make test
 step lib make lib
 step verilog make verilog

@@ -7,6 +7,8 @@
 #include "recipe.hpp"
 #include "route.hpp"
 
+#include <set>
+
 // the whole generator short of writing files
 inline cellgen::Layout build_cell(const std::string& schematic, const std::string& recipe_path) {
     using namespace cellgen;
@@ -16,6 +18,8 @@ inline cellgen::Layout build_cell(const std::string& schematic, const std::strin
     auto placement = place(subckt, recipe, rules);
     draw_devices(placement, rules);
     draw_frame(placement, rules);
-    auto wires = route(placement, rules, recipe.route_order, 8);
+    std::set<std::string> pins;
+    for (const auto& pin : recipe.pins) pins.insert(pin.name);
+    auto wires = route(placement, rules, recipe.route_order, recipe.passes, nullptr, pins);
     return finish(placement, wires, recipe, subckt.ports, rules);
 }

@@ -176,3 +176,102 @@ TEST(route, small_metal1_piece_grows_to_the_area_rule) {
     ASSERT_TRUE(metal2);
     EXPECT_TRUE(least_metal1_piece(pl, wires, "A") >= rules["m1_area"]);
 }
+
+namespace {
+
+// a Metal1 bar of the net on which a Via1 fits over the whole span, with no Metal2 of
+// another net within spacing of its Metal2 pads
+bool has_landing(const std::vector<Shape>& shapes, const std::string& net, const cellgen::Rules& rules) {
+    Coord pad = rules["via1_size"] + 2 * rules["via1_m1_endcap"];
+    for (const auto& bar : shapes) {
+        if (bar.layer != Layer::Metal1 || bar.net != net) continue;
+        if (bar.rect.width() < rules["landing_span"] + pad || bar.rect.height() < pad) continue;
+        bool crowded = false;
+        for (const auto& other : shapes)
+            crowded = crowded || (other.layer == Layer::Metal2 && other.net != net &&
+                                  other.rect.overlaps(bar.rect.grown(rules["m2_space"])));
+        if (!crowded) return true;
+    }
+    return false;
+}
+
+Placement lone_pin(Coord width) {
+    Placement pl;
+    pl.width = width;
+    pl.height = 7560;
+    Rect r{300, 3000, 460, 3260};
+    pl.terminals.push_back({"A", Layer::Metal1, r, false});
+    pl.shapes.push_back({Layer::Metal1, r, "A"});
+    return pl;
+}
+
+}  // namespace
+
+TEST(route, every_signal_pin_has_a_landing) {
+    auto rules = kit_rules();
+    auto layout = build_cell("tests/cases/cellgen/inverter.spice", "tests/cases/cellgen/inverter.place");
+    EXPECT_TRUE(has_landing(layout.shapes, "A", rules));
+    EXPECT_TRUE(has_landing(layout.shapes, "Y", rules));
+}
+
+TEST(route, landing_check_refuses_a_short_or_crowded_bar) {
+    auto rules = kit_rules();
+    std::vector<Shape> bar = {{Layer::Metal1, {1000, 3000, 1710, 3290}, "A"}};
+    EXPECT_TRUE(has_landing(bar, "A", rules));
+    std::vector<Shape> short_bar = {{Layer::Metal1, {1000, 3000, 1705, 3290}, "A"}};
+    EXPECT_FALSE(has_landing(short_bar, "A", rules));
+    bar.push_back({Layer::Metal2, {1920, 2000, 2120, 4000}, "B"});
+    EXPECT_TRUE(has_landing(bar, "A", rules));
+    bar.push_back({Layer::Metal2, {1915, 2000, 2115, 4000}, "B"});
+    EXPECT_FALSE(has_landing(bar, "A", rules));
+}
+
+TEST(route, landing_needs_the_span_inside_the_edge_keep) {
+    auto rules = kit_rules();
+    // Via1 pads every 20 nm over the span and one node more each side, 0.105 um inside both
+    // edges for Metal2: 0.97 um of cell
+    Placement wide = lone_pin(980);
+    auto wires = route(wide, rules, {"A"}, 1, nullptr, {"A"});
+    std::vector<Shape> shapes = wide.shapes;
+    shapes.insert(shapes.end(), wires.begin(), wires.end());
+    EXPECT_TRUE(has_landing(shapes, "A", rules));
+
+    Placement narrow = lone_pin(960);
+    std::string message;
+    try {
+        route(narrow, rules, {"A"}, 2, nullptr, {"A"});
+    } catch (const Error& e) {
+        message = e.what();
+    }
+    EXPECT_NE(message.find("no Via1 landing"), std::string::npos) << message;
+}
+
+TEST(route, neck_under_the_width_is_widened) {
+    auto rules = kit_rules();
+    // two Metal2 pads 0.13 um apart that overlap by 0.17 um in x: the fill spans both
+    std::vector<Shape> shapes = {{Layer::Metal2, {17915, 495, 18205, 785}, "A"},
+                                 {Layer::Metal2, {17795, 915, 18085, 1205}, "A"}};
+    auto fill = fill_notches(shapes, rules);
+    ASSERT_EQ(fill.size(), 1u);
+    EXPECT_EQ(fill[0].rect.x0, 17795);
+    EXPECT_EQ(fill[0].rect.x1, 18205);
+    EXPECT_EQ(fill[0].rect.y0, 785);
+    EXPECT_EQ(fill[0].rect.y1, 915);
+
+    // an overlap of exactly the width is left as it is
+    shapes[1].rect = {17715, 915, 18115, 1205};
+    fill = fill_notches(shapes, rules);
+    ASSERT_EQ(fill.size(), 1u);
+    EXPECT_EQ(fill[0].rect.x0, 17915);
+    EXPECT_EQ(fill[0].rect.x1, 18115);
+}
+
+TEST(route, neck_stays_narrow_where_widening_crowds_another_net) {
+    auto rules = kit_rules();
+    std::vector<Shape> shapes = {{Layer::Metal2, {17915, 495, 18205, 785}, "A"},
+                                 {Layer::Metal2, {17795, 915, 18085, 1205}, "A"},
+                                 {Layer::Metal2, {18400, 700, 18600, 1000}, "B"}};
+    auto fill = fill_notches(shapes, rules);
+    ASSERT_EQ(fill.size(), 1u);
+    EXPECT_EQ(fill[0].rect.x1, 18085);
+}

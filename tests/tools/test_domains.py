@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 import sys
@@ -9,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[2]
 DOMAINS = ROOT / "tools" / "domains" / "domains.py"
 CASES = ROOT / "tests" / "cases"
 AMVEL = ROOT / "lib" / "amvel_sg13g2_typ.lib"
-KIT = Path("/opt/orfs/flow/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
+KIT = Path(os.environ.get("FLOW_HOME", "/nonexistent")) / "platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 KIT_CUT = CASES / "domains_kit.lib"
 
 

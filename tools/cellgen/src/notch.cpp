@@ -131,6 +131,36 @@ bool diagonal_bridge(const Rect& a, const Rect& b, Coord space, Coord overlap, R
     return true;
 }
 
+// A fill that joins shapes above and below it and touches nothing at its sides is a neck.
+// One narrower than the layer's width spans both shapes instead, so that no edge of the
+// joined shape comes closer than the width to the edge across it; the same holds turned.
+Rect widened(Rect rect, const std::vector<Rect>& own, Coord width) {
+    Rect across_y{rect.x1, 0, rect.x0, 0}, across_x{0, rect.y1, 0, rect.y0};
+    int below = 0, above = 0, left = 0, right = 0;
+    for (const auto& r : own) {
+        bool overlap_x = r.x0 < rect.x1 && rect.x0 < r.x1, overlap_y = r.y0 < rect.y1 && rect.y0 < r.y1;
+        if (overlap_x && (r.y1 == rect.y0 || r.y0 == rect.y1)) {
+            (r.y1 == rect.y0 ? below : above) += 1;
+            across_y.x0 = std::min(across_y.x0, r.x0);
+            across_y.x1 = std::max(across_y.x1, r.x1);
+        }
+        if (overlap_y && (r.x1 == rect.x0 || r.x0 == rect.x1)) {
+            (r.x1 == rect.x0 ? left : right) += 1;
+            across_x.y0 = std::min(across_x.y0, r.y0);
+            across_x.y1 = std::max(across_x.y1, r.y1);
+        }
+    }
+    bool side_x = left || right, side_y = below || above;
+    if (below && above && !side_x && rect.width() < width) {
+        rect.x0 = across_y.x0;
+        rect.x1 = across_y.x1;
+    } else if (left && right && !side_y && rect.height() < width) {
+        rect.y0 = across_x.y0;
+        rect.y1 = across_x.y1;
+    }
+    return rect;
+}
+
 }  // namespace
 
 std::vector<Shape> fill_notches(const std::vector<Shape>& shapes, const Rules& rules) {
@@ -163,7 +193,19 @@ std::vector<Shape> fill_notches(const std::vector<Shape>& shapes, const Rules& r
                 auto more = close_gaps(rects, space, step);
                 fill.insert(fill.end(), more.begin(), more.end());
             }
-            for (const auto& rect : fill) {
+            for (auto rect : fill) {
+                // a fill between two shapes that overlap by less than the layer's width would
+                // leave a neck under the width rule, so it is widened about its middle where
+                // that crowds no other net
+                // GatPoly is left alone, because a wider poly fill would also have to keep clear of Activ
+                Rect wide = layer == Layer::GatPoly ? rect : widened(rect, rects, overlap);
+                if (!(wide == rect)) {
+                    try {
+                        check_clear(wide, layer, net, space, shapes, added);
+                        rect = wide;
+                    } catch (const NotchConflict&) {
+                    }
+                }
                 // fills of other nets count too: a bridge can reach past both shapes it joins
                 check_clear(rect, layer, net, space, shapes, added);
                 added.push_back({layer, rect, net});

@@ -67,11 +67,25 @@ public:
             reset();
             wires_.clear();
             failed.clear();
+            trees_.clear();
             for (const auto& n : nets)
                 if (!route_net(n, stats)) {
                     failed = n;
                     break;
                 }
+
+            // pin landings go in once every net is routed, so that they crowd nobody; a pin
+            // that finds none gets its landing with its own route from the next pass on
+            for (const auto& n : nets) {
+                if (!failed.empty()) break;
+                int net = ids_.at(n);
+                if (!trees_.count(net)) continue;
+                if (!land(net, trees_[net]) || !grow_small_metal1(net)) {
+                    failed = n;
+                    land_early_.insert(n);
+                    blocked_ = "no Via1 landing that every Metal2 track phase can reach";
+                }
+            }
             if (failed.empty()) {
                 // same-net notches are filled here, so that a fill that crowds another net is rerouted too
                 std::vector<Shape> all = pl_.shapes;
@@ -107,6 +121,8 @@ private:
     OwnerMap wire_[kLayers], poly_cont_, m1_cont_, m1_via_, m2_via_;
     std::vector<Shape> wires_;
     std::string blocked_;
+    std::map<int, std::vector<size_t>> trees_;
+    std::set<std::string> land_early_;
 
     int net_id(const std::string& net) {
         auto it = ids_.find(net);
@@ -397,7 +413,53 @@ private:
             blocked_ = "no Metal1 can be reached for the pin";
             return false;
         }
+        if (pins_.count(name)) {
+            if (!land_early_.count(name))
+                trees_[net] = tree;
+            else if (!land(net, tree)) {
+                blocked_ = "no Via1 landing that every Metal2 track phase can reach";
+                return false;
+            }
+        }
         return grow_small_metal1(net);
+    }
+
+    // A signal pin gets a Metal1 bar on which a Via1 fits at every x over one track pitch, so
+    // that the block's router lands on a Metal2 track at any placement. The Metal2 over the bar
+    // is kept free of other nets but not drawn.
+    bool land(int net, std::vector<size_t>& tree) {
+        const Coord span = r_["landing_span"];
+        const int steps = static_cast<int>(ceil_div(span, g_));
+        std::vector<int> target(plane() * kLayers, -1);
+        std::vector<std::pair<int, int>> starts;
+        for (int j = 0; j < ny_; ++j) {
+            int run = 0;
+            // one node more on each side, because a track can fall between two nodes
+            for (int i = 0; i < nx_; ++i) {
+                run = via_ok(kM1, i, j, net) ? run + 1 : 0;
+                if (run >= steps + 3) {
+                    int first = i - steps - 1;
+                    starts.push_back({first, j});
+                    for (int k = first; k <= first + steps; ++k) target[node(kM1, k, j)] = static_cast<int>(starts.size()) - 1;
+                }
+            }
+        }
+        if (starts.empty()) return false;
+
+        std::vector<size_t> path;
+        Rect everywhere{0, 0, nx_, ny_};
+        int chosen = search_targets(net, tree, target, everywhere, path);
+        if (chosen < 0) return false;
+        draw_path(path, net);
+        for (size_t n : path) tree.push_back(n);
+
+        auto [first, j] = starts[static_cast<size_t>(chosen)];
+        Coord x0 = first * g_, x1 = (first + steps) * g_, y = j * g_;
+        add_wire(kM1, {x0 - pad_m1_via_ / 2, y - pad_m1_via_ / 2, x1 + pad_m1_via_ / 2, y + pad_m1_via_ / 2}, net);
+        paint_shape({Layer::Metal2, {x0 - pad_m2_via_ / 2, y - pad_m2_via_ / 2, x1 + pad_m2_via_ / 2, y + pad_m2_via_ / 2},
+                     names_[net]},
+                    net);
+        return true;
     }
 
     // a piece of Metal1 under the area rule, such as the pads of a contact and a via stacked on

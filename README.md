@@ -16,6 +16,8 @@ On a fresh machine with the tools below:
     make          # builds the tools, every cell's GDS, LEF, extraction, Liberty and Verilog
     make check    # unit tests, the open items, and signoff run signoff/amvel.toml
 
+`make block` places and routes the test block amvel_bridge with OpenROAD-flow-scripts, from the committed LEF and Liberty and the GDS just generated, then runs the supply-domain check on its netlist (doc/block.rst). `make check` builds it right after the cells.
+
 `make extract` regenerates the layouts and runs `signoff extract`, which writes build/extracted/CELL.spice. `make lib` characterises every cell on that netlist at every corner of the specification and writes build/lib/amvel_sg13g2_CORNER.lib. `make views` copies the freshly generated LEF and Liberty over the committed files in lef/ and lib/, then writes the Verilog views from the committed typ Liberty into verilog/.
 
 ## Views
@@ -44,6 +46,7 @@ The specification is signoff/amvel.limits.toml. It is a locked copy and is never
 | python3 with pytest and liberty-parser | Verilog views, bench post-processing, tests |
 | OpenSTA (sta), Yosys, Icarus Verilog | tests that read the Liberty and compile the Verilog |
 | ngspice 45, KLayout, Magic, Netgen | called by signoff and by the bench tests |
+| OpenROAD-flow-scripts at $FLOW_HOME, with OpenROAD and its ihp-sg13g2 platform; Tcl (tclsh) | the test block and the keep-out tests |
 | IHP SG13G2 under $PDK_ROOT/ihp-sg13g2 | models, rules, kit cells |
 
 .ci/run installs the packages it needs and calls `make check`.
@@ -63,6 +66,8 @@ The specification is signoff/amvel.limits.toml. It is a locked copy and is never
 | benches/ | ngspice benches of the specification rows |
 | scripts/verilog_views.py | Liberty to Verilog specify blocks |
 | signoff/ | configuration, locked limits and the pending list |
-| doc/ | design review, flow timing, cell notes |
+| doc/ | design review, flow timing, cell notes, the test block |
+| block/ | the test block amvel_bridge: RTL, constraints, the flow's design configuration, floorplan, PDN and VDDH scripts |
+| tools/domains/ | supply-domain check of a routed netlist |
 | tools/soacheck/ | static check that no thin-oxide terminal sits on a net that reaches VDDH |
 | tests/ | unit tests; inputs written here are in tests/cases/, planted faults in tests/faults/ |
