@@ -13,21 +13,13 @@ module amvel_bridge (
     output       q_sel
 );
 
-    reg [3:0] data;
-    reg       parked;
-    reg       select;
+    wire [3:0] data;
+    wire       parked, select;
 
-    always @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            data   <= 4'b0;
-            parked <= 1'b0;
-            select <= 1'b0;
-        end else begin
-            data   <= d ^ {data[2:0], data[3]};
-            parked <= park;
-            select <= sel;
-        end
-    end
+    amvel_bridge_bank u_bank (
+        .clk(clk), .rst_n(rst_n), .d(d), .park(park), .sel(sel),
+        .data(data), .parked(parked), .select(select)
+    );
 
     wire en_hv, s_hv;
 

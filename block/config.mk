@@ -5,7 +5,7 @@ export DESIGN_NAME = amvel_bridge
 export PLATFORM    = ihp-sg13g2
 
 export BLOCK_DIR     = $(AMVEL_ROOT)/block
-export VERILOG_FILES ?= $(BLOCK_DIR)/amvel_bridge.v
+export VERILOG_FILES ?= $(BLOCK_DIR)/amvel_bridge.v $(BLOCK_DIR)/amvel_bridge_bank.v
 export SDC_FILE      = $(BLOCK_DIR)/amvel_bridge.sdc
 
 export AMVEL_CELLS = amvel_lsconv_1 amvel_lsgate_1 amvel_lsmux2_1

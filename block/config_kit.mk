@@ -2,7 +2,7 @@
 # with nothing placed by hand and no VDDH
 include $(AMVEL_ROOT)/block/config.mk
 
-export VERILOG_FILES = $(BLOCK_DIR)/amvel_bridge_kit.v
+export VERILOG_FILES = $(BLOCK_DIR)/amvel_bridge_kit.v $(BLOCK_DIR)/amvel_bridge_bank.v
 export POST_FLOORPLAN_TCL = $(BLOCK_DIR)/floorplan_kit.tcl
 export POST_PDN_TCL =
 export POST_DETAIL_PLACE_TCL =

@@ -108,9 +108,21 @@ where the Liberty gives one. The kit's Liberty has no supply pins, so kit cells 
 their VDD pin. A net takes the domain of its driver, or of its port as block/amvel_bridge.ports
 gives it. The check fails when a load is in another domain than its driver, and when a cell
 that is not a level shifter or isolation cell has inputs and outputs in different domains.
+It also fails when a supply pin is on a net whose voltage, given with ``--supply`` (VDD at
+1.2 V, VDDH at 3.3 V, VSS at 0 V), differs by more than 1 mV from the pin's own, which the
+library's voltage_map gives, or the kit Liberty's nom_voltage for kit cells.
 ``make -C block`` runs it after the flow. On the block it reports 8 crossings, one for each
 interface cell, and tests/routed/test_bridge_domains.py compares that count with the
 instances of library cells counted straight from the netlist text.
+
+Function
+--------
+
+tests/routed/test_bridge_sim.py simulates the routed netlist with Icarus Verilog, the kit's
+cell models and the library's Verilog views. tests/routed/amvel_bridge_tb.v drives 200 clock
+cycles of random inputs from a fixed seed and compares every output, 4 ns after each rising
+edge, with a model of the block's function. The same test swaps the output nets of u_conv and
+u_lift_en in a copy of the netlist and requires the bench to report mismatches.
 
 Results
 -------
@@ -167,14 +179,43 @@ The interface cells also cost the router time. Pin access took 62 s in detailed 
 the block against 4 s in the kit form, and global routing took 75 s against 6 s, because the
 router finds few access points on their pins (see below).
 
-Known limits
-------------
+Pins and Metal2
+---------------
 
-The interface cells' Metal2 blocks 12 to 13 of the 28 platform tracks over amvel_lsconv_1,
-35 to 37 of 45 over amvel_lsgate_1 and 54 to 56 of 68 over amvel_lsmux2_1, as cellgen reports
-for every placement phase. The signal pins do not yet offer a Via1 landing on a platform
-Metal2 track, so the detailed router reaches some of them off the track. Both stand in
-signoff/pending as ``plan:lef:pin_landing``. In the first routing of the block, signoff's DRC found a
-Via1 of the router closer than V1.b allows to a Via1 inside amvel_lsmux2_1, which the LEF did
-not show. cellgen now
-writes every Via1 cut into the LEF, as a pin shape or an obstruction.
+cellgen gives every signal pin a Metal1 landing: a bar 0.71 um by 0.29 um on which a Via1
+with its Metal1 and Metal2 enclosure fits at every x over one 0.42 um track pitch, with the
+Metal2 above it kept free of other nets in the cell. Whatever the placement, a platform
+Metal2 track crosses the bar, so the block's router can land on the track.
+tests/tools/test_lef_landing.py checks the bar and the antenna area of every signal pin in
+the committed LEF. The LEF also carries ANTENNAGATEAREA on inputs and ANTENNADIFFAREA on
+outputs, from the drawn gate and diffusion, and every Via1 cut of the cell, as a pin shape or
+an obstruction. In the first routing of the block, before the cuts were in the LEF, signoff's
+DRC found a Via1 of the router closer than V1.b allows to a Via1 inside amvel_lsmux2_1.
+
+The cells' own Metal2 is not cut yet. cellgen reports, over every placement phase, how many
+platform Metal2 tracks over a cell come within spacing of its Metal2 somewhere:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Metal2 shapes
+     - Tracks blocked
+     - Tracks over the cell
+   * - amvel_lsconv_1
+     - 27
+     - 14 to 16
+     - 28
+   * - amvel_lsgate_1
+     - 94
+     - 35 to 37
+     - 45
+   * - amvel_lsmux2_1
+     - 157
+     - 58 to 59
+     - 68
+
+A higher Metal2 cost in cellgen's router (6 or 8 for a horizontal step and 4 or 6 for a
+vertical one, against 4 and 2) was tried with the landings in place. It saved at most six
+tracks in amvel_lsgate_1, and amvel_lsmux2_1 could no longer be routed, so it was not kept.
+The open item stands in signoff/pending as ``plan:lef:metal2_use``.

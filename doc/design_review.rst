@@ -227,12 +227,14 @@ amvel_lsbidir_1. The findings of its review are numbered on from the first revie
      - minor
      - Every signal pin offers a Via1 landing on a platform Metal2 track, Metal2 use per cell
        is reported and kept low, and pins carry ANTENNAGATEAREA or ANTENNADIFFAREA.
-     - Partly met. cellgen writes ANTENNAGATEAREA and ANTENNADIFFAREA (unit tests in
-       tests/cellgen/test_antenna.cpp, where amvel_lsconv_1's A gate area equals the sum of
-       W times L in its schematic, 2.9418 um2) and reports the blocked Metal2 tracks at every
-       placement phase. The Via1 landing on a track and the Metal2 cut are not built, and
-       stand in signoff/pending as ``plan:lef:pin_landing``. The router reaches every pin
-       of the block built at commit edc87f5 without a violation in signoff's routed DRC.
+     - Partly met. Every signal pin has a Metal1 landing on which a Via1 fits over a whole
+       0.42 um track pitch (unit tests in tests/cellgen/test_route.cpp, and
+       tests/tools/test_lef_landing.py on the committed LEF). cellgen writes ANTENNAGATEAREA
+       and ANTENNADIFFAREA (tests/cellgen/test_antenna.cpp, where amvel_lsconv_1's A gate
+       area equals the sum of W times L in its schematic, 2.9418 um2) and the Via1 cuts. It
+       reports the blocked Metal2 tracks, but the Metal2 is not kept low, which stands in
+       signoff/pending as ``plan:lef:metal2_use``. Routed DRC and LVS of the block pass
+       (doc/block.rst).
 
 Findings while building the mux
 -------------------------------

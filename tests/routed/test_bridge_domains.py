@@ -19,7 +19,8 @@ def test_crossings_equal_interface_cells():
     run = subprocess.run(
         [sys.executable, str(ROOT / "tools/domains/domains.py"), "--netlist", str(path), "--top", "amvel_bridge",
          "--liberty", str(KIT_LIB), "--liberty", str(ROOT / "lib/amvel_sg13g2_typ.lib"),
-         "--ports", str(ROOT / "block/amvel_bridge.ports"), "--power-pin", "VDD"],
+         "--ports", str(ROOT / "block/amvel_bridge.ports"), "--power-pin", "VDD",
+         "--supply", "VDD=1.2", "--supply", "VDDH=3.3", "--supply", "VSS=0"],
         capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     found = re.findall(r"^crossings = (\d+)$", run.stdout, re.M)

@@ -12,14 +12,27 @@ CASES = ROOT / "tests" / "cases"
 AMVEL = ROOT / "lib" / "amvel_sg13g2_typ.lib"
 KIT = Path(os.environ.get("FLOW_HOME", "/nonexistent")) / "platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 KIT_CUT = CASES / "domains_kit.lib"
+SUPPLIES = ("VDD=1.2", "VDDH=3.3", "VSS=0")
 
 
-def run(netlist, ports="domains_block.ports", liberty=(KIT_CUT, AMVEL)):
+def run(netlist, ports="domains_block.ports", liberty=(KIT_CUT, AMVEL), supplies=SUPPLIES):
     command = [sys.executable, str(DOMAINS), "--netlist", str(CASES / netlist), "--top", "amvel_bridge",
                "--ports", str(CASES / ports), "--power-pin", "VDD"]
     for path in liberty:
         command += ["--liberty", str(path)]
+    for supply in supplies:
+        command += ["--supply", supply]
     return subprocess.run(command, capture_output=True, text=True)
+
+
+def edited(source, tmp_path, *changes):
+    text = source.read_text()
+    for old, new in changes:
+        assert old in text, old
+        text = text.replace(old, new)
+    path = tmp_path / source.name
+    path.write_text(text)
+    return path
 
 
 def test_kit_buffer_on_high_net_fails():
@@ -107,6 +120,120 @@ def test_two_crossings_in_either_order(order, tmp_path):
 ])
 def test_unreadable_input_fails(netlist, ports, liberty, message):
     result = run(netlist, ports, liberty)
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+# supply pins
+
+def test_kit_cell_on_high_supply_fails():
+    result = run("domains_kit_on_high.v")
+    assert result.returncode == 1, result.stderr
+    assert result.stdout.splitlines() == [
+        "u_shift (amvel_lsconv_1): VDD -> VDDH",
+        "u_buf (sg13g2_buf_1) pin VDD is on VDDH at 3.3 V, but needs 1.2 V",
+        "crossings = 1",
+    ]
+
+
+def test_swapped_level_shifter_supplies_fail():
+    result = run("domains_swapped_supplies.v")
+    assert result.returncode == 1, result.stderr
+    assert result.stdout.splitlines() == [
+        "u_shift (amvel_lsconv_1): VDDH -> VDD",
+        "u_shift (amvel_lsconv_1) pin VDD is on VDDH at 3.3 V, but needs 1.2 V",
+        "u_shift (amvel_lsconv_1) pin VDDH is on VDD at 1.2 V, but needs 3.3 V",
+        "net qh: driver u_shift/X in VDD, load port qh in VDDH",
+        "net u_bank.q[0]: driver u_bank.r0/Q in VDD, load u_shift/A in VDDH",
+        "crossings = 1",
+    ]
+
+
+def test_open_supply_pin_fails():
+    result = run("domains_open_ground.v")
+    assert result.returncode == 1, result.stderr
+    assert result.stdout.splitlines() == [
+        "u_shift (amvel_lsconv_1): VDD -> VDDH",
+        "u_shift (amvel_lsconv_1) pin VSS is not connected, but needs 0 V",
+        "crossings = 1",
+    ]
+
+
+@pytest.mark.parametrize("vdd", ["1.2005", "1.1995"])
+def test_supply_within_tolerance_passes(vdd):
+    result = run("domains_crossing.v", supplies=(f"VDD={vdd}", "VDDH=3.3", "VSS=0"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout == "u_shift (amvel_lsconv_1): VDD -> VDDH\ncrossings = 1\n"
+
+
+@pytest.mark.parametrize("vdd", ["1.202", "1.198"])
+def test_supply_past_tolerance_fails(vdd):
+    result = run("domains_crossing.v", supplies=(f"VDD={vdd}", "VDDH=3.3", "VSS=0"))
+    assert result.returncode == 1, result.stderr
+    assert result.stdout.splitlines() == [
+        "u_shift (amvel_lsconv_1): VDD -> VDDH",
+        f"u_bank.r0 (sg13g2_dfrbp_1) pin VDD is on VDD at {vdd} V, but needs 1.2 V",
+        f"u_shift (amvel_lsconv_1) pin VDD is on VDD at {vdd} V, but needs 1.2 V",
+        "crossings = 1",
+    ]
+
+
+def test_kit_power_pin_takes_nom_voltage(tmp_path):
+    kit = edited(KIT_CUT, tmp_path, ("nom_voltage : 1.2;", "nom_voltage : 3.3;"))
+    result = run("domains_crossing.v", liberty=(kit, AMVEL))
+    assert result.returncode == 1, result.stderr
+    assert "u_bank.r0 (sg13g2_dfrbp_1) pin VDD is on VDD at 1.2 V, but needs 3.3 V" in result.stdout.splitlines()
+
+
+def test_voltage_unit_scales_voltage_map(tmp_path):
+    amvel = edited(AMVEL, tmp_path, ('voltage_unit : "1V";', 'voltage_unit : "1mV";'),
+                   ("voltage_map (VDD, 1.2);", "voltage_map (VDD, 1200);"),
+                   ("voltage_map (VDDH, 3.3);", "voltage_map (VDDH, 3300);"))
+    result = run("domains_crossing.v", liberty=(KIT_CUT, amvel))
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("supplies, message", [
+    (("VDD=1.2", "VSS=0"), "supply net VDDH has no --supply"),
+    (("VDD=abc", "VDDH=3.3", "VSS=0"), "expected NET=VOLTS, found 'VDD=abc'"),
+    (("VDD", "VDDH=3.3", "VSS=0"), "expected NET=VOLTS, found 'VDD'"),
+    (("VDD=", "VDDH=3.3", "VSS=0"), "expected NET=VOLTS, found 'VDD='"),
+    (("=1.2", "VDDH=3.3", "VSS=0"), "expected NET=VOLTS, found '=1.2'"),
+    (("VDD=1.2V", "VDDH=3.3", "VSS=0"), "expected NET=VOLTS, found 'VDD=1.2V'"),
+    (("VDD=nan", "VDDH=3.3", "VSS=0"), "expected NET=VOLTS, found 'VDD=nan'"),
+    (("VDD=1.2", "VDDH=3.3", "VSS=0", "VDD=1.2"), "--supply VDD is given twice"),
+    (("VDD=1.2", "VDDH=3.3", "VSS=0", "d=1.2"), "--supply d names a bus"),
+])
+def test_missing_or_garbled_supply_fails(supplies, message):
+    result = run("domains_crossing.v", supplies=supplies)
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+def test_one_net_at_two_voltages_fails(tmp_path):
+    netlist = edited(CASES / "domains_crossing.v", tmp_path,
+                     ("endmodule\n", " wire vdd_core;\n assign vdd_core = VDD;\nendmodule\n"))
+    result = run(netlist, supplies=SUPPLIES + ("vdd_core=1.3",))
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert "--supply VDD and vdd_core are the same net at 1.2 V and 1.3 V" in result.stderr
+
+
+@pytest.mark.parametrize("library, changes, message", [
+    (KIT_CUT, [("  nom_voltage : 1.2;\n", "")], "library has no nom_voltage"),
+    (KIT_CUT, [("nom_voltage : 1.2;", "nom_voltage : high;")], "nom_voltage is 'high', not a number"),
+    (KIT_CUT, [('voltage_unit : "1V";', 'voltage_unit : "1kV";')], "voltage_unit '1kV' is not one of"),
+    (AMVEL, [("  voltage_map (VDDH, 3.3);\n", "")], "no voltage_map for VDDH"),
+    (AMVEL, [("voltage_map (VSS, 0);", "voltage_map (VSS, 0);\n  voltage_map (VSS, 0);")],
+     "voltage_map for VSS is there 2 times"),
+    (AMVEL, [("      pg_type : primary_ground;\n      voltage_name : VSS;\n", "      pg_type : primary_ground;\n")],
+     "cell amvel_lsconv_1 pg_pin VSS has no voltage_name"),
+])
+def test_missing_or_garbled_library_voltage_fails(library, changes, message, tmp_path):
+    path = edited(library, tmp_path, *changes)
+    liberty = (path, AMVEL) if library == KIT_CUT else (KIT_CUT, path)
+    result = run("domains_crossing.v", liberty=liberty)
     assert result.returncode == 2, result.stdout + result.stderr
     assert result.stdout == ""
     assert message in result.stderr

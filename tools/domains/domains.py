@@ -18,6 +18,9 @@ TOKEN = re.compile(r"""
 """, re.X | re.S)
 
 CONSTANTS = {"1'b0", "1'b1"}
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+VOLTAGE_UNITS = {"1V": 1.0, "100mV": 0.1, "10mV": 0.01, "1mV": 0.001}
+TOLERANCE = 0.001
 DIRECTIONS = {"input", "output", "inout"}
 NET_TYPES = {"wire", "tri"}
 UNREAD = {"reg", "supply0", "supply1", "tri0", "tri1", "triand", "trior", "trireg", "wand", "wor", "uwire",
@@ -282,9 +285,52 @@ def plain(value):
     return str(getattr(value, "value", value)).strip().strip('"')
 
 
+def volts(text, what):
+    if not NUMBER.fullmatch(text):
+        raise DomainError(f"{what} is {text!r}, not a number")
+    return float(text)
+
+
+class Library:
+    def __init__(self, group, path):
+        self.group = group
+        self.path = path
+
+    def single(self, attribute):
+        values = self.group.get_attributes(attribute)
+        if not values:
+            raise DomainError(f"{self.path}: library has no {attribute}")
+        if len(values) > 1:
+            raise DomainError(f"{self.path}: library has {attribute} {len(values)} times")
+        return plain(values[0])
+
+    def scale(self):
+        unit = self.single("voltage_unit")
+        if unit not in VOLTAGE_UNITS:
+            raise DomainError(f"{self.path}: voltage_unit {unit!r} is not one of {', '.join(VOLTAGE_UNITS)}")
+        return VOLTAGE_UNITS[unit]
+
+    def nominal(self):
+        return volts(self.single("nom_voltage"), f"{self.path}: nom_voltage") * self.scale()
+
+    def mapped(self, name):
+        found = []
+        for entry in self.group.get_attributes("voltage_map"):
+            if not isinstance(entry, list) or len(entry) != 2:
+                raise DomainError(f"{self.path}: voltage_map {entry!r} is not (NAME, VOLTAGE)")
+            if plain(entry[0]) == name:
+                found.append(volts(plain(entry[1]), f"{self.path}: voltage_map of {name}"))
+        if not found:
+            raise DomainError(f"{self.path}: no voltage_map for {name}")
+        if len(found) > 1:
+            raise DomainError(f"{self.path}: voltage_map for {name} is there {len(found)} times")
+        return found[0] * self.scale()
+
+
 class Cell:
-    def __init__(self, group, path, power_pin, ground_pin):
+    def __init__(self, group, library, power_pin, ground_pin):
         self.name = plain(group.args[0])
+        path = library.path
         self.path = path
         self.marked = any(plain(group.get(flag, "")).lower() == "true"
                           for flag in ("is_level_shifter", "is_isolation_cell"))
@@ -293,16 +339,23 @@ class Cell:
                 raise DomainError(f"{path}: cell {self.name} has a {kind}, only scalar pins are read")
 
         self.supplies = {}
+        self.voltages = {}
         for pg_pin in group.get_groups("pg_pin"):
+            name = plain(pg_pin.args[0])
             kind = plain(pg_pin.get("pg_type", ""))
             if not kind:
-                raise DomainError(f"{path}: cell {self.name} pg_pin {plain(pg_pin.args[0])} has no pg_type")
-            self.supplies[plain(pg_pin.args[0])] = "ground" if "ground" in kind else "power"
+                raise DomainError(f"{path}: cell {self.name} pg_pin {name} has no pg_type")
+            voltage_name = plain(pg_pin.get("voltage_name", ""))
+            if not voltage_name:
+                raise DomainError(f"{path}: cell {self.name} pg_pin {name} has no voltage_name")
+            self.supplies[name] = "ground" if "ground" in kind else "power"
+            self.voltages[name] = library.mapped(voltage_name)
         has_pg = bool(self.supplies)
 
         # the kit Liberty has no pg_pin groups, so its supply pins are named on the command line
         if not has_pg:
             self.supplies = {power_pin: "power", ground_pin: "ground"}
+            self.voltages = {power_pin: library.nominal(), ground_pin: 0.0}
 
         self.pins = {}
         for pin in group.get_groups("pin"):
@@ -339,11 +392,12 @@ def read_libraries(paths):
             raise DomainError(f"{path} is not a readable Liberty file: {error}") from None
         if library.group_name != "library":
             raise DomainError(f"{path}: top group is {library.group_name}, not library")
+        voltages = Library(library, path)
         for group in library.get_groups("cell"):
             name = plain(group.args[0])
             if name in groups:
-                raise DomainError(f"cell {name} is in both {groups[name][1]} and {path}")
-            groups[name] = (group, path)
+                raise DomainError(f"cell {name} is in both {groups[name][1].path} and {path}")
+            groups[name] = (group, voltages)
     return groups
 
 
@@ -403,7 +457,30 @@ def block_supply(module, nets, supply_nets, name):
     return supply_nets.get(nets.find((name, None))) == {"power"}
 
 
-def check(netlist, top, liberty_paths, ports_path, power_pin, ground_pin):
+def supply_voltages(module, nets, options):
+    voltages = {}
+    named = set()
+    for name, voltage in options:
+        if name in named:
+            raise DomainError(f"--supply {name} is given twice")
+        named.add(name)
+        if name in module.ports:
+            bits = module.ports[name][1]
+        elif name in module.nets:
+            bits = module.nets[name]
+        else:
+            continue
+        if bits is not None:
+            raise DomainError(f"--supply {name} names a bus")
+        key = nets.find((name, None))
+        if key in voltages and voltages[key][1] != voltage:
+            raise DomainError(f"--supply {voltages[key][0]} and {name} are the same net "
+                              f"at {voltages[key][1]:g} V and {voltage:g} V")
+        voltages[key] = (name, voltage)
+    return {key: voltage for key, (_, voltage) in voltages.items()}
+
+
+def check(netlist, top, liberty_paths, ports_path, power_pin, ground_pin, supply_options):
     modules = Parser(read_text(netlist, "netlist"), netlist).modules()
     if top not in modules:
         raise DomainError(f"{netlist}: no module {top}")
@@ -424,6 +501,7 @@ def check(netlist, top, liberty_paths, ports_path, power_pin, ground_pin):
         else:
             nets.join(key, net_key(module, source, netlist))
     constant_nets = [nets.find(key) for key in constant_nets]
+    voltages = supply_voltages(module, nets, supply_options)
 
     # instance pins
     cells = {}
@@ -456,6 +534,19 @@ def check(netlist, top, liberty_paths, ports_path, power_pin, ground_pin):
             else:
                 signals[pin] = key
         connections.append((name, cell, supplies, signals, line))
+
+    # supply pins
+    failures = []
+    for key in sorted(supply_nets):
+        if key not in voltages:
+            raise DomainError(f"{netlist}: supply net {show(key)} has no --supply")
+    for name, cell, supplies, _, _ in connections:
+        for pin, needed in sorted(cell.voltages.items()):
+            if pin not in supplies:
+                failures.append(f"{name} ({cell.name}) pin {pin} is not connected, but needs {needed:g} V")
+            elif abs(voltages[supplies[pin]] - needed) > TOLERANCE:
+                failures.append(f"{name} ({cell.name}) pin {pin} is on {show(supplies[pin])} at "
+                                f"{voltages[supplies[pin]]:g} V, but needs {needed:g} V")
 
     drivers = {}
     loads = {}
@@ -503,7 +594,6 @@ def check(netlist, top, liberty_paths, ports_path, power_pin, ground_pin):
         drivers.setdefault(key, []).append(("a constant", None))
 
     # nets
-    failures = []
     for key in sorted(set(drivers) | set(loads)):
         sources = drivers.get(key, [])
         if len(sources) > 1:
@@ -531,12 +621,20 @@ def check(netlist, top, liberty_paths, ports_path, power_pin, ground_pin):
     return crossings, failures
 
 
+def supply_option(text):
+    name, equals, value = text.partition("=")
+    if not equals or not name or not NUMBER.fullmatch(value):
+        raise argparse.ArgumentTypeError(f"expected NET=VOLTS, found {text!r}")
+    return name, float(value)
+
+
 def main():
     parser = argparse.ArgumentParser(
         description="Propagate supply domains through a gate-level netlist written by OpenROAD "
                     "(write_verilog -include_pwr_gnd) and fail when a pin is driven from another domain "
-                    "without a level shifter or isolation cell between. Exit 0 when clean, 1 on a domain "
-                    "violation, 2 on a missing or unreadable input.")
+                    "without a level shifter or isolation cell between, or when a supply pin is on a net "
+                    "at another voltage. Exit 0 when clean, 1 on a domain or supply violation, 2 on a "
+                    "missing or unreadable input.")
     parser.add_argument("--netlist", required=True, type=Path)
     parser.add_argument("--top", required=True, help="module to check")
     parser.add_argument("--liberty", required=True, action="append", type=Path,
@@ -548,11 +646,15 @@ def main():
                         help="power pin of cells whose Liberty has no pg_pin groups (VDD for the kit)")
     parser.add_argument("--ground-pin", default="VSS",
                         help="ground pin of cells whose Liberty has no pg_pin groups (default: VSS)")
+    parser.add_argument("--supply", required=True, action="append", type=supply_option, metavar="NET=VOLTS",
+                        help="voltage of a supply net, once for each net on a supply pin; every supply pin "
+                             "must be within 1 mV of its pg_pin voltage_map entry, or of nom_voltage "
+                             "(power pin) and 0 (ground pin) for cells without pg_pin groups")
     args = parser.parse_args()
 
     try:
         crossings, failures = check(args.netlist, args.top, args.liberty, args.ports,
-                                    args.power_pin, args.ground_pin)
+                                    args.power_pin, args.ground_pin, args.supply)
     except DomainError as error:
         print(f"domains: {error}", file=sys.stderr)
         return 2
