@@ -127,14 +127,15 @@ u_lift_en in a copy of the netlist and requires the bench to report mismatches.
 Results
 -------
 
-The block was built with ``make -C block`` at commit edc87f5 (base), and the same logic with
-kit cells in place of the interface cells with ``make -C block kit`` (block/amvel_bridge_kit.v,
-the same floorplan, grid and flow, nothing placed by hand and no VDDH). In the kit form each
-amvel_lsconv_1 is a sg13g2_buf_1, amvel_lsgate_1 is a sg13g2_or2_1 and amvel_lsmux2_1 is a
-sg13g2_mux2_1. ENB, EN_MUX and SN have no counterpart there, so three shifters have none
-either. The figures come from the flow's final report (6_report.json and 5_2_route.json);
-the slack at skew_sf is from block/sta.tcl on OpenRCX parasitics, with the library's skew_sf
-Liberty and the kit's slow Liberty (1.08 V, 125 C), because the kit has no skewed Liberty.
+The block was built with ``make block`` at commit 1f24789, and the same logic with kit cells
+in place of the interface cells with ``make -C block kit`` at the same commit
+(block/amvel_bridge_kit.v, the same floorplan, grid and flow, nothing placed by hand and no
+VDDH). In the kit form each amvel_lsconv_1 is a sg13g2_buf_1, amvel_lsgate_1 is a
+sg13g2_or2_1 and amvel_lsmux2_1 is a sg13g2_mux2_1. ENB, EN_MUX and SN have no counterpart
+there, so three shifters have none either. The figures come from the flow's final report
+(6_report.json and 5_2_route.json). The slack columns of block/sta.tcl are on OpenRCX
+parasitics, at skew_sf with the library's skew_sf Liberty and the kit's slow Liberty (1.08 V,
+125 C), because the kit has no skewed Liberty.
 
 .. list-table::
    :header-rows: 1
@@ -145,39 +146,47 @@ Liberty and the kit's slow Liberty (1.08 V, 125 C), because the kit has no skewe
    * - core area (um2)
      - 12533.9
      - 12533.9
+   * - cell area (um2)
+     - 1362.6
+     - 522.5
    * - utilisation
      - 10.9 %
      - 4.2 %
    * - detailed-route wire length (um)
      - 1396
-     - 950
+     - 1005
    * - worst setup slack at typ, flow report (ns)
-     - 5.830
-     - 7.315
+     - 5.717
+     - 7.296
    * - worst setup slack at typ, block/sta.tcl (ns)
-     - 5.907
+     - 5.784
      - 7.347
    * - worst setup slack at skew_sf, block/sta.tcl (ns)
-     - 5.887
+     - 5.784
      - 7.022
    * - worst hold slack at typ, block/sta.tcl (ns)
-     - 0.204
+     - 0.208
      - 0.151
-   * - detailed-route violations, first iteration and final
-     - 11, 0
-     - 4, 0
+   * - detailed-route violations, by iteration
+     - 10, 2, 0
+     - 3, 0
+   * - pin access in detailed routing (s)
+     - 55
+     - 3
    * - signoff routed DRC and LVS
-     - no violation, 2132 devices match
+     - SIGNOFF_ROUTED
      - not run
 
-The flow's setup slack at typ and block/sta.tcl's differ by 0.08 ns in the block and 0.03 ns
-in the kit form, because the flow's report uses its own parasitic estimate. The interface
-cells add 840 um2 of cell area and 446 um of wire, and cost 1.4 ns of slack at typ on the
-10 ns clock.
+In the block the worst setup path runs from the select register through an inverter,
+u_lift_sn (0.723 ns at typ) and u_mux (0.966 ns) to q_mux. At skew_sf the kit cells on it are
+slower and the interface cells faster, and the path arrives at 2.116 ns at both corners. The
+flow's setup slack at typ and block/sta.tcl's differ by 0.07 ns in the block and 0.05 ns in the
+kit form, because the flow's report uses its own parasitic estimate.
 
-The interface cells also cost the router time. Pin access took 62 s in detailed routing of
-the block against 4 s in the kit form, and global routing took 75 s against 6 s, because the
-router finds few access points on their pins (see below).
+The interface cells add 840 um2 of cell area and 391 um of wire, and cost 1.6 ns of slack at
+typ on the 10 ns clock. They also cost the router time: pin access on the interface cells
+takes about a minute in both global and detailed routing, against a few seconds in the kit
+form. The landings of the pins did not shorten it (62 s before them, 55 s after).
 
 Pins and Metal2
 ---------------
@@ -211,8 +220,8 @@ platform Metal2 tracks over a cell come within spacing of its Metal2 somewhere:
      - 35 to 37
      - 45
    * - amvel_lsmux2_1
-     - 157
-     - 58 to 59
+     - 121
+     - 54 to 56
      - 68
 
 A higher Metal2 cost in cellgen's router (6 or 8 for a horizontal step and 4 or 6 for a

@@ -2,8 +2,9 @@ Flow and CI time
 ================
 
 ``.ci/run`` installs its packages and calls ``make check``, which builds the tools, runs
-the unit tests, generates and extracts every cell, characterises them, writes the Verilog
-views, prints signoff/pending and runs ``signoff run signoff/amvel.toml``.
+the unit tests, generates and extracts every cell, places and routes the test block,
+characterises the cells, writes the Verilog views, prints signoff/pending and runs
+``signoff run signoff/amvel.toml``.
 Each ngspice run starts on one thread, and signoff runs as many jobs as there are cores, so
 nothing else runs beside it.
 
@@ -83,6 +84,17 @@ as long as those of amvel_lsgate_1. The library is past the 100 core-minutes alr
 pytest cases that run ngspice and signoff (the second opinions) take most of the unit test
 time. The 60-minute limit cannot be held on 2 cores, and that stands in signoff/pending as
 ``plan:ci:two_core_budget``.
+
+Test block
+----------
+
+``make check`` builds the test block right after the cells (doc/block.rst), and its time is
+step ``block`` of scripts/time_ci.sh. At commit 1f24789 ``make block`` took 215.3 s wall and
+286.0 processor-seconds on this machine's 8 cores, and 209.7 s wall and 239.9
+processor-seconds under ``taskset -c 0,1``, each from an empty build/block with the cells
+already built. The flow runs mostly on one thread, so two cores serve it as well as eight.
+About two minutes of it are the routers' pin access on the interface cells. These are single
+runs of ``/usr/bin/time make block``, not of scripts/time_ci.sh, which was not run again.
 
 ngspice threads
 ---------------

@@ -275,3 +275,14 @@ TEST(route, neck_stays_narrow_where_widening_crowds_another_net) {
     ASSERT_EQ(fill.size(), 1u);
     EXPECT_EQ(fill[0].rect.x1, 18085);
 }
+
+TEST(route, poly_fill_near_activ_fails) {
+    auto rules = kit_rules();
+    // a notch between two poly shapes of A, 0.07 um from Activ just clears Gat.d, 0.065 um does not
+    std::vector<Shape> shapes = {{Layer::GatPoly, {0, 0, 300, 300}, "A"},
+                                 {Layer::GatPoly, {400, 0, 700, 300}, "A"},
+                                 {Layer::Activ, {0, 370, 700, 900}, ""}};
+    EXPECT_FALSE(fill_notches(shapes, rules).empty());
+    shapes[2].rect.y0 = 365;
+    EXPECT_THROW(fill_notches(shapes, rules), cellgen::Error);
+}

@@ -206,6 +206,13 @@ std::vector<Shape> fill_notches(const std::vector<Shape>& shapes, const Rules& r
                     } catch (const NotchConflict&) {
                     }
                 }
+                // a GatPoly fill over or beside Activ would draw a stray gate
+                if (layer == Layer::GatPoly)
+                    for (const auto& other : shapes)
+                        if (other.layer == Layer::Activ &&
+                            rect_distance(rect, other.rect) < static_cast<double>(rules["poly_space_activ"]))
+                            throw NotchConflict("filling a notch of " + net + " on GatPoly would come too close to Activ",
+                                                net);
                 // fills of other nets count too: a bridge can reach past both shapes it joins
                 check_clear(rect, layer, net, space, shapes, added);
                 added.push_back({layer, rect, net});

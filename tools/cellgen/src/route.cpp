@@ -74,30 +74,34 @@ public:
                     break;
                 }
 
-            // pin landings go in once every net is routed, so that they crowd nobody; a pin
-            // that finds none gets its landing with its own route from the next pass on
+            // same-net notches are filled here, so that a fill that crowds another net is rerouted too
+            if (failed.empty()) failed = fill(false);
+
+            // Pin landings go in once every net is routed and filled, so that they crowd nobody.
+            // A pin that finds none, or whose landing leaves a notch that cannot be filled, gets
+            // its landing with its own route from the next pass on, in the same order, so that
+            // the nets routed first keep their short paths.
+            bool landing_failed = false;
             for (const auto& n : nets) {
                 if (!failed.empty()) break;
                 int net = ids_.at(n);
                 if (!trees_.count(net)) continue;
                 if (!land(net, trees_[net]) || !grow_small_metal1(net)) {
                     failed = n;
-                    land_early_.insert(n);
+                    landing_failed = true;
                     blocked_ = "no Via1 landing that every Metal2 track phase can reach";
                 }
             }
             if (failed.empty()) {
-                // same-net notches are filled here, so that a fill that crowds another net is rerouted too
-                std::vector<Shape> all = pl_.shapes;
-                all.insert(all.end(), wires_.begin(), wires_.end());
-                try {
-                    for (const auto& s : fill_notches(all, r_)) wires_.push_back(s);
-                    return wires_;
-                } catch (const NotchConflict& conflict) {
-                    failed = conflict.net;
-                    blocked_ = conflict.what();
-                }
+                failed = fill(true);
+                if (failed.empty()) return wires_;
+                landing_failed = pins_.count(failed) && !land_early_.count(failed);
             }
+            if (landing_failed) {
+                land_early_.insert(failed);
+                continue;
+            }
+
             // rip up everything and give the failed net the first choice next time
             auto at = std::find(nets.begin(), nets.end(), failed);
             if (at == nets.end()) throw Error("router: " + blocked_);
@@ -109,6 +113,22 @@ public:
     }
 
 private:
+    // fills the notches of every net; returns the net whose fill would crowd another, or ""
+    std::string fill(bool after_landing) {
+        std::vector<Shape> all = pl_.shapes;
+        all.insert(all.end(), wires_.begin(), wires_.end());
+        try {
+            for (const auto& s : fill_notches(all, r_)) {
+                wires_.push_back(s);
+                paint_shape(s, ids_.at(s.net));
+            }
+        } catch (const NotchConflict& conflict) {
+            blocked_ = conflict.what() + std::string(after_landing ? " after the pin landings" : "");
+            return conflict.net;
+        }
+        return "";
+    }
+
     const Placement& pl_;
     const Rules& r_;
     std::set<std::string> pins_;
