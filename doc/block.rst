@@ -127,11 +127,12 @@ u_lift_en in a copy of the netlist and requires the bench to report mismatches.
 Results
 -------
 
-The block was built with ``make block`` at commit 1f24789, and the same logic with kit cells
-in place of the interface cells with ``make -C block kit`` at the same commit
-(block/amvel_bridge_kit.v, the same floorplan, grid and flow, nothing placed by hand and no
-VDDH). In the kit form each amvel_lsconv_1 is a sg13g2_buf_1, amvel_lsgate_1 is a
-sg13g2_or2_1 and amvel_lsmux2_1 is a sg13g2_mux2_1. ENB, EN_MUX and SN have no counterpart
+The block was built with ``make block`` at commit d14d847. The same logic with kit cells in
+place of the interface cells was built with ``make -C block kit`` at commit 1f24789, whose
+block files are those of d14d847 (block/amvel_bridge_kit.v, the same floorplan, grid and
+flow, nothing placed by hand and no VDDH). In the kit form each amvel_lsconv_1 is a
+sg13g2_buf_1, amvel_lsgate_1 is a sg13g2_or2_1 and amvel_lsmux2_1 is a sg13g2_mux2_1. ENB,
+EN_MUX and SN have no counterpart
 there, so three shifters have none either. The figures come from the flow's final report
 (6_report.json and 5_2_route.json). The slack columns of block/sta.tcl are on OpenRCX
 parasitics, at skew_sf with the library's skew_sf Liberty and the kit's slow Liberty (1.08 V,
@@ -156,37 +157,39 @@ parasitics, at skew_sf with the library's skew_sf Liberty and the kit's slow Lib
      - 1396
      - 1005
    * - worst setup slack at typ, flow report (ns)
-     - 5.717
+     - 5.824
      - 7.296
    * - worst setup slack at typ, block/sta.tcl (ns)
-     - 5.784
+     - 5.888
      - 7.347
    * - worst setup slack at skew_sf, block/sta.tcl (ns)
-     - 5.784
+     - 5.860
      - 7.022
    * - worst hold slack at typ, block/sta.tcl (ns)
      - 0.208
      - 0.151
    * - detailed-route violations, by iteration
-     - 10, 2, 0
+     - 8, 0
      - 3, 0
    * - pin access in detailed routing (s)
-     - 55
+     - 82
      - 3
-   * - signoff routed DRC and LVS
-     - SIGNOFF_ROUTED
+   * - signoff routed DRC and LVS (``signoff run`` at d14d847)
+     - no violation, 2130 devices match
      - not run
 
 In the block the worst setup path runs from the select register through an inverter,
-u_lift_sn (0.723 ns at typ) and u_mux (0.966 ns) to q_mux. At skew_sf the kit cells on it are
-slower and the interface cells faster, and the path arrives at 2.116 ns at both corners. The
-flow's setup slack at typ and block/sta.tcl's differ by 0.07 ns in the block and 0.05 ns in the
-kit form, because the flow's report uses its own parasitic estimate.
+u_lift_sn (0.722 ns at typ) and u_mux (0.863 ns) to q_mux. At skew_sf the kit cells on it are
+slower and the interface cells faster, and the path arrives at 2.040 ns against 2.012 ns at
+typ. The flow's setup slack at typ and block/sta.tcl's differ by 0.06 ns in the block and
+0.05 ns in the kit form, because the flow's report uses its own parasitic estimate.
 
-The interface cells add 840 um2 of cell area and 391 um of wire, and cost 1.6 ns of slack at
+The interface cells add 840 um2 of cell area and 391 um of wire, and cost 1.5 ns of slack at
 typ on the 10 ns clock. They also cost the router time: pin access on the interface cells
-takes about a minute in both global and detailed routing, against a few seconds in the kit
-form. The landings of the pins did not shorten it (62 s before them, 55 s after).
+takes well over a minute in both global and detailed routing (87 s and 82 s), against a few
+seconds in the kit form. The pin landings did not shorten it. It was 62 s in detailed routing
+before them (commit edc87f5) and 55 s at commit 1f24789, whose amvel_lsmux2_1 was routed
+differently.
 
 Pins and Metal2
 ---------------

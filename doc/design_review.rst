@@ -24,10 +24,10 @@ First review
      - blocker
      - The block gets its own PDN script with a plain Metal1 stripe pair, VSS first, 7.56 um
        pitch and 3.78 um between the pair.
-     - Routed LVS of amvel_bridge: ``signoff run signoff/amvel.toml --only routed`` on the
-       block that ``make -C block`` built at commit edc87f5 found 2132 devices matching
-       (doc/block.rst). block/pdn_check.tcl stops the flow when a Metal1 rail is off that
-       grid.
+     - Routed LVS of amvel_bridge: ``signoff run signoff/amvel.toml`` on the work tree of
+       commit d14d847, with the block that ``make block`` built there, found 2130 devices
+       matching (doc/block.rst). block/pdn_check.tcl stops the flow when a Metal1 rail is off
+       that grid.
    * - 2
      - A VDDH bar under a TopMetal1 strap column (x = 40.32 um) picks up the Metal2 pads of
        pdngen's via stack and shorts VDDH to VSS.
@@ -36,7 +36,7 @@ First review
        strap column; the keep-out is documented for users.
      - tests/block/test_keepout.py (0.29 um refused, 0.30 um accepted); block/pdn_check.tcl
        on the shapes pdngen drew; block/vddh.tcl keeps the Metal4 spine clear with the same
-       procedure. Routed DRC and LVS at commit edc87f5 found no violation (doc/block.rst).
+       procedure. Routed DRC and LVS in the same run at commit d14d847 pass (doc/block.rst).
    * - 3
      - The SOA rows took the instantaneous peak, which capacitive kicks through the pull-downs
        push far above the 50 mV limit at the fast corner.
@@ -219,7 +219,7 @@ amvel_lsbidir_1. The findings of its review are numbered on from the first revie
        strap column.
      - tests/block/test_keepout.py (cell edge at 0.29 um refused, 0.30 um accepted), the
        check of pdngen's shapes in block/pdn_check.tcl, and routed DRC and LVS of the block
-       built at commit edc87f5: no violation, 2132 devices matching (doc/block.rst).
+       built at commit d14d847: no violation, 2130 devices matching (doc/block.rst).
    * - 16
      - Pin A's Metal1 pads are 0.26 um wide, under a Via1 landing, so the router reaches A
        off-track or with a Metal2 patch. 12 to 13 of the 27 to 28 Metal2 tracks over the cell

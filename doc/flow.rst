@@ -93,8 +93,10 @@ step ``block`` of scripts/time_ci.sh. At commit 1f24789 ``make block`` took 215.
 286.0 processor-seconds on this machine's 8 cores, and 209.7 s wall and 239.9
 processor-seconds under ``taskset -c 0,1``, each from an empty build/block with the cells
 already built. The flow runs mostly on one thread, so two cores serve it as well as eight.
-About two minutes of it are the routers' pin access on the interface cells. These are single
-runs of ``/usr/bin/time make block``, not of scripts/time_ci.sh, which was not run again.
+About two minutes of it are the routers' pin access on the interface cells, and at commit
+d14d847 pin access took about 55 s longer in all (doc/block.rst), which was not timed as a
+whole. These are single runs of ``/usr/bin/time make block``, not of scripts/time_ci.sh,
+which was not run again.
 
 ngspice threads
 ---------------

@@ -118,8 +118,9 @@ width is set by the 1.80 um of PWell the island keeps to the core-supply NWell o
 Extracted figures
 -----------------
 
-From ``signoff run signoff/amvel.toml`` on the netlist that ``signoff extract`` writes
-(12.8 fF of wiring):
+From ``signoff run signoff/amvel.toml`` on the work tree of commit d14d847, which gave every
+signal pin a Metal1 landing, on the netlist that ``signoff extract`` writes (13.5 fF of
+wiring):
 
 .. list-table::
    :header-rows: 1
@@ -131,17 +132,17 @@ From ``signoff run signoff/amvel.toml`` on the netlist that ``signoff extract`` 
      - skew_sf
      - skew_fs
    * - lsconv1_speed (ps)
-     - 682.0
-     - 1188.2
-     - 435.1
-     - 596.7
-     - 1017.5
+     - 687.8
+     - 1198.3
+     - 438.6
+     - 601.7
+     - 1025.7
    * - lsconv1_flip at VDDH = 3.6 V (V)
      - 0.741
      - 0.745
      - 0.693
-     - 0.801
-     - 0.639
+     - 0.802
+     - 0.640
    * - lsconv1_rise_threshold (of VDD)
      - 0.610
      - 0.666
@@ -155,14 +156,15 @@ From ``signoff run signoff/amvel.toml`` on the netlist that ``signoff extract`` 
      - 0.521
      - 0.466
    * - lsconv1_soa_lv held excess (mV)
-     - 0.065
-     - 0.237
-     - 0
-     - 0.006
-     - 0.220
+     - 0.036
+     - 0.098
+     - 0.000
+     - 0.000
+     - 0.114
 
 At skew_sf with 30 mismatch samples: flip 0.815 V, rising threshold 0.754 and falling
-threshold 0.499 of VDD (mean plus or minus 3 sigma). The truth and soa_hv rows are 0 at
+threshold 0.542 of VDD (mean plus or minus 3 sigma). The clean-clone CI run of commit cffb6f1,
+before the landings, read 0.499 for the falling threshold; the change was not looked into. The truth and soa_hv rows are 0 at
 every corner; the raw HV peak over VDDH is 411 mV at fast and is not held for 1 ns. The
 600 ps stretch row is missed at typ, slow and skew_fs.
 

@@ -163,8 +163,9 @@ row, which cellgen cannot do yet.
 Extracted figures
 -----------------
 
-From ``signoff run signoff/amvel.toml`` in the clean-clone CI run of commit cffb6f1 on the netlist that ``signoff extract`` writes. The figures of amvel_lsconv_1
-come from the same run.
+From ``signoff run signoff/amvel.toml`` on the work tree of commit d14d847, which gave every
+signal pin a Metal1 landing, on the netlist that ``signoff extract`` writes. The figures of
+amvel_lsconv_1 come from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -178,18 +179,18 @@ come from the same run.
      - skew_fs
    * - speed (ps)
      - amvel_lsgate_1
-     - 671.0
-     - 1147.9
-     - 448.6
-     - 635.8
-     - 952.1
+     - 672.1
+     - 1149.7
+     - 449.4
+     - 636.7
+     - 953.7
    * -
      - amvel_lsconv_1
-     - 682.0
-     - 1188.2
-     - 435.1
-     - 596.7
-     - 1017.5
+     - 687.8
+     - 1198.3
+     - 438.6
+     - 601.7
+     - 1025.7
    * - flip at VDDH = 3.6 V (V)
      - amvel_lsgate_1
      - 0.767
@@ -202,8 +203,8 @@ come from the same run.
      - 0.741
      - 0.745
      - 0.693
-     - 0.801
-     - 0.639
+     - 0.802
+     - 0.640
    * - rising threshold (of VDD)
      - amvel_lsgate_1
      - 0.631
@@ -234,23 +235,23 @@ come from the same run.
      - 0.466
    * - hv_excess_mv held (mV)
      - amvel_lsgate_1
-     - 8.6
-     - 38.2
-     - 2.9
-     - 4.7
-     - 28.7
+     - 8.7
+     - 38.5
+     - 3.0
+     - 4.0
+     - 28.9
    * - gated iddh_na (nA)
      - amvel_lsgate_1
-     - 0.047
-     - 0.019
-     - 0.057
+     - 0.046
+     - 0.020
+     - 0.056
      - 0.044
-     - 0.324
+     - 0.325
 
 The truth row has no mismatch at any corner, and lv_excess_mv is under 1.2 mV. With 30
 mismatch samples at skew_sf the flip voltage is 0.837 V and the rising and falling
-thresholds 0.774 and 0.510 of VDD (mean plus or minus 3 sigma), against 0.815 V, 0.754 and
-0.499 for amvel_lsconv_1.
+thresholds 0.774 and 0.541 of VDD (mean plus or minus 3 sigma), against 0.815 V, 0.754 and
+0.542 for amvel_lsconv_1.
 
 The three figures the library is judged on:
 
@@ -266,17 +267,17 @@ The three figures the library is judged on:
      - 0.815
      - 0.90
    * - delay at skew_sf (ps)
-     - 635.8
-     - 596.7
+     - 636.7
+     - 601.7
      - 800 at the worst corner
    * - area (um2)
      - 141.5
      - 87.1
      - 75
 
-At slow, its worst corner, the gated cell is 3 % faster than the conventional one, and at skew_sf
-it is 7 % slower. It flips 25 mV higher at skew_sf, 22 mV with mismatch. Its
-worst-corner delay of 1148 ps misses the library's aim of 800 ps, and the 600 ps stretch row
+At slow, its worst corner, the gated cell is 4 % faster than the conventional one, and at skew_sf
+it is 6 % slower. It flips 25 mV higher at skew_sf, 22 mV with mismatch. Its
+worst-corner delay of 1150 ps misses the library's aim of 800 ps, and the 600 ps stretch row
 is missed at every corner but fast. The paper's gains came from a rising edge set by the
 contention at NODE_A. Here the slow corner's falling edge, set by the weak T5 charging NODE_B
 against the T7 drain, is the worst for both cells, and T5 cannot be made stronger without

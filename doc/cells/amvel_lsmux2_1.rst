@@ -69,13 +69,17 @@ run).
    * - extracted
      -
      - 1537.3
+   * - extracted, with the pin landings of commit d14d847
+     -
+     - 1540.6
 
 The first speed bench held the other data input low and read 1381.8 ps after extraction.
 The characterised Liberty, which takes the slowest side state, gave 1557 ps for A1 at the
 same point, so the bench now holds four cells, each data path with the other data input low
 and with it high, and reads the slowest. With the deselected input high, the deselected
 core's T7 is on and hangs NB, with the drains of T8 and T11, on NODE_B. The weak T5 must
-charge that too, and the falling edge of X at slow takes 1537.3 ps, past the 1500 ps row.
+charge that too, and the falling edge of X at slow takes 1537.3 ps, past the 1500 ps row
+(1540.6 ps with the pin landings).
 The row is missed and stands in signoff/pending. The schematic rows come from ``signoff sim
 signoff/amvel.toml speed_lsmux2 --schematic --corner slow`` with and without ``--at
 nodeb_wire=3e-15``, the extracted ones from the same command without ``--schematic``. The
@@ -210,8 +214,9 @@ clearance to the right-edge well stub.
 Extracted figures
 -----------------
 
-From ``signoff run signoff/amvel.toml`` in the clean-clone CI run of commit cffb6f1 on the netlist that ``signoff extract`` writes. Every row of amvel_lsmux2_1 but
-speed is met.
+From ``signoff run signoff/amvel.toml`` on the work tree of commit d14d847, which gave every
+signal pin a Metal1 landing, on the netlist that ``signoff extract`` writes. Every row of
+amvel_lsmux2_1 but speed is met.
 
 .. list-table::
    :header-rows: 1
@@ -224,11 +229,11 @@ speed is met.
      - skew_fs
      - Limit
    * - speed (ps)
-     - 936.3
-     - 1537.3
-     - 657.9
-     - 796.7
-     - 1345.2
+     - 938.2
+     - 1540.6
+     - 659.3
+     - 798.2
+     - 1348.0
      - 1500
    * - flip at VDDH = 3.6 V (V)
      - 0.768
@@ -266,15 +271,15 @@ speed is met.
      - 0.3
      - 50
    * - hv_excess_mv held (mV)
-     - 20.1
-     - 36.7
-     - 2.9
-     - 6.3
+     - 20.2
+     - 36.6
+     - 3.0
+     - 6.4
      - 34.1
      - 50
 
 With 30 mismatch samples at skew_sf the flip voltage is 0.840 V and the rising and falling
-thresholds 0.777 and 0.507 of VDD (mean plus or minus 3 sigma). The largest held HV excess
+thresholds 0.777 and 0.541 of VDD (mean plus or minus 3 sigma). The largest held HV excess
 is across T2 of core 0, between A0 and NODE_A, at slow, and its margin of 13 mV is the
 smallest of the met rows. signoff's faults check plants tests/faults/en_mux_swapped.patch in
 a copy and sees spec row lsmux2_truth fail: the disabled core's T9 then sees EN and beats

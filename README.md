@@ -24,7 +24,7 @@ On a fresh machine with the tools below:
 
 | View | Files | Made by |
 |---|---|---|
-| abstract | lef/CELL.lef, lef/amvel_sites.lef | cellgen |
+| abstract | lef/CELL.lef, lef/amvel_sites.lef | cellgen, with a Metal1 landing for a Via1 on every signal pin at any Metal2 track phase, antenna areas and every Via1 cut |
 | timing and power | lib/amvel_sg13g2_{typ,slow,fast,skew_sf,skew_fs}.lib | cellchar, on the extracted netlist |
 | behavioural model | verilog/CELL.v | scripts/verilog_views.py: the model in cells/CELL/CELL.v with a specify block from the typ Liberty at 96.6 ps and 10 fF; VDD, VDDH and VSS ports under `ifdef USE_POWER_PINS` |
 
