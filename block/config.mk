@@ -18,7 +18,7 @@ export ADDITIONAL_LIBS      = $(ADDITIONAL_TYP_LIBS)
 export ADDITIONAL_GDS       = $(AMVEL_CELLS:%=$(AMVEL_ROOT)/build/gds/%.gds)
 export ADDITIONAL_SITES     = AmvelCoreDbl
 
-# the interface cells are placed by hand and never chosen by synthesis or repair
+# the interface cells are placed by floorplan.tcl and never chosen by synthesis or repair
 export DONT_USE_CELLS += $(AMVEL_CELLS)
 
 # the core is whole double-height row pairs, and on the Metal2 and site grids

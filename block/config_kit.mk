@@ -1,5 +1,5 @@
 # amvel_bridge with kit cells in place of the interface cells: the same floorplan, grid and flow,
-# with nothing placed by hand and no VDDH
+# with nothing placed by floorplan.tcl and no VDDH
 include $(AMVEL_ROOT)/block/config.mk
 
 export VERILOG_FILES = $(BLOCK_DIR)/amvel_bridge_kit.v $(BLOCK_DIR)/amvel_bridge_bank.v

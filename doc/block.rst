@@ -130,7 +130,7 @@ Results
 The block was built with ``make block`` at commit d14d847. The same logic with kit cells in
 place of the interface cells was built with ``make -C block kit`` at commit 1f24789, whose
 block files are those of d14d847 (block/amvel_bridge_kit.v, the same floorplan, grid and
-flow, nothing placed by hand and no VDDH). In the kit form each amvel_lsconv_1 is a
+flow, nothing placed by the floorplan script and no VDDH). In the kit form each amvel_lsconv_1 is a
 sg13g2_buf_1, amvel_lsgate_1 is a sg13g2_or2_1 and amvel_lsmux2_1 is a sg13g2_mux2_1. ENB,
 EN_MUX and SN have no counterpart
 there, so three shifters have none either. The figures come from the flow's final report
