@@ -111,7 +111,8 @@ that is not a level shifter or isolation cell has inputs and outputs in differen
 It also fails when a supply pin is on a net whose voltage, given with ``--supply`` (VDD at
 1.2 V, VDDH at 3.3 V, VSS at 0 V), differs by more than 1 mV from the pin's own, which the
 library's voltage_map gives, or the kit Liberty's nom_voltage for kit cells.
-``make -C block`` runs it after the flow. On the block it reports 8 crossings, one for each
+``make -C block`` runs it after the flow. On the block built at commit d14d847 (and in the
+clean-clone CI run of f37e667) it reports 8 crossings, one for each
 interface cell, and tests/routed/test_bridge_domains.py compares that count with the
 instances of library cells counted straight from the netlist text.
 
@@ -204,7 +205,8 @@ outputs, from the drawn gate and diffusion, and every Via1 cut of the cell, as a
 an obstruction. In the first routing of the block, before the cuts were in the LEF, signoff's
 DRC found a Via1 of the router closer than V1.b allows to a Via1 inside amvel_lsmux2_1.
 
-The cells' own Metal2 is not cut yet. cellgen reports, over every placement phase, how many
+The cells' own Metal2 is not cut yet. cellgen reports (``make cells`` at commit d14d847),
+over every placement phase, how many
 platform Metal2 tracks over a cell come within spacing of its Metal2 somewhere:
 
 .. list-table::

@@ -194,10 +194,9 @@ std::vector<Shape> fill_notches(const std::vector<Shape>& shapes, const Rules& r
                 fill.insert(fill.end(), more.begin(), more.end());
             }
             for (auto rect : fill) {
-                // a fill between two shapes that overlap by less than the layer's width would
-                // leave a neck under the width rule, so it is widened about its middle where
-                // that crowds no other net
-                // GatPoly is left alone, because a wider poly fill would also have to keep clear of Activ
+                // a neck under the layer's width spans both shapes it joins, where that crowds no
+                // other net; GatPoly is left alone, because a wider poly fill would also have to
+                // keep clear of Activ
                 Rect wide = layer == Layer::GatPoly ? rect : widened(rect, rects, overlap);
                 if (!(wide == rect)) {
                     try {
