@@ -2,6 +2,7 @@ PYTHON  ?= $(or $(PYTHON_EXE),python3)
 # liberty-parser is installed for python3, not for the kit tools' interpreter
 PYTHON_VIEWS ?= python3
 JOBS    ?= $(shell nproc)
+TEST_JOBS ?= $(JOBS)
 CELLS   := amvel_lsconv_1 amvel_lsgate_1 amvel_lsmux2_1
 RULES   := tech/sg13g2.rules
 CELLGEN := build/cmake/cellgen
@@ -81,10 +82,11 @@ views: cells lib
 	mkdir -p verilog
 	cp $(MODELS) verilog/
 
+# a test file's cases stay on one worker, so that its module fixtures run once
 test: tools extract
-	cd build/cmake && ctest --output-on-failure -j $(JOBS)
+	cd build/cmake && ctest --output-on-failure -j $(TEST_JOBS)
 	python3 tools/soacheck/soacheck.py $(foreach c,$(CELLS),cells/$c/$c.spice)
-	python3 -m pytest -q tests --ignore=tests/routed
+	python3 -m pytest -q -n $(TEST_JOBS) --dist loadfile tests --ignore=tests/routed
 
 # the routed test block, from the committed LEF and Liberty and the GDS just built;
 # block/Makefile runs tools/domains and tests/routed on its netlist
@@ -95,7 +97,11 @@ pending:
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 
-check: test cells block lib verilog pending
+# The block runs mostly on one thread and the unit tests on two, so both run beside
+# characterisation, which takes every core. signoff runs alone after them.
+check: tools extract
+	$(MAKE) --no-print-directory -j 3 test block lib TEST_JOBS=2
+	$(MAKE) --no-print-directory verilog pending
 	signoff run signoff/amvel.toml
 
 clean:

@@ -9,7 +9,9 @@ FLOW_VARIANT ?= base
 DESIGN_CONFIG ?= $(AMVEL_ROOT)/block/config.mk
 RESULTS := $(WORK_HOME)/results/ihp-sg13g2/amvel_bridge/$(FLOW_VARIANT)
 
-ORFS = $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(DESIGN_CONFIG) \
+# the flow's own Makefile is not safe to run in parallel, and make check runs the block beside
+# other jobs, so the flow gets one job slot of its own
+ORFS = $(MAKE) -j1 --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(DESIGN_CONFIG) \
   AMVEL_ROOT=$(AMVEL_ROOT) PLATFORM_DIR=$(PLATFORM_COPY) WORK_HOME=$(WORK_HOME) FLOW_VARIANT=$(FLOW_VARIANT)
 
 .PHONY: all platform domains kit clean

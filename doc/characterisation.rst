@@ -49,11 +49,19 @@ Every arc's grid points at one corner run as one ngspice session in its own run 
 whose .spiceinit sets ``num_threads=1`` and loads the kit's OSDI models. The model sections
 are those that signoff's decks load for the same corner. The input is a straight ramp that
 covers 20 % to 80 % of its swing in the slew of the index, so the whole ramp lasts the slew
-divided by 0.6. The maximum time step is 5 % of the ramp, held between 1 ps and 5 ps.
+divided by 0.6.
 
-A transient stops when the output is within 1 % of its new rail and the input ramp has
-ended, and then goes on until every supply current has fallen below 0.1 uA, because latch
-nodes still charge after the output has settled. The ramp's end is part of the condition
+Each grid point runs two transients. The first runs under ngspice's truncation-error control
+with ``trtol=1`` and ``chgtol=1e-17`` and a 50 ps ceiling. It stops when the output is
+within 1 % of its new rail and the input ramp has ended, and then goes on until every supply
+current has fallen below 0.1 uA, because latch nodes still charge after the output has
+settled. The energy, the pin charge and the output's 20 % to 80 % slew come from it. The
+default chgtol of 10 fC is larger than the charge on the thin-oxide nodes, so it would leave
+them out of the error control and the VDD energy several per cent off. The second transient
+has a ceiling of 5 % of that slew, held between 1 ps and 200 ps, and stops once the output has
+settled. The delay and the slew come from it, because the error of a crossing read between two
+time points grows with the step and with the bend of the edge. cellchar checks that the deck
+took the ceiling that it expects, and fails a point whose second run did not settle. The ramp's end is part of the condition
 because an output can settle before the input reaches 50 %. On the slowest ramp, the S and
 SN switch of the first amvel_lsmux2_1 design turned the arriving core on while the leaving
 one was still on, and X settled before S crossed its midpoint, so the delay's trigger was
@@ -92,9 +100,12 @@ interval to both indexes. Bilinear interpolation of the 7 x 8 points came within
 951.9 ps and 1 fF), so no further points were added. The comparison script of that run was
 not kept.
 
-The time step was chosen the same way on amvel_lsconv_1 at slow and fast (``--corner slow
---corner fast``), against a copy of the settings with steps of 1 % of the ramp between
-0.1 ps and 1 ps. With 5 % between 1 ps and 5 ps every delay lay within 0.3 ps and every slew
-within 1.2 % of that run. With 10 % between 1 ps and 20 ps the rising slew at fast was off
-by up to 13 %, which the arcs check of ``signoff run`` also reported. The comparison script
-was not kept either.
+The two transients replaced a single one whose ceiling was 5 % of the input ramp, held
+between 1 ps and 5 ps, over the whole run. Both forms were run on the library at typ with
+``-j 8`` on an otherwise idle machine of 8 cores. The old form took 1395 processor-seconds
+and the new one 680. Against the old form, every delay of the new typ Liberty lay within
+0.08 %, every slew within 0.4 %, every pin capacitance within 0.07 % and every VDDH energy
+within 0.71 %. Every VDD energy lay within 2.95 % or 0.03 fJ, which is 0.4 % of the largest
+entry of its table. tests/benches/test_edge_ceiling.py holds the fastest grid point of
+amvel_lsconv_1 (18.6 ps, 1 fF, fast) to within 1 % of a run whose second ceiling is 1 ps over
+the whole transient, in delay and slew and on both edges.

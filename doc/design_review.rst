@@ -284,3 +284,35 @@ truth benches. Row 19 is open.
        NOR met it but glitched on select switches (row 9).
      - ``signoff sim signoff/amvel.toml speed_lsmux2 --corner slow`` (doc/cells/amvel_lsmux2_1.rst);
        the four-cell pick is tested on stand-ins in tests/benches/test_decks_lsmux2.py.
+
+Review of the plan for the next steps
+-------------------------------------
+
+After the three central cells and the block had landed, the plan's changes for the CI
+budget, HV NMOS in both rows, the mux's own core sizes and the yield study were read against
+the specification and the measured state of the project. The finding below keeps the number
+that the plan's review gave it, which is not one of this project's rows 17 to 19 above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 22
+     - The CI caps did not add up. 10 minutes of serial work and 200 core-minutes on 8 cores
+       is 35 minutes, not 30. The central cells' 15 minutes and 60 core-minutes leave
+       7.5 minutes of serial work, yet 11 minutes passed before characterisation started.
+     - major
+     - Every cap is worked out as wall time equal to the serial work plus the parallel work
+       over the cores. ``make check`` runs the unit tests and the block beside
+       characterisation, and signoff alone after them. Characterisation runs two transients
+       a grid point, the flip bisection stops at a stated 2 mV, and each fault rebuilds only
+       the cell it patches.
+     - The step table of doc/flow.rst, from ``scripts/time_ci.sh`` on 8 cores and under
+       ``taskset -c 0,1``, and the clean-clone CI time in the same document.
+       ``plan:ci:two_core_budget`` and ``plan:ci:central_budget`` in signoff/pending say by
+       how much the caps are missed.

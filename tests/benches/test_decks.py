@@ -74,10 +74,13 @@ def flip(folder, trip, cell="lsconv1"):
 
 @BOTH
 def test_flip_finds_lowest_supply(run_folder, cell):
-    # X reaches 90% of VDDH once A is ln(9)/200 above the trip level
+    # X reaches 90% of VDDH once A is ln(9)/200 above the trip level, and the bisection stops at
+    # the first bracket within its 2 mV resolution, which is 1.2 V / 1024
     found = figures(flip(run_folder, 0.7, cell))
-    assert found["vdd_min_v"] == pytest.approx(0.7 + math.log(9) / 200, abs=0.5e-3)
-    assert found["vdd_min_v"] >= 0.7 + math.log(9) / 200
+    lowest = 0.7 + math.log(9) / 200
+    assert lowest <= found["vdd_min_v"] <= lowest + 0.002
+    assert 0.001 < found["flip_bracket_v"] <= 0.002
+    assert found["flip_bracket_v"] == pytest.approx(1.2 / 1024)
 
 
 @BOTH

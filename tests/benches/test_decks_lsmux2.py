@@ -162,10 +162,10 @@ def flip(folder, trip0, trip1):
 
 @pytest.mark.parametrize("trip0, trip1", [(0.8, 0.7), (0.7, 0.8)], ids=["path 0 higher", "path 1 higher"])
 def test_flip_reports_the_higher_trip(run_folder, trip0, trip1):
-    # X reaches 90% of VDDH once A is ln(9)/200 above the trip level
+    # X reaches 90% of VDDH once A is ln(9)/200 above the trip level, found to the bench's 2 mV
     found = flip(run_folder, trip0, trip1)
-    assert found["vdd_min_v"] == pytest.approx(0.8 + math.log(9) / 200, abs=0.5e-3)
-    assert found["vdd_min_v"] >= 0.8 + math.log(9) / 200
+    lowest = 0.8 + math.log(9) / 200
+    assert lowest <= found["vdd_min_v"] <= lowest + 0.002
 
 
 @pytest.mark.parametrize("trip0, trip1", [(1.6, 0.7), (0.7, 1.6), (-1, 0.7), (0.7, -1)])

@@ -131,7 +131,7 @@ def value_at(scale, values, point):
 def edges_shift(times, a, x, vdd, vddh):
     rises = crossings(times, a, vdd / 2, True)
     falls = crossings(times, a, vdd / 2, False)
-    assert len(rises) == 2 and len(falls) == 2, f"A crosses VDD/2 {len(rises)} times up and {len(falls)} down"
+    assert len(rises) == 1 and len(falls) == 1, f"A crosses VDD/2 {len(rises)} times up and {len(falls)} down"
     highs = all(value_at(times, x, moment + WITHIN) > 0.9 * vddh for moment in rises)
     lows = all(value_at(times, x, moment + WITHIN) < 0.1 * vddh for moment in falls)
     return highs and lows
@@ -239,49 +239,42 @@ def test_output_without_the_figure_fails():
         figure((CASES / "flip_lsconv1_no_figure.txt").read_text(), "vdd_min_v")
 
 
-def pairs(high, low, second_high=None, end=105e-9):
+def edges(high, low, held_high=False, end=55e-9):
     """A as in the flip deck, and X at the given levels from 1 ns after each edge of A."""
-    second_high = high if second_high is None else second_high
     times = [step * 0.1e-9 for step in range(round(end / 0.1e-9) + 1)]
     a = []
     x = []
     for time in times:
-        a.append(sum(min(max((time - start) / 166.67e-12, 0), 1) * sign
-                     for start, sign in [(5e-9, 1), (30e-9, -1), (55e-9, 1), (80e-9, -1)]))
-        if 6e-9 < time < 31e-9:
-            x.append(high)
-        elif 56e-9 < time < 81e-9:
-            x.append(second_high)
-        else:
-            x.append(low)
+        a.append(sum(min(max((time - start) / 166.67e-12, 0), 1) * sign for start, sign in [(5e-9, 1), (30e-9, -1)]))
+        x.append(high if 6e-9 < time < 31e-9 or (held_high and time >= 31e-9) else low)
     return times, a, x
 
 
 @pytest.mark.parametrize("offset, expected", [(1e-3, True), (-1e-3, False)], ids=["above", "below"])
 def test_edge_judge_high_level(offset, expected):
-    times, a, x = pairs(high=0.9 * 3.6 + offset, low=0)
+    times, a, x = edges(high=0.9 * 3.6 + offset, low=0)
     assert edges_shift(times, a, x, 1, 3.6) is expected
 
 
 @pytest.mark.parametrize("offset, expected", [(-1e-3, True), (1e-3, False)], ids=["below", "above"])
 def test_edge_judge_low_level(offset, expected):
-    times, a, x = pairs(high=3.6, low=0.1 * 3.6 + offset)
+    times, a, x = edges(high=3.6, low=0.1 * 3.6 + offset)
     assert edges_shift(times, a, x, 1, 3.6) is expected
 
 
-def test_edge_judge_reads_the_second_pair():
-    times, a, x = pairs(high=3.6, low=0, second_high=0)
+def test_edge_judge_reads_the_fall():
+    times, a, x = edges(high=3.6, low=0, held_high=True)
     assert not edges_shift(times, a, x, 1, 3.6)
 
 
-def test_edge_judge_needs_two_pairs():
-    times, a, x = pairs(high=3.6, low=0, end=50e-9)
+def test_edge_judge_needs_a_rise_and_a_fall():
+    times, a, x = edges(high=3.6, low=0, end=25e-9)
     with pytest.raises(AssertionError, match="times up"):
         edges_shift(times, a, x, 1, 3.6)
 
 
 def test_edge_judge_needs_20_ns_after_the_last_edge():
-    times, a, x = pairs(high=3.6, low=0, end=95e-9)
+    times, a, x = edges(high=3.6, low=0, end=45e-9)
     with pytest.raises(AssertionError, match="record ends"):
         edges_shift(times, a, x, 1, 3.6)
 

@@ -188,11 +188,32 @@ TEST(deck, spiceinit_holds_one_thread) {
     EXPECT_NE(init.find("osdi /kit/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"), std::string::npos);
 }
 
-TEST(deck, maximum_step_follows_the_slew) {
+// the case library takes 5 % of the output slew, between 1 and 200 ps
+
+TEST(deck, edge_ceiling_follows_the_output_slew) {
     Library library = case_library();
-    EXPECT_DOUBLE_EQ(max_step_ps(library, 0.0186), 1.55);
-    EXPECT_DOUBLE_EQ(max_step_ps(library, 0.0006), 1.0);
-    EXPECT_DOUBLE_EQ(max_step_ps(library, 2.5), 5.0);
+    EXPECT_DOUBLE_EQ(edge_step_ps(library, 0.087), 4.35);
+    EXPECT_DOUBLE_EQ(edge_step_ps(library, 0.0201), 1.005);
+    EXPECT_DOUBLE_EQ(edge_step_ps(library, 0.0199), 1.0);
+    EXPECT_DOUBLE_EQ(edge_step_ps(library, 3.999), 199.95);
+    EXPECT_DOUBLE_EQ(edge_step_ps(library, 4.001), 200.0);
+}
+
+TEST(deck, both_runs_of_a_point) {
+    Inverter inverter;
+    Case c{"Y_A", {"A"}, {{"A", false}}, {{"A", true}}, "Y", false};
+    std::string deck = timing_deck(inverter.setup, c);
+    EXPECT_NE(deck.find(".options trtol=1 chgtol=1e-17\n"), std::string::npos);
+    EXPECT_NE(deck.find("tran 50p 20.18333333n 0 50p\n"), std::string::npos);
+    EXPECT_NE(deck.find("tran $cc_ceiling 20.18333333n 0 $cc_ceiling\n"), std::string::npos);
+    EXPECT_NE(deck.find("let cc_step = (cc_step + 1e-12 + abs(cc_step - 1e-12)) / 2\n"), std::string::npos);
+    EXPECT_NE(deck.find("let cc_step = (cc_step + 200e-12 - abs(cc_step - 200e-12)) / 2\n"), std::string::npos);
+    // the edge is timed in the second run, after the ceiling is set
+    size_t ceiling = deck.find("set cc_ceiling");
+    EXPECT_LT(deck.find("meas tran cc_edge"), ceiling);
+    EXPECT_GT(deck.find("meas tran cc_delay"), ceiling);
+    EXPECT_GT(deck.find("meas tran cc_slew"), ceiling);
+    EXPECT_LT(deck.find("meas tran cc_q_vdd"), ceiling);
 }
 
 TEST(deck, settling_stop_waits_for_the_end_of_the_ramp) {
@@ -281,9 +302,10 @@ TEST(measure, unsettled_output_names_the_point) {
     c.after = {{"A", true}};
     c.output = "Y";
     c.output_rises = false;
-    Values values = {{"cc_delay", 2e-11}, {"cc_slew", 3e-11}, {"cc_tend", 1e-9},  {"cc_x0", 1.2},
-                     {"cc_xend", 0.013},  {"cc_q_vdd", 0},   {"cc_i0_vdd", 0},    {"cc_q_vddh", 0},
-                     {"cc_i0_vddh", 0},   {"cc_q_in_a", -1e-15}};
+    Values values = {{"cc_delay", 2e-11}, {"cc_slew", 3e-11},   {"cc_tend", 1e-9},    {"cc_x0", 1.2},
+                     {"cc_xend", 0.013},  {"cc_q_vdd", 0},     {"cc_i0_vdd", 0},     {"cc_q_vddh", 0},
+                     {"cc_i0_vddh", 0},   {"cc_q_in_a", -1e-15}, {"cc_edge", 3e-11}, {"cc_step", 1.5e-12},
+                     {"cc_tedge", 5e-10}, {"cc_xedge", 0.011}};
     EXPECT_THROW(read_point(setup, c, values, 0.002, 20.1, "case_inv Y_0_A at typ, slew 0.05 ns"), Error);
     values["cc_xend"] = 0.011;
     Point p = read_point(setup, c, values, 0.002, 20.1, "case");
@@ -291,6 +313,38 @@ TEST(measure, unsettled_output_names_the_point) {
     EXPECT_DOUBLE_EQ(p.delay_ns, 0.02);
     values["cc_tend"] = 20.1e-9;
     EXPECT_THROW(read_point(setup, c, values, 0.002, 20.1, "case"), Error);
+}
+
+// the second run of a point must settle too, and take the ceiling that cellchar expects
+
+TEST(measure, edge_run_must_settle) {
+    Inverter inverter;
+    Case c{"Y_0_A", {"A"}, {{"A", false}}, {{"A", true}}, "Y", false};
+    Values values = {{"cc_delay", 2e-11}, {"cc_slew", 3e-11},   {"cc_tend", 1e-9},    {"cc_x0", 1.2},
+                     {"cc_xend", 0.011},  {"cc_q_vdd", 0},     {"cc_i0_vdd", 0},     {"cc_q_vddh", 0},
+                     {"cc_i0_vddh", 0},   {"cc_q_in_a", -1e-15}, {"cc_edge", 3e-11}, {"cc_step", 1.5e-12},
+                     {"cc_tedge", 5e-10}, {"cc_xedge", 0.0119}};
+    EXPECT_NO_THROW(read_point(inverter.setup, c, values, 0.002, 20.1, "case"));
+    values["cc_xedge"] = 0.0121;
+    EXPECT_THROW(read_point(inverter.setup, c, values, 0.002, 20.1, "case"), Error);
+    values["cc_xedge"] = 0.011;
+    values["cc_tedge"] = 20.1e-9;
+    EXPECT_THROW(read_point(inverter.setup, c, values, 0.002, 20.1, "case"), Error);
+}
+
+TEST(measure, edge_ceiling_must_be_the_expected_one) {
+    Inverter inverter;
+    Case c{"Y_0_A", {"A"}, {{"A", false}}, {{"A", true}}, "Y", false};
+    Values values = {{"cc_delay", 2e-11}, {"cc_slew", 3e-11},   {"cc_tend", 1e-9},    {"cc_x0", 1.2},
+                     {"cc_xend", 0.011},  {"cc_q_vdd", 0},     {"cc_i0_vdd", 0},     {"cc_q_vddh", 0},
+                     {"cc_i0_vddh", 0},   {"cc_q_in_a", -1e-15}, {"cc_edge", 1e-10}, {"cc_step", 5e-12},
+                     {"cc_tedge", 5e-10}, {"cc_xedge", 0.011}};
+    EXPECT_NO_THROW(read_point(inverter.setup, c, values, 0.002, 20.1, "case"));
+    // a ceiling of twice the share, and one left at the floor
+    values["cc_step"] = 1e-11;
+    EXPECT_THROW(read_point(inverter.setup, c, values, 0.002, 20.1, "case"), Error);
+    values["cc_step"] = 1e-12;
+    EXPECT_THROW(read_point(inverter.setup, c, values, 0.002, 20.1, "case"), Error);
 }
 
 // energy from the printed charges: 1 pC from 1.2 V over 1 ns less 1 uA of leakage, and less
@@ -305,9 +359,10 @@ TEST(measure, energy_and_charge_by_hand) {
     c.after = {{"A", false}};
     c.output = "Y";
     c.output_rises = true;
-    Values values = {{"cc_delay", 2e-11}, {"cc_slew", 3e-11},     {"cc_tend", 1e-9},   {"cc_x0", 0},
+    Values values = {{"cc_delay", 2e-11}, {"cc_slew", 3e-11},     {"cc_tend", 1e-9},    {"cc_x0", 0},
                      {"cc_xend", 1.2},    {"cc_q_vdd", -1e-12},   {"cc_i0_vdd", -1e-6}, {"cc_q_vddh", 0},
-                     {"cc_i0_vddh", 0},   {"cc_q_in_a", 2.4e-15}};
+                     {"cc_i0_vddh", 0},   {"cc_q_in_a", 2.4e-15}, {"cc_edge", 3e-11},   {"cc_step", 1.5e-12},
+                     {"cc_tedge", 5e-10}, {"cc_xedge", 1.2}};
     Point p = read_point(setup, c, values, 0.002, 20.1, "case");
     // 1.2 V x (1 pC - 1 uA x 1 ns) less 2 fF x 1.2 V squared
     EXPECT_NEAR(p.energy_pj.at("VDD"), 1.2 * (1e-12 - 1e-15) * 1e12 - 0.002 * 1.44, 1e-12);

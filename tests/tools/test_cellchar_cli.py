@@ -2,6 +2,8 @@ import os
 import subprocess
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[2]
 CELLCHAR = ROOT / "build" / "cmake" / "cellchar"
 CASES = ROOT / "tests" / "cases" / "cellchar"
@@ -60,3 +62,24 @@ def test_worker_count_is_a_number(tmp_path):
     result = run(tmp_path, "out", "-j", "many")
     assert result.returncode == 1
     assert "-j needs a whole number" in result.stderr
+
+
+# the case inverter's output slew is about 20 ps, so 5 % of it lies between these bounds
+
+@pytest.mark.parametrize("bounds, ceiling", [((20, 30), 20e-12), ((0.1, 0.2), 0.2e-12)], ids=["floor", "top"])
+def test_edge_ceiling_held_at_its_bound(tmp_path, bounds, ceiling):
+    text = (CASES / "library.toml").read_text()
+    text = text.replace("min_step_ps = 1\n", f"min_step_ps = {bounds[0]}\n")
+    text = text.replace("max_step_ps = 200\n", f"max_step_ps = {bounds[1]}\n")
+    library = tmp_path / "library.toml"
+    library.write_text(text)
+    command = [str(CELLCHAR), "--limits", str(CASES / "limits.toml"), "--library", str(library),
+               "--cell", str(CASES / "inv.char.toml"), "--extracted", str(CASES), "--lef", str(CASES),
+               "--work", str(tmp_path / "work"), "--out", str(tmp_path / "out"), "--corner", "typ"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    steps = set()
+    for log in (tmp_path / "work").rglob("run.log"):
+        steps.update(float(line.split()[2]) for line in log.read_text().splitlines() if line.startswith("cc_step = "))
+    assert steps, "no run printed its ceiling"
+    assert all(step == pytest.approx(ceiling, rel=1e-6, abs=0) for step in steps), steps

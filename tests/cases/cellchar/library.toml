@@ -6,9 +6,11 @@ reference_load = 0.002
 settle = 0.01
 window_ns = 20
 quiet_ua = 0.1
-step_share = 0.05
+energy_step_ps = 50
+edge_share = 0.05
 min_step_ps = 1
-max_step_ps = 5
+max_step_ps = 200
+options = "trtol=1 chgtol=1e-17"
 
 [[supply]]
 name = "VDD"

@@ -36,6 +36,14 @@ Point read_point(const CornerSetup& setup, const Case& c, const Values& values, 
     if (tend * 1e9 >= stop_ns * (1 - 1e-9))
         throw Error(context + ": the supply currents never fell below " + std::to_string(setup.library.quiet_ua) +
                     " uA within the " + std::to_string(setup.library.window_ns) + " ns window");
+    double edge_end = values.at("cc_xedge");
+    if (!settled(edge_end, target, out_swing, setup.library.settle) || values.at("cc_tedge") * 1e9 >= stop_ns * (1 - 1e-9))
+        throw Error(context + ": " + c.output + " never settled in the run that times the edge (ends at " +
+                    std::to_string(edge_end) + " V)");
+    double step = edge_step_ps(setup.library, values.at("cc_edge") * 1e9);
+    if (!(std::fabs(values.at("cc_step") * 1e12 - step) <= 1e-6 * step))
+        throw Error(context + ": the deck took a ceiling of " + std::to_string(values.at("cc_step") * 1e12) +
+                    " ps for the edge, not " + std::to_string(step) + " ps");
     Point point;
     point.output_rises = end > start;
     point.delay_ns = values.at("cc_delay") * 1e9;

@@ -58,9 +58,8 @@ double ramp_ns(double slew_ns) { return slew_ns / 0.6; }
 
 double stop_ns(const Library& library, double slew_ns) { return edge_start_ns + ramp_ns(slew_ns) + library.window_ns; }
 
-double max_step_ps(const Library& library, double slew_ns) {
-    double step = ramp_ns(slew_ns) * 1000.0 * library.step_share;
-    return std::clamp(step, library.min_step_ps, library.max_step_ps);
+double edge_step_ps(const Library& library, double edge_ns) {
+    return std::clamp(edge_ns * 1000.0 * library.edge_share, library.min_step_ps, library.max_step_ps);
 }
 
 double pin_swing(const CornerSetup& setup, const std::string& pin) {
@@ -92,7 +91,8 @@ std::string model_lines(const CornerSetup& setup) {
 }
 
 std::vector<std::string> timing_names(const CornerSetup& setup, const Case& c) {
-    std::vector<std::string> names = {"cc_delay", "cc_slew", "cc_tend", "cc_x0", "cc_xend"};
+    std::vector<std::string> names = {"cc_delay", "cc_slew", "cc_tend", "cc_x0",   "cc_xend",
+                                      "cc_edge",  "cc_step", "cc_tedge", "cc_xedge"};
     for (const auto& supply : setup.library.supplies) {
         if (supply.ground) continue;
         names.push_back("cc_q_" + lower(supply.name));
@@ -136,29 +136,30 @@ std::string timing_deck(const CornerSetup& setup, const Case& c) {
     std::string stop = c.output_rises ? "v(" + out + ") > " + number(out_swing * (1 - setup.library.settle))
                                       : "v(" + out + ") < " + number(out_swing * setup.library.settle);
 
+    deck << ".options " << setup.library.options << "\n";
     deck << ".control\n";
     const auto& library = setup.library;
+    std::string rise_slew = "trig v(" + out + ") val=" + number(low) + " rise=1 targ v(" + out + ") val=" + number(high) +
+                            " rise=1\n";
+    std::string fall_slew = "trig v(" + out + ") val=" + number(high) + " fall=1 targ v(" + out + ") val=" + number(low) +
+                            " fall=1\n";
+    const std::string& slew = c.output_rises ? rise_slew : fall_slew;
     for (size_t s = 0; s < library.slews.size(); ++s) {
         double ramp = ramp_ns(library.slews[s]);
         double end_ns = stop_ns(library, library.slews[s]);
-        double step_ps = max_step_ps(library, library.slews[s]);
+        std::string settle_stop =
+            "stop when " + stop + " when time > " + number(edge_start_ns + ramp) + "n\n";
         for (size_t l = 0; l < library.loads.size(); ++l) {
             deck << "alterparam ramp=" << number(ramp) << "n\n";
             deck << "alterparam cl=" << number(library.loads[l]) << "p\n";
             deck << "reset\n";
-            // an output that settles before the input ramp ends must still let the trigger pass
-            deck << "stop when " << stop << " when time > " << number(edge_start_ns + ramp) << "n\n";
-            deck << "tran " << number(step_ps) << "p " << number(end_ns) << "n 0 " << number(step_ps) << "p\n";
-            deck << "meas tran cc_delay trig v(" << lower(lead) << ") val=" << number(in_swing / 2) << " "
-                 << in_edge << " targ v(" << out << ") val=" << number(out_swing / 2) << " " << out_edge << "\n";
-            if (c.output_rises)
-                deck << "meas tran cc_slew trig v(" << out << ") val=" << number(low) << " rise=1 targ v(" << out
-                     << ") val=" << number(high) << " rise=1\n";
-            else
-                deck << "meas tran cc_slew trig v(" << out << ") val=" << number(high) << " fall=1 targ v(" << out
-                     << ") val=" << number(low) << " fall=1\n";
-            // the output settles before the latch and the input driver do, so the energy is read
-            // once every supply current has fallen below the threshold as well
+
+            // first run: the output's own slew, and the energy once every supply current has fallen
+            // below the threshold, since the output settles before the latch and the input driver do
+            deck << settle_stop;
+            deck << "tran " << number(library.energy_step_ps) << "p " << number(end_ns) << "n 0 "
+                 << number(library.energy_step_ps) << "p\n";
+            deck << "meas tran cc_edge " << slew;
             deck << "delete all\n";
             for (int round = 0; round < 2; ++round)
                 for (const auto& supply : library.supplies) {
@@ -179,10 +180,35 @@ std::string timing_deck(const CornerSetup& setup, const Case& c) {
             deck << "let cc_tend = time[length(time) - 1]\n";
             deck << "let cc_x0 = v(" << out << ")[0]\n";
             deck << "let cc_xend = v(" << out << ")[length(time) - 1]\n";
+            // the second run's ceiling, which cellchar checks against edge_step_ps
+            deck << "let cc_step = " << number(library.edge_share) << " * cc_edge\n";
+            // ngspice's let has no conditional, so the bounds are taken with abs()
+            std::string floor = number(library.min_step_ps) + "e-12", top = number(library.max_step_ps) + "e-12";
+            deck << "let cc_step = (cc_step + " << floor << " + abs(cc_step - " << floor << ")) / 2\n";
+            deck << "let cc_step = (cc_step + " << top << " - abs(cc_step - " << top << ")) / 2\n";
+            deck << "set cc_ceiling = \"$&cc_step\"\n";
             deck << "echo \"cellchar point " << s << " " << l << "\"\n";
             deck << "print";
-            for (const auto& name : timing_names(setup, c)) deck << " " << name;
+            for (const auto& name : timing_names(setup, c))
+                if (name != "cc_delay" && name != "cc_slew" && name != "cc_tedge" && name != "cc_xedge")
+                    deck << " " << name;
             deck << "\n";
+            deck << "destroy all\n";
+            deck << "delete all\n";
+
+            // second run: delay and slew, under a ceiling that follows the output edge
+            deck << "reset\n";
+            deck << settle_stop;
+            deck << "tran $cc_ceiling " << number(end_ns) << "n 0 $cc_ceiling\n";
+            // meas prints its own line after the marker, so it measures under another name
+            deck << "meas tran cc_delay_run trig v(" << lower(lead) << ") val=" << number(in_swing / 2) << " "
+                 << in_edge << " targ v(" << out << ") val=" << number(out_swing / 2) << " " << out_edge << "\n";
+            deck << "meas tran cc_slew_run " << slew;
+            deck << "let cc_delay = cc_delay_run\n";
+            deck << "let cc_slew = cc_slew_run\n";
+            deck << "let cc_tedge = time[length(time) - 1]\n";
+            deck << "let cc_xedge = v(" << out << ")[length(time) - 1]\n";
+            deck << "print cc_delay cc_slew cc_tedge cc_xedge\n";
             deck << "destroy all\n";
             deck << "delete all\n";
         }

@@ -29,7 +29,8 @@ std::string leakage_deck(const CornerSetup& setup, const std::vector<State>& sta
 double ramp_ns(double slew_ns);
 // end of a transient that never settles
 double stop_ns(const Library& library, double slew_ns);
-double max_step_ps(const Library& library, double slew_ns);
+// ceiling of the second run of a grid point, from the output's 20 % to 80 % slew in the first
+double edge_step_ps(const Library& library, double edge_ns);
 
 // the supply voltage that a pin swings to at this corner
 double pin_swing(const CornerSetup& setup, const std::string& pin);

@@ -204,14 +204,19 @@ Library load_library(const std::string& path) {
     library.settle = need_number(table, "settle", path);
     library.window_ns = need_number(table, "window_ns", path);
     library.quiet_ua = need_number(table, "quiet_ua", path);
-    library.step_share = need_number(table, "step_share", path);
+    library.energy_step_ps = need_number(table, "energy_step_ps", path);
+    library.edge_share = need_number(table, "edge_share", path);
     library.min_step_ps = need_number(table, "min_step_ps", path);
     library.max_step_ps = need_number(table, "max_step_ps", path);
+    library.options = need_string(table, "options", path);
     if (!(library.settle > 0 && library.settle < 0.5)) throw Error(where(path, "settle must lie between 0 and 0.5"));
     if (!(library.quiet_ua > 0)) throw Error(where(path, "quiet_ua must be positive"));
     if (!(library.window_ns > 0)) throw Error(where(path, "window_ns must be positive"));
     if (!(library.min_step_ps > 0 && library.min_step_ps <= library.max_step_ps))
         throw Error(where(path, "min_step_ps must be positive and at most max_step_ps"));
+    if (!(library.energy_step_ps > 0)) throw Error(where(path, "energy_step_ps must be positive"));
+    if (!(library.edge_share > 0 && library.edge_share <= 0.5))
+        throw Error(where(path, "edge_share must lie above 0 and at most 0.5"));
     auto in_index = [](const std::vector<double>& index, double value) {
         return std::find(index.begin(), index.end(), value) != index.end();
     };

@@ -32,8 +32,10 @@ struct Library {
     double settle = 0.01;              // share of the output swing
     double window_ns = 0;              // longest transient after the input edge
     double quiet_ua = 0;               // supply current below which the energy is read
-    double step_share = 0;             // maximum step as a share of the input ramp
+    double energy_step_ps = 0;         // ceiling of the first run, which gives the energy
+    double edge_share = 0;             // ceiling of the second run, as a share of the output slew
     double min_step_ps = 0, max_step_ps = 0;
+    std::string options;               // ngspice .options of every timing deck
     std::vector<Supply> supplies;
     std::vector<std::string> model_lines;
     std::map<std::string, std::string> diode;

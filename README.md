@@ -14,9 +14,9 @@ Amvel is a library of 1.2 V to 3.3 V interface cells for IHP SG13G2. The cells a
 On a fresh machine with the tools below:
 
     make          # builds the tools, every cell's GDS, LEF, extraction, Liberty and Verilog
-    make check    # unit tests, the open items, and signoff run signoff/amvel.toml
+    make check    # unit tests, the block and characterisation side by side, the open items, then signoff run signoff/amvel.toml
 
-`make block` places and routes the test block amvel_bridge with OpenROAD-flow-scripts, from the committed LEF and Liberty and the GDS just generated, then runs the supply-domain check on its netlist (doc/block.rst). `make check` builds it right after the cells.
+`make block` places and routes the test block amvel_bridge with OpenROAD-flow-scripts, from the committed LEF and Liberty and the GDS just generated, then runs the supply-domain check on its netlist (doc/block.rst). `make check` builds it beside the unit tests and characterisation, once the cells are extracted.
 
 `make extract` regenerates the layouts and runs `signoff extract`, which writes build/extracted/CELL.spice. `make lib` characterises every cell on that netlist at every corner of the specification and writes build/lib/amvel_sg13g2_CORNER.lib. `make views` copies the freshly generated LEF and Liberty over the committed files in lef/ and lib/, then writes the Verilog views from the committed typ Liberty into verilog/.
 
@@ -43,7 +43,7 @@ The specification is signoff/amvel.limits.toml. It is a locked copy and is never
 | signoff | sign-off, extraction and bench runs |
 | g++ (C++17), CMake, make, GoogleTest, toml++ | cellgen, cellchar and their unit tests |
 | Python 3 with the klayout module | GDS writing |
-| python3 with pytest and liberty-parser | Verilog views, bench post-processing, tests |
+| python3 with pytest, pytest-xdist and liberty-parser | Verilog views, bench post-processing, tests |
 | OpenSTA (sta), Yosys, Icarus Verilog | tests that read the Liberty and compile the Verilog |
 | ngspice 45, KLayout, Magic, Netgen | called by signoff and by the bench tests |
 | OpenROAD-flow-scripts at $FLOW_HOME, with OpenROAD and its ihp-sg13g2 platform; Tcl (tclsh) | the test block and the keep-out tests |
