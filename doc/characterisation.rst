@@ -102,7 +102,8 @@ not kept.
 
 The two transients replaced a single one whose ceiling was 5 % of the input ramp, held
 between 1 ps and 5 ps, over the whole run. Both forms were run on the library at typ with
-``-j 8`` on an otherwise idle machine of 8 cores. The old form took 1395 processor-seconds
+``-j 8`` on an otherwise idle machine of 8 cores, the old one built from commit 32234d4 and
+the new one from 06ac625. The old form took 1395 processor-seconds
 and the new one 680. Against the old form, every delay of the new typ Liberty lay within
 0.08 %, every slew within 0.4 %, every pin capacitance within 0.07 % and every VDDH energy
 within 0.71 %. Every VDD energy lay within 2.95 % or 0.03 fJ, which is 0.4 % of the largest

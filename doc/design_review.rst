@@ -312,7 +312,9 @@ that the plan's review gave it, which is not one of this project's rows 17 to 19
        characterisation, and signoff alone after them. Characterisation runs two transients
        a grid point, the flip bisection stops at a stated 2 mV, and each fault rebuilds only
        the cell it patches.
-     - The step table of doc/flow.rst, from ``scripts/time_ci.sh`` on 8 cores and under
-       ``taskset -c 0,1``, and the clean-clone CI time in the same document.
-       ``plan:ci:two_core_budget`` and ``plan:ci:central_budget`` in signoff/pending say by
-       how much the caps are missed.
+     - The step table of doc/flow.rst: ``scripts/time_ci.sh`` in clean clones of 7f2bd07
+       took 24.4 minutes and 141 core-minutes on 8 cores and 58.8 minutes under ``taskset -c
+       0,1``, which fits 12.9 minutes of serial work. A clean-clone ``.ci/run`` of the same
+       commit on six cores passed in 27.5 minutes. The caps are missed, and
+       ``plan:ci:central_budget`` and ``plan:ci:two_core_budget`` in signoff/pending say by
+       how much.

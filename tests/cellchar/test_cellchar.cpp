@@ -317,13 +317,23 @@ TEST(measure, unsettled_output_names_the_point) {
 
 // the second run of a point must settle too, and take the ceiling that cellchar expects
 
+namespace {
+
+// a falling output that settled in both runs, with a 30 ps edge and so a 1.5 ps ceiling
+Values settled_fall() {
+    return {{"cc_delay", 2e-11}, {"cc_slew", 3e-11},     {"cc_tend", 1e-9},   {"cc_x0", 1.2},
+            {"cc_xend", 0.011},  {"cc_q_vdd", 0},       {"cc_i0_vdd", 0},    {"cc_q_vddh", 0},
+            {"cc_i0_vddh", 0},   {"cc_q_in_a", -1e-15}, {"cc_edge", 3e-11},  {"cc_step", 1.5e-12},
+            {"cc_tedge", 5e-10}, {"cc_xedge", 0.011}};
+}
+
+}  // namespace
+
 TEST(measure, edge_run_must_settle) {
     Inverter inverter;
     Case c{"Y_0_A", {"A"}, {{"A", false}}, {{"A", true}}, "Y", false};
-    Values values = {{"cc_delay", 2e-11}, {"cc_slew", 3e-11},   {"cc_tend", 1e-9},    {"cc_x0", 1.2},
-                     {"cc_xend", 0.011},  {"cc_q_vdd", 0},     {"cc_i0_vdd", 0},     {"cc_q_vddh", 0},
-                     {"cc_i0_vddh", 0},   {"cc_q_in_a", -1e-15}, {"cc_edge", 3e-11}, {"cc_step", 1.5e-12},
-                     {"cc_tedge", 5e-10}, {"cc_xedge", 0.0119}};
+    Values values = settled_fall();
+    values["cc_xedge"] = 0.0119;
     EXPECT_NO_THROW(read_point(inverter.setup, c, values, 0.002, 20.1, "case"));
     values["cc_xedge"] = 0.0121;
     EXPECT_THROW(read_point(inverter.setup, c, values, 0.002, 20.1, "case"), Error);
@@ -335,10 +345,9 @@ TEST(measure, edge_run_must_settle) {
 TEST(measure, edge_ceiling_must_be_the_expected_one) {
     Inverter inverter;
     Case c{"Y_0_A", {"A"}, {{"A", false}}, {{"A", true}}, "Y", false};
-    Values values = {{"cc_delay", 2e-11}, {"cc_slew", 3e-11},   {"cc_tend", 1e-9},    {"cc_x0", 1.2},
-                     {"cc_xend", 0.011},  {"cc_q_vdd", 0},     {"cc_i0_vdd", 0},     {"cc_q_vddh", 0},
-                     {"cc_i0_vddh", 0},   {"cc_q_in_a", -1e-15}, {"cc_edge", 1e-10}, {"cc_step", 5e-12},
-                     {"cc_tedge", 5e-10}, {"cc_xedge", 0.011}};
+    Values values = settled_fall();
+    values["cc_edge"] = 1e-10;
+    values["cc_step"] = 5e-12;
     EXPECT_NO_THROW(read_point(inverter.setup, c, values, 0.002, 20.1, "case"));
     // a ceiling of twice the share, and one left at the floor
     values["cc_step"] = 1e-11;
