@@ -315,6 +315,7 @@ that the plan's review gave it, which is not one of this project's rows 17 to 19
      - The step table of doc/flow.rst: ``scripts/time_ci.sh`` in clean clones of 7f2bd07
        took 24.4 minutes and 141 core-minutes on 8 cores and 58.8 minutes under ``taskset -c
        0,1``, which fits 12.9 minutes of serial work. A clean-clone ``.ci/run`` of the same
-       commit on six cores passed in 27.5 minutes. The caps are missed, and
+       commit on six cores passed in 27.5 minutes, and one of 0031f83 on 8 cores in 17.9
+       minutes and 107.7 core-minutes. The caps are missed, and
        ``plan:ci:central_budget`` and ``plan:ci:two_core_budget`` in signoff/pending say by
        how much.

@@ -97,7 +97,12 @@ parallel work, against 7 and 60. The serial share counts every stretch that leav
 idle: extraction runs one cell at a time (113 s), the last sessions of characterisation
 run on fewer cores than there are, and parts of signoff do not fill the cores. The clean
 clone of 7f2bd07 that ``.ci/run`` checked on six cores (``taskset -c 2-7``, ``CI=true``,
-empty HOME) passed in 27.5 minutes and 126 core-minutes, with ``SIGNOFF OPEN``.
+empty HOME) passed in 27.5 minutes and 126 core-minutes, with ``SIGNOFF OPEN``. A clean clone
+of 0031f83, which adds only documents, pending rows and one unit test's layout, passed
+``.ci/run`` alone on the 8 cores in 17.9 minutes and 107.7 core-minutes, also with
+``SIGNOFF OPEN``. Its spec check took 206 s and faults 211 s. That run took 27 % less wall time and 24 % less
+processor time than the step table's run on 8 cores for the same work. The caps are judged
+here by the step table, the slower of the two.
 
 Levers
 ------
