@@ -57,7 +57,9 @@ within 1 % of its new rail and the input ramp has ended, and then goes on until 
 current has fallen below 0.1 uA, because latch nodes still charge after the output has
 settled. The energy, the pin charge and the output's 20 % to 80 % slew come from it. The
 default chgtol of 10 fC is larger than the charge on the thin-oxide nodes, so it would leave
-them out of the error control and the VDD energy several per cent off. The second transient
+them out of the error control. In a trial on nine grid points of one amvel_lsmux2_1 session at
+typ, the VDD energy was then up to 19 % off against a run with a 1 ps ceiling. The trial's
+script was not kept. The second transient
 has a ceiling of 5 % of that slew, held between 1 ps and 200 ps, and stops once the output has
 settled. The delay and the slew come from it, because the error of a crossing read between two
 time points grows with the step and with the bend of the edge. cellchar checks that the deck

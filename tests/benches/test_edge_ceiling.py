@@ -40,14 +40,17 @@ def session_values(work, case):
     return values
 
 
-def characterise(folder, changes):
-    assert (EXTRACTED / "amvel_lsconv_1.spice").is_file(), "run make extract first"
-    library = library_with(folder / "library.toml", changes)
+def cellchar_fast(folder, library):
     command = [str(CELLCHAR), "--limits", str(ROOT / "signoff" / "amvel.limits.toml"), "--library", str(library),
                "--cell", str(ROOT / "cells" / "amvel_lsconv_1" / "amvel_lsconv_1.char.toml"),
                "--extracted", str(EXTRACTED), "--lef", str(ROOT / "lef"), "--work", str(folder / "work"),
                "--out", str(folder / "lib"), "--corner", "fast", "-j", "2"]
-    result = subprocess.run(command, capture_output=True, text=True)
+    return subprocess.run(command, capture_output=True, text=True)
+
+
+def characterise(folder, changes):
+    assert (EXTRACTED / "amvel_lsconv_1.spice").is_file(), "run make extract first"
+    result = cellchar_fast(folder, library_with(folder / "library.toml", changes))
     assert result.returncode == 0, result.stderr
     return {case: session_values(folder / "work", case) for case in ("X_0_A", "X_1_A")}
 
@@ -76,10 +79,6 @@ def test_fastest_point_within_one_percent_of_a_1ps_run(runs, case):
 def test_library_without_the_ceiling_share_fails(tmp_path):
     text = re.sub(r"(?m)^edge_share = .*\n", "", LIBRARY.read_text())
     (tmp_path / "library.toml").write_text(text)
-    command = [str(CELLCHAR), "--limits", str(ROOT / "signoff" / "amvel.limits.toml"), "--library",
-               str(tmp_path / "library.toml"), "--cell", str(ROOT / "cells" / "amvel_lsconv_1" / "amvel_lsconv_1.char.toml"),
-               "--extracted", str(EXTRACTED), "--lef", str(ROOT / "lef"), "--work", str(tmp_path / "work"),
-               "--out", str(tmp_path / "lib"), "--corner", "fast"]
-    result = subprocess.run(command, capture_output=True, text=True)
+    result = cellchar_fast(tmp_path, tmp_path / "library.toml")
     assert result.returncode == 1
     assert "edge_share" in result.stderr

@@ -171,6 +171,35 @@ TEST(describe, missing_and_garbled_files_fail) {
     EXPECT_THROW(load_cell(case_path("garbled.toml"), case_library()), Error);
 }
 
+// the case library with one line changed, written to a scratch folder
+
+Library library_with(const std::string& key, const std::string& value) {
+    std::string text = read_text(case_path("library.toml"));
+    size_t at = text.find("\n" + key + " = ");
+    if (at == std::string::npos) throw Error("the case library has no " + key);
+    size_t end = text.find('\n', at + 1);
+    text.replace(at + 1, end - at - 1, key + " = " + value);
+    fs::path path = scratch("library_" + key) / "library.toml";
+    std::ofstream(path) << text;
+    return load_library(path.string());
+}
+
+TEST(describe, edge_share_bounds) {
+    EXPECT_DOUBLE_EQ(library_with("edge_share", "0.5").edge_share, 0.5);
+    EXPECT_THROW(library_with("edge_share", "0.5001"), Error);
+    EXPECT_DOUBLE_EQ(library_with("edge_share", "0.0001").edge_share, 0.0001);
+    EXPECT_THROW(library_with("edge_share", "0"), Error);
+    EXPECT_THROW(library_with("edge_share", "\"five\""), Error);
+}
+
+TEST(describe, energy_step_bounds) {
+    EXPECT_DOUBLE_EQ(library_with("energy_step_ps", "0.001").energy_step_ps, 0.001);
+    EXPECT_THROW(library_with("energy_step_ps", "0"), Error);
+    EXPECT_THROW(library_with("energy_step_ps", "-50"), Error);
+}
+
+TEST(describe, options_must_be_text) { EXPECT_THROW(library_with("options", "1"), Error); }
+
 TEST(describe, ports_and_size) {
     auto ports = subckt_ports(case_path("case_inv.spice"), "case_inv");
     EXPECT_EQ(ports, (std::vector<std::string>{"A", "Y", "VDD", "VSS"}));

@@ -90,15 +90,28 @@ std::string model_lines(const CornerSetup& setup) {
     return out.str();
 }
 
-std::vector<std::string> timing_names(const CornerSetup& setup, const Case& c) {
-    std::vector<std::string> names = {"cc_delay", "cc_slew", "cc_tend", "cc_x0",   "cc_xend",
-                                      "cc_edge",  "cc_step", "cc_tedge", "cc_xedge"};
+namespace {
+
+// what the second run of a grid point prints
+const std::vector<std::string> edge_names = {"cc_delay", "cc_slew", "cc_tedge", "cc_xedge"};
+
+// what the first run of a grid point prints
+std::vector<std::string> energy_names(const CornerSetup& setup, const Case& c) {
+    std::vector<std::string> names = {"cc_tend", "cc_x0", "cc_xend", "cc_edge", "cc_step"};
     for (const auto& supply : setup.library.supplies) {
         if (supply.ground) continue;
         names.push_back("cc_q_" + lower(supply.name));
         names.push_back("cc_i0_" + lower(supply.name));
     }
     for (const auto& pin : c.switching) names.push_back("cc_q_in_" + lower(pin));
+    return names;
+}
+
+}  // namespace
+
+std::vector<std::string> timing_names(const CornerSetup& setup, const Case& c) {
+    std::vector<std::string> names = energy_names(setup, c);
+    names.insert(names.end(), edge_names.begin(), edge_names.end());
     return names;
 }
 
@@ -147,8 +160,8 @@ std::string timing_deck(const CornerSetup& setup, const Case& c) {
     for (size_t s = 0; s < library.slews.size(); ++s) {
         double ramp = ramp_ns(library.slews[s]);
         double end_ns = stop_ns(library, library.slews[s]);
-        std::string settle_stop =
-            "stop when " + stop + " when time > " + number(edge_start_ns + ramp) + "n\n";
+        // an output that settles before the input ramp ends must still let the trigger pass
+        std::string settle_stop = "stop when " + stop + " when time > " + number(edge_start_ns + ramp) + "n\n";
         for (size_t l = 0; l < library.loads.size(); ++l) {
             deck << "alterparam ramp=" << number(ramp) << "n\n";
             deck << "alterparam cl=" << number(library.loads[l]) << "p\n";
@@ -189,9 +202,7 @@ std::string timing_deck(const CornerSetup& setup, const Case& c) {
             deck << "set cc_ceiling = \"$&cc_step\"\n";
             deck << "echo \"cellchar point " << s << " " << l << "\"\n";
             deck << "print";
-            for (const auto& name : timing_names(setup, c))
-                if (name != "cc_delay" && name != "cc_slew" && name != "cc_tedge" && name != "cc_xedge")
-                    deck << " " << name;
+            for (const auto& name : energy_names(setup, c)) deck << " " << name;
             deck << "\n";
             deck << "destroy all\n";
             deck << "delete all\n";
@@ -208,7 +219,9 @@ std::string timing_deck(const CornerSetup& setup, const Case& c) {
             deck << "let cc_slew = cc_slew_run\n";
             deck << "let cc_tedge = time[length(time) - 1]\n";
             deck << "let cc_xedge = v(" << out << ")[length(time) - 1]\n";
-            deck << "print cc_delay cc_slew cc_tedge cc_xedge\n";
+            deck << "print";
+            for (const auto& name : edge_names) deck << " " << name;
+            deck << "\n";
             deck << "destroy all\n";
             deck << "delete all\n";
         }
