@@ -206,7 +206,9 @@ between the two T7 devices, and core 1's mirror them to the right. T9 of both co
 follow at the right end. The eleven HV PMOS sit in the VDDH island of the upper row, core 0's
 on the left and core 1's mirrored about XMP3. The recipe starts the island at x = 8.3 um,
 to the right of where the rules allow, so that it lies over the NODE_B column, and allows the
-router 16 passes, where cellgen's default is 8. The cell is 59 sites, 28.32 um by 7.56 um,
+router 16 passes, where cellgen's default is 8. The cell routes in 8 (cellgen's summary line
+at commit bd6dc18). The planted reversal of the T3 to T5 ratio moves the wiring so that it
+needs 19 passes, and its patch raises the recipe to 24 in the faults' copy only. The cell is 59 sites, 28.32 um by 7.56 um,
 214.1 um2 (cellgen's summary line in ``make cells``), against the goal of 190.4 um2. The goal
 is missed and stands in signoff/pending. The width is set by the HV NMOS row and its NW.d1
 clearance to the right-edge well stub.
