@@ -34,8 +34,7 @@ let iddh = -i(vvddh)
 let rail = vddh[0]
 
 * each case: mean and peak VDDH current between the 50 % points of the two select edges, the
-* current just before the later edge starts, X at its 50 % point, and the time from there
-* until X is within 10 % of its final rail (0 where X is there already)
+* current just before the later edge starts, and X at the later 50 % point and 15 ns on
 foreach k 1 2 3 4 5 6 7 8
   let start = 20e-9 + 40e-9 * ($k - 1) + 40e-9 * floor(($k - 1) / 4) + 83.3e-12
   let later = start + 2e-9
@@ -46,21 +45,34 @@ foreach k 1 2 3 4 5 6 7 8
   meas tran iddh_end_$k find iddh at=$&before
   meas tran x_at_later_$k find v(x) at=$&later
   meas tran x_final_$k find v(x) at=$&done
-  let level = 0.1 * rail
-  let early = x_at_later_$k lt level
-  if x_final_$k gt 0.5 * rail
-    let level = 0.9 * rail
-    let early = x_at_later_$k gt level
-  end
-  let settle_ps_$k = 0
-  if early eq 0
-    meas tran settle_$k trig at=$&later targ v(x) val=$&level cross=1 td=$&later
-    let settle_ps_$k = settle_$k * 1e12
-  end
   let iddh_mean_ua_$k = iddh_mean_$k * 1e6
   let iddh_peak_ua_$k = iddh_peak_$k * 1e6
   let iddh_end_ua_$k = iddh_end_$k * 1e6
-  print iddh_mean_ua_$k iddh_peak_ua_$k iddh_end_ua_$k x_at_later_$k x_final_$k settle_ps_$k
+  print iddh_mean_ua_$k iddh_peak_ua_$k iddh_end_ua_$k x_at_later_$k x_final_$k
+
+  * settling: the last entry of X, after the first select edge, into 10 % of the rail it ends
+  * nearer to, taken from the later edge, so a case whose X arrived during the overlap reads
+  * negative. An X that ends outside that band, or never leaves it, prints no figure.
+  let band = 0.1 * rail
+  let target = 0
+  let level = band
+  if x_final_$k gt 0.5 * rail
+    let target = rail
+    let level = rail - band
+  end
+  let away = (abs(v(x) - target) gt band) * (time ge start) * (time le done)
+  let ending = x_final_$k
+  if abs(ending - target) gt band
+    echo "contention case $k: X ends at $&ending V, outside 10 % of either rail, no settle_ps_$k"
+  else
+    if vecmax(away) eq 0
+      echo "contention case $k: X stays within 10 % of its rail from the first select edge, no settle_ps_$k"
+    else
+      meas tran entry_$k when v(x)=$&level cross=last from=$&start to=$&done
+      let settle_ps_$k = (entry_$k - later) * 1e12
+      print settle_ps_$k
+    end
+  end
 end
 .endc
 .end

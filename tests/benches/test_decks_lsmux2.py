@@ -205,3 +205,96 @@ def test_threshold_with_a_path_stuck_low_fails(run_folder, path):
 def test_threshold_with_a_path_stuck_high_prints_no_fall(run_folder, path):
     found = paths(run_folder, "threshold_lsmux2.sp", **{f"standin_trip{path}": -1})
     assert "fall_frac" not in found
+
+
+# contention
+
+# the settle stand-in's X follows S alone, so it moves on the later edge in cases 2, 3, 6 and 7
+# and on the first edge, 2 ns earlier, in cases 1, 4, 5 and 8. It rises in 2, 4, 5 and 7.
+SETTLE_TAU_PS = 400
+EDGE_PS = 166.67
+OVERLAP_PS = 2000
+ON_LATER = (2, 3, 6, 7)
+ON_FIRST = (1, 4, 5, 8)
+RISING = (2, 4, 5, 7)
+FALLING = (1, 3, 6, 8)
+
+
+def contention(folder, low, high):
+    params = {**SUPPLIES, "standin_low": low, "standin_high": high, "standin_tau": f"{SETTLE_TAU_PS}p"}
+    return run_deck(folder, "contention_lsmux2.sp", "bench_standin_mux_settle.spice", params)
+
+
+def entry_ps(share, on_later=True):
+    """Time from the later select's 50 % point until X is within share of its swing from its end."""
+    # a linear ramp over one edge, then the RC: the distance left decays as
+    # (tau / edge) * (exp(edge / tau) - 1) * exp(-t / tau) from the ramp's start
+    tau, edge = SETTLE_TAU_PS, EDGE_PS
+    from_start = tau * math.log(tau / edge * (math.exp(edge / tau) - 1) / share)
+    return from_start - edge / 2 - (0 if on_later else OVERLAP_PS)
+
+
+def test_contention_settles_at_a_known_time(run_folder):
+    found = figures(contention(run_folder, 0, 1))
+    for case in ON_LATER:
+        assert found[f"settle_ps_{case}"] == pytest.approx(entry_ps(0.1), abs=2)
+
+
+def test_contention_x_at_its_rail_at_the_later_edge_reads_negative(run_folder):
+    # X arrived during the overlap, which the bench used to print as 0 ps
+    found = figures(contention(run_folder, 0, 1))
+    for case in ON_FIRST:
+        final = found[f"x_final_{case}"]
+        assert abs(found[f"x_at_later_{case}"] - final) < 0.1 * SUPPLIES["vddh"]
+        assert found[f"settle_ps_{case}"] == pytest.approx(entry_ps(0.1, on_later=False), abs=2)
+
+
+def test_contention_x_stuck_at_0_7_of_vddh_prints_no_settling(run_folder):
+    # the bench used to print 0 ps here, as though X had settled at once
+    output = contention(run_folder, 0.7, 0.7)
+    found = figures(output)
+    for case in range(1, 9):
+        assert found[f"x_final_{case}"] == pytest.approx(0.7 * SUPPLIES["vddh"], abs=1e-3)
+        assert f"settle_ps_{case}" not in found
+        assert f"contention case {case}: X ends at 2.31 V, outside 10 % of either rail" in output
+
+
+def test_contention_x_that_never_moves_prints_no_settling(run_folder):
+    output = contention(run_folder, 1, 1)
+    for case in range(1, 9):
+        assert f"settle_ps_{case}" not in figures(output)
+        assert f"contention case {case}: X stays within 10 % of its rail" in output
+
+
+@pytest.mark.parametrize("high, settles", [(0.91, True), (0.89, False)], ids=["just inside", "just outside"])
+def test_contention_high_level_at_the_band(run_folder, high, settles):
+    found = figures(contention(run_folder, 0, high))
+    for case in RISING:
+        if settles:
+            expected = entry_ps(0.01 / high, on_later=case in ON_LATER)
+            assert found[f"settle_ps_{case}"] == pytest.approx(expected, abs=2)
+        else:
+            assert f"settle_ps_{case}" not in found
+    for case in FALLING:
+        expected = entry_ps(0.1 / high, on_later=case in ON_LATER)
+        assert found[f"settle_ps_{case}"] == pytest.approx(expected, abs=2)
+
+
+@pytest.mark.parametrize("low, settles", [(0.09, True), (0.11, False)], ids=["just inside", "just outside"])
+def test_contention_low_level_at_the_band(run_folder, low, settles):
+    found = figures(contention(run_folder, low, 1))
+    for case in FALLING:
+        if settles:
+            expected = entry_ps(0.01 / (1 - low), on_later=case in ON_LATER)
+            assert found[f"settle_ps_{case}"] == pytest.approx(expected, abs=2)
+        else:
+            assert f"settle_ps_{case}" not in found
+    for case in RISING:
+        expected = entry_ps(0.1 / (1 - low), on_later=case in ON_LATER)
+        assert found[f"settle_ps_{case}"] == pytest.approx(expected, abs=2)
+
+
+def test_contention_without_the_stand_in_settings_prints_no_settling(run_folder):
+    code, output = attempt(run_folder, "contention_lsmux2.sp", "bench_standin_mux_settle.spice", SUPPLIES)
+    assert code != 0
+    assert not any(name.startswith("settle_ps_") for name in figures(output))
