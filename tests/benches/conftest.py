@@ -21,16 +21,20 @@ def figures(text):
     return found
 
 
-@pytest.fixture
-def run_folder(tmp_path):
+def spice_folder(folder):
     kit = os.environ.get("PDK_ROOT")
     assert kit, "PDK_ROOT must be set to the folder that holds ihp-sg13g2"
     osdi = Path(kit) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     for name in OSDI:
         assert (osdi / name).is_file(), f"{osdi / name} is missing"
     lines = ["set num_threads=1"] + [f"osdi '{osdi / name}'" for name in OSDI]
-    (tmp_path / ".spiceinit").write_text("\n".join(lines) + "\n")
-    return tmp_path
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+@pytest.fixture
+def run_folder(tmp_path):
+    return spice_folder(tmp_path)
 
 
 def inline(lines, folder):
