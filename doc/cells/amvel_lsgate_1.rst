@@ -303,23 +303,79 @@ one legal group, switched together once, and the same tables stand under each of
      - 670.1
    * - EN, EN_MUX to X
      - positive_unate
-     - 563.2
-     - 605.6
+     - 565.8
+     - 608.4
    * - ENB to X
      - negative_unate
-     - 563.2
-     - 605.6
+     - 565.8
+     - 608.4
 
-Pin capacitance at typ is 24.4 fF on A, 15.3 fF on ENB, 5.1 fF on EN and 1.1 fF on EN_MUX.
-The cell carries the level-shifter attributes and, for the enable, ``is_isolation_cell``
-with ``isolation_cell_enable_pin`` on the three controls, which is what OpenSTA reads of
-an enable level shifter, and ``level_shifter_enable_pin``.
+Pin capacitance at typ is 24.4 fF on A, 15.4 fF on ENB, 5.2 fF on EN and 1.6 fF on EN_MUX
+(the typ Liberty of commit 06ac625). cellchar takes each control's figure from the charge into
+the pin during the group switch with A low, the only control switch that moves X. The cell
+carries the level-shifter attributes and, for the enable, ``is_isolation_cell`` with
+``isolation_cell_enable_pin`` on the three controls, which is what OpenSTA reads of an enable
+level shifter, and ``level_shifter_enable_pin``.
 
-signoff's arcs check notes that it does not simulate the control arcs and the control pin
-capacitances of this cell. ``python3 -m pytest -q -rP tests/benches/test_control_arc_liberty.py``
-sets the group switch against a plain transient of the extracted netlist at typ, 96.6 ps and
-10 fF: 605.6 ps falling and 563.2 ps rising in both, for each of the three pins. The control
-pin capacitances are not compared with a second simulation.
+signoff's arcs check does not simulate the control arcs or the control pin capacitances of
+this cell, and notes that no allowed input sequence shows them (EN, ENB and EN_MUX only ever
+switch together). ``python3 -m pytest -q -rP tests/benches/test_control_arc_liberty.py`` sets
+the group switch against a plain transient of the extracted netlist at typ, 96.6 ps and 10 fF,
+within 5 %. At commit f3b38f6 the transient gave 608.3 ps falling and 565.8 ps rising, against
+608.4 ps and 565.8 ps in the typ Liberty of commit 06ac625, for each of the three pins.
+
+``python3 -m pytest -q -rP tests/benches/test_control_cap_liberty.py`` gives each control pin
+capacitance two second opinions, at commit f3b38f6 on the extracted netlist of ``make tools
+extract``. The first is a transient of the extracted netlist at typ, in which the three
+controls switch together on 161 ps ramps with 10 fF on X, into and out of the gated state,
+first with A low and then with A high. The charge that each source delivers over 20 ns from
+its edge, over VDDH, is set against the Liberty figure of that edge, taking the greater of the
+two states of A, within 2 %. It repeats cellchar's switch, so only the end of the integral and
+the time step differ. The second is a hand figure: the gate area on the pin in the schematic
+times the oxide capacitance of the kit's HV devices at mos_tt (4.650 fF/um2 for sg13_hv_nmos,
+4.972 fF/um2 for sg13_hv_pmos), plus every extracted capacitance from the pin to another net.
+It is held within 25 %, because it counts the whole oxide over the whole swing and leaves out
+the gate overlaps, which partly cancel. All three pins drive only HV gates: EN the header T1
+and XMK4, ENB the footers T8 and T10, T6, T12 and XMK1, and EN_MUX T9 alone. A factor of 2, a
+swing of VDD in place of VDDH and any two pins swapped fall outside both limits. The rise and
+fall figures of each pin differ by under 0.2 %, so a swapped edge cannot be told apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Liberty rise / fall (fF)
+     - Transient, A low, rise / fall (fF)
+     - Transient, A high, rise / fall (fF)
+     - Gate oxide (fF)
+     - Wiring (fF)
+     - Hand figure (fF)
+   * - EN
+     - 5.190 / 5.189
+     - 5.190 / 5.191
+     - 4.645 / 4.644
+     - 1.83
+     - 3.15
+     - 4.98
+   * - ENB
+     - 15.43 / 15.43
+     - 15.44 / 15.43
+     - 15.52 / 15.49
+     - 12.34
+     - 3.95
+     - 16.29
+   * - EN_MUX
+     - 1.594 / 1.594
+     - 1.595 / 1.593
+     - 1.380 / 1.378
+     - 0.63
+     - 1.00
+     - 1.62
+
+The hand figure lies 4.1 % under the Liberty on EN and 5.6 % and 1.8 % over it on ENB and
+EN_MUX. With A high, X stays high through the switch, and EN and EN_MUX take 10.5 % and
+13.5 % less charge. ENB takes 0.5 % more than in the switch that cellchar times, within the
+2 % of the comparison.
 
 tests/tools/test_control_arcs.py runs OpenSTA on a netlist in which ENB (then EN, then
 EN_MUX) arrives 2 ns after the other controls, and the arrival at X follows the late pin.

@@ -112,11 +112,14 @@ Select overlap
 S and SN come from separate cells and do not switch together. benches/contention_lsmux2.sp
 switches them 2 ns apart in all eight orders, with A0 = 1 and A1 = 0 and then the reverse.
 It measures the VDDH current between the two select edges, and just before the later edge
-starts, where it has settled. It also measures how long X takes, after the later edge, to
-come within 10 % of its final rail. No specification row reads this bench. The table gives
-the larger figure of each pair of mirror cases, from ``signoff sim signoff/amvel.toml
-contention_lsmux2 --corner typ,slow,fast,skew_sf,skew_fs --samples 0`` on the extracted
-netlist.
+starts, where it has settled. It also measures when X last comes within 10 % of the rail it
+ends at, searched from the first select edge and given from the 50 % point of the later one.
+A negative time means that X had settled before the later edge. When X ends outside that band,
+or never leaves it, the bench prints no settling time and names the case in a line of its own.
+No specification row reads this bench, and ``signoff run`` does not run it. The table gives the
+larger figure of each pair of mirror cases (for currents, the one farther from zero), from
+``signoff sim signoff/amvel.toml contention_lsmux2 --corner typ,slow,fast,skew_sf,skew_fs
+--samples 0`` at commit af8b4ed, on the extracted netlist of ``make tools extract``.
 
 .. list-table::
    :header-rows: 1
@@ -130,72 +133,79 @@ netlist.
      - skew_fs
    * - both high, the leaving core's data wins (X falls)
      - mean / peak / settled IDDH (uA)
-     - 78 / 140 / 79
+     - 78 / 141 / 79
      - 43 / 95 / 46
      - 120 / 203 / 120
-     - 106 / 189 / 111
+     - 106 / 190 / 111
      - 49 / 102 / 50
    * -
      - X settled after the later edge (ps)
-     - 747
-     - 1187
-     - 555
-     - 548
-     - 1088
+     - 750
+     - 1192
+     - 558
+     - 550
+     - 1093
    * - both high, the arriving core's data wins (X rises)
      - mean / peak / settled IDDH (uA)
-     - 110 / 279 / 79
+     - 110 / 279 / 80
      - 73 / 147 / 46
-     - 154 / 450 / 120
+     - 155 / 449 / 120
      - 151 / 329 / 112
      - 78 / 176 / 50
    * -
      - X settled after the later edge (ps)
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
+     - -1427
+     - -890
+     - -1659
+     - -1272
+     - -1169
    * - both low, X rises
      - mean / peak / settled IDDH (uA)
-     - 23 / 216 / 0.6
-     - 21 / 144 / 0.2
-     - 26 / 298 / -2.4
-     - 24 / 281 / 0.4
-     - 21 / 152 / 0.3
+     - 23 / 217 / 0.6
+     - 21 / 145 / 0.2
+     - 26 / 299 / -2.4
+     - 24 / 282 / 0.4
+     - 21 / 153 / 0.3
    * -
      - X settled after the later edge (ps)
-     - 512
-     - 933
-     - 314
-     - 523
-     - 742
+     - 513
+     - 937
+     - 315
+     - 525
+     - 745
    * - both low, X falls
      - mean / peak / settled IDDH (uA)
-     - 12 / 146 / 0.1
-     - 11 / 104 / 0.0
-     - 13 / 189 / 0.1
-     - 13 / 183 / 0.1
-     - 11 / 109 / 0.0
+     - 12 / 147 / 0.1
+     - 11 / 105 / 0.0
+     - 13 / 190 / 0.1
+     - 13 / 184 / 0.1
+     - 11 / 110 / 0.0
    * -
      - X settled after the later edge (ps)
-     - 951
-     - 1603
-     - 660
-     - 791
-     - 1394
+     - 952
+     - 1606
+     - 661
+     - 792
+     - 1397
 
 While both selects are high, both cores' footers are on. The core whose data is high pulls
 NODE_B down through T7 against the other core's T5, so 46 uA to 120 uA flows from VDDH for as
-long as the overlap lasts, up to 0.4 mW, and up to 154 uA on average over the first 2 ns. X
-goes to the level of the core that pulls down. If that is the arriving core, X has already
-settled when the later select arrives. If it is the leaving core, X waits for the later
-select. While both selects are low, both cores are disabled and NODE_B floats. Only the
-charging of the parked NODE_A nodes, and of NA through T12, draws current, and X keeps its
-level until the later select arrives. X then settles up to 1603 ps after the later edge at
-slow, later than the data delay of 1537 ps. The Liberty arcs from S and SN are characterised
-with both selects switched together. With equal data inputs X stays within 1.1 % of its rail
-in either overlap (the glitch bench above).
+long as the overlap lasts, up to 0.4 mW, and up to 155 uA on average over the first 2 ns. X
+goes to the level of the core that pulls down. If that is the arriving core, X settles during
+the overlap, 890 ps to 1663 ps before the later select arrives. If it is the leaving core, X
+waits for the later select. While both selects are low, both cores are disabled and NODE_B
+floats. Only the charging of the parked NODE_A nodes, and of NA through T12, draws current,
+and X keeps its level until the later select arrives. X then settles up to 1606 ps after the
+later edge at slow, later than the data delay of 1537 ps. The Liberty arcs from S and SN are
+characterised with both selects switched together. With equal data inputs X stays within
+1.1 % of its rail in either overlap (the glitch bench above).
+
+Earlier versions of the bench printed 0 ps both for an X that had settled before the later
+edge and for one that never came within the band, and the row of the arriving core read 0 ps.
+The stand-in cases of tests/benches/test_decks_lsmux2.py hold the measurement to hand figures:
+an X that settles after the later edge, one already at its rail there (a negative time), one
+stuck at 0.7 of VDDH and one that never moves (no figure), and levels just inside and just
+outside the band.
 
 Layout
 ------
