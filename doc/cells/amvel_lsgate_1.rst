@@ -299,8 +299,8 @@ one legal group, switched together once, and the same tables stand under each of
      - cell_fall (ps)
    * - A to X
      - positive_unate
-     - 383.7
-     - 670.1
+     - 384.8
+     - 671.2
    * - EN, EN_MUX to X
      - positive_unate
      - 565.8
