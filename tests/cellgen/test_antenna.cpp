@@ -86,6 +86,27 @@ TEST(metal2_tracks, shape_at_the_reach_blocks_nothing_more) {
     EXPECT_EQ(metal2_tracks(one_metal2(1300, 1371), 420, 420, 200, 210).blocked_most, 2);
 }
 
+TEST(metal2_tracks, least_and_most_fall_between_the_first_and_last_phase) {
+    // The shapes grown by 0.31 um block (0.99, 2.01) and (2.79, 3.87) um. Phases 0.18, 0.24
+    // and 0.30 um have three tracks in the first span, the others two. Phases 0, 0.06, 0.30 and
+    // 0.36 um have three in the second, the others two. Per phase from 0: 5 5 4 5 5 6 5.
+    Layout layout = one_metal2(1300, 1700);
+    layout.shapes.push_back({Layer::Metal2, {3100, 1000, 3560, 3000}, "M"});
+    TrackUse use = metal2_tracks(layout, 420, 480, 200, 210);
+    EXPECT_EQ(use.shapes, 2);
+    EXPECT_EQ(use.tracks, 12);
+    EXPECT_EQ(use.blocked_most, 6);
+    EXPECT_EQ(use.blocked_least, 4);
+
+    // mirrored about x = 4.62 um, phase p turns into 0.42 um - p: 5 5 6 5 5 4 5, the most first
+    Layout mirrored = one_metal2(4620 - 1700, 4620 - 1300);
+    mirrored.shapes.push_back({Layer::Metal2, {4620 - 3560, 1000, 4620 - 3100, 3000}, "M"});
+    use = metal2_tracks(mirrored, 420, 480, 200, 210);
+    EXPECT_EQ(use.tracks, 12);
+    EXPECT_EQ(use.blocked_most, 6);
+    EXPECT_EQ(use.blocked_least, 4);
+}
+
 TEST(metal2_tracks, bad_grid_fails) {
     EXPECT_THROW(metal2_tracks(one_metal2(1000, 1300), 0, 480, 200, 210), Error);
 }
