@@ -158,7 +158,8 @@ Coord least_metal1_piece(const Placement& pl, const std::vector<Shape>& wires, c
 
 TEST(route, small_metal1_piece_grows_to_the_area_rule) {
     auto rules = kit_rules();
-    // two gate terminals joined over Metal2 leave only the contact and via pads on Metal1
+    // two gate terminals joined over Metal2; the contact and via pads here are joined by Metal1
+    // runs that already meet the rule
     Placement pl;
     pl.width = 4800;
     pl.height = 7560;
@@ -206,6 +207,71 @@ Placement lone_pin(Coord width) {
 }
 
 }  // namespace
+
+// A grown piece stops at the first grid step that meets the rule, so its area passes the rule
+// by less than one step of Metal1 wire (0.02 x 0.16 um).
+TEST(route, stacked_contact_and_via_pads_grow_to_the_area_rule) {
+    auto rules = kit_rules();
+    // A Metal1 and Activ wall of B between the two gate terminals of A sends the join over
+    // Metal2. Each side climbs at the last node before the wall, which holds a contact and a
+    // via at once: 0.29 x 0.29 um of pad, under the rule.
+    Placement pl;
+    pl.width = 4800;
+    pl.height = 7560;
+    for (Rect r : {Rect{500, 3000, 1300, 3300}, Rect{2500, 3000, 3300, 3300}}) {
+        pl.terminals.push_back({"A", Layer::GatPoly, r, false});
+        pl.shapes.push_back({Layer::GatPoly, r, "A"});
+    }
+    pl.shapes.push_back({Layer::Metal1, {1500, 0, 2300, 7560}, "B"});
+    pl.shapes.push_back({Layer::Activ, {1500, 0, 2300, 7560}, ""});
+    pl.terminals.push_back({"B", Layer::Metal1, {1500, 0, 2300, 7560}, false});
+    auto wires = route(pl, rules, {"A"}, 1);
+    Coord least = least_metal1_piece(pl, wires, "A");
+    EXPECT_GE(least, rules["m1_area"]);
+    EXPECT_LT(least, rules["m1_area"] + rules["route_grid"] * rules["m1_width"]);
+}
+
+TEST(route, lone_contact_pad_of_a_pin_grows_to_the_area_rule) {
+    auto rules = kit_rules();
+    // A pin on GatPoly alone climbs to Metal1 at the strip's lowest node, a 0.26 x 0.26 um pad.
+    // Metal2 of B over the lower half keeps the pin landing away from it.
+    Placement pl;
+    pl.width = 4800;
+    pl.height = 7560;
+    Rect strip{1000, 1000, 1160, 6000};
+    pl.terminals.push_back({"A", Layer::GatPoly, strip, false});
+    pl.shapes.push_back({Layer::GatPoly, strip, "A"});
+    pl.shapes.push_back({Layer::Metal2, {0, 0, 4800, 3500}, "B"});
+    auto wires = route(pl, rules, {}, 2, nullptr, {"A"});
+    std::vector<Shape> shapes = pl.shapes;
+    shapes.insert(shapes.end(), wires.begin(), wires.end());
+    ASSERT_TRUE(has_landing(shapes, "A", rules));
+    Coord least = least_metal1_piece(pl, wires, "A");
+    EXPECT_GE(least, rules["m1_area"]);
+    EXPECT_LT(least, rules["m1_area"] + rules["route_grid"] * rules["m1_width"]);
+}
+
+TEST(route, pin_pad_without_room_to_grow_fails) {
+    auto rules = kit_rules();
+    // Metal1 of B everywhere but a 0.72 um square hole over the pin's gate: the pad fits at the
+    // centre, and a wire can reach 0.01 um past it, short of the rule
+    Placement pl;
+    pl.width = 4800;
+    pl.height = 7560;
+    Rect gate{2100, 3500, 2700, 3800};
+    pl.terminals.push_back({"A", Layer::GatPoly, gate, false});
+    pl.shapes.push_back({Layer::GatPoly, gate, "A"});
+    for (Rect r : {Rect{0, 0, 4800, 3280}, Rect{0, 4000, 4800, 7560}, Rect{0, 3280, 2040, 4000}, Rect{2760, 3280, 4800, 4000}})
+        pl.shapes.push_back({Layer::Metal1, r, "B"});
+    std::string message;
+    try {
+        route(pl, rules, {}, 2, nullptr, {"A"});
+    } catch (const Error& e) {
+        message = e.what();
+    }
+    EXPECT_NE(message.find("net A cannot be finished"), std::string::npos) << message;
+    EXPECT_NE(message.find("no room to grow"), std::string::npos) << message;
+}
 
 TEST(route, every_signal_pin_has_a_landing) {
     auto rules = kit_rules();

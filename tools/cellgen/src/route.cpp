@@ -483,7 +483,8 @@ private:
     }
 
     // a piece of Metal1 under the area rule, such as the pads of a contact and a via stacked on
-    // one node, runs on in a free direction until it meets the rule
+    // one node or the lone contact pad of a pin on GatPoly, runs on in a free direction until it
+    // meets the rule
     bool grow_small_metal1(int net) {
         const std::string& name = names_[net];
         std::vector<Rect> rects;
@@ -547,7 +548,8 @@ private:
         return search_targets(net, tree, target, box, path);
     }
 
-    // a pin whose terminals are all on GatPoly still needs Metal1 for its pin shape
+    // a pin whose terminals are all on GatPoly still needs Metal1 for its pin shape; its lone
+    // contact pad is grown to the area rule with the net's other small pieces
     bool reach_metal1(int net, const std::vector<size_t>& tree) {
         for (size_t n : tree)
             if (n / plane() == kM1) return true;
@@ -556,27 +558,6 @@ private:
         std::vector<size_t> path;
         Rect everywhere{0, 0, nx_, ny_};
         if (search_targets(net, tree, target, everywhere, path) < 0) return false;
-
-        // a lone contact pad is under the Metal1 area rule, so the pin runs on in a free direction
-        size_t end = path.back() % plane();
-        int i = static_cast<int>(end % nx_), j = static_cast<int>(end / nx_);
-        Coord pad = pad_m1_cont_ * pad_m1_cont_, width = params_[kM1].width;
-        Coord beyond = pad >= r_["m1_area"] ? 0 : (r_["m1_area"] - pad + width - 1) / width;
-        int steps = beyond == 0 ? 0 : static_cast<int>((beyond + (pad_m1_cont_ - width) / 2 + g_ - 1) / g_);
-        const int di[4] = {1, -1, 0, 0}, dj[4] = {0, 0, 1, -1};
-        for (int k = 0; k < 4 && steps > 0; ++k) {
-            std::vector<size_t> run;
-            for (int step = 1; step <= steps; ++step) {
-                int ni = i + di[k] * step, nj = j + dj[k] * step;
-                if (ni < 0 || nj < 0 || ni >= nx_ || nj >= ny_ || !wire_ok(kM1, ni, nj, net)) break;
-                run.push_back(node(kM1, ni, nj));
-            }
-            if (static_cast<int>(run.size()) == steps) {
-                path.insert(path.end(), run.begin(), run.end());
-                steps = 0;
-            }
-        }
-        if (steps > 0) return false;
         draw_path(path, net);
         return true;
     }
