@@ -102,15 +102,26 @@ Domain check
 ------------
 
 tools/domains reads the routed netlist with its supply pins (block/netlist.tcl writes it with
-``write_verilog -include_pwr_gnd``) and the Liberty of the kit and of the library. Each pin
-takes the domain of the supply net on its related_power_pin, or on its input_signal_level
-where the Liberty gives one. The kit's Liberty has no supply pins, so kit cells take the net on
-their VDD pin. A net takes the domain of its driver, or of its port as block/amvel_bridge.ports
-gives it. The check fails when a load is in another domain than its driver, and when a cell
-that is not a level shifter or isolation cell has inputs and outputs in different domains.
-It also fails when a supply pin is on a net whose voltage, given with ``--supply`` (VDD at
-1.2 V, VDDH at 3.3 V, VSS at 0 V), differs by more than 1 mV from the pin's own, which the
-library's voltage_map gives, or the kit Liberty's nom_voltage for kit cells.
+``write_verilog -include_pwr_gnd``) through Yosys (``read_verilog``, ``write_json``), and the
+Liberty of the kit and of the library. Each pin takes the domain of the supply net on its
+related_power_pin, or on its input_signal_level where the Liberty gives one. The kit's Liberty
+has no supply pins, so kit cells take the net on their VDD pin. A net takes the domain of its
+driver, or of its port as block/amvel_bridge.ports gives it. The check fails when a load is in
+another domain than its driver, and when a cell that is not a level shifter or isolation cell
+has inputs and outputs in different domains. A constant (``1'b0`` or ``1'b1``) on a pin or port
+fails as well, because it comes from no supply. A constant must be driven by a kit tie cell,
+which takes the domain of its VDD pin. The check also fails when a supply pin is on a net whose
+voltage, given with ``--supply`` (VDD at 1.2 V, VDDH at 3.3 V, VSS at 0 V), differs by more
+than 1 mV from the pin's own, which the library's voltage_map gives. The kit Liberty has no
+voltage_map, so kit cells need its nom_voltage on VDD and 0 V on VSS, the reference of a
+Liberty file with one supply. A ``--supply`` that names no net of the block fails.
+
+An antenna diode such as sg13g2_antennanp has no output and only loads its net, in the domain
+of its own VDD pin. On a VDDH net, a kit diode powered from VDD fails the domain check,
+because its diode from the pin to VDD would forward-bias at 3.3 V. Powered from VDDH, it
+fails the supply check, because the kit cell needs 1.2 V. A VDDH net with an antenna
+violation must therefore be repaired with a layer jump, not a kit diode.
+
 ``make -C block`` runs it after the flow. On the block built at commit d14d847 (and in the
 clean-clone CI run of f37e667) it reports 8 crossings, one for each
 interface cell, and tests/routed/test_bridge_domains.py compares that count with the

@@ -48,8 +48,10 @@ module amvel_bridge (VDD,
     .VDD(VDD),
     .VSS(VSS),
     .VDDH(VDDH));
- // a bare constant has no supply
- assign lo = 1'b0;
+ // tie cell on a port
+ sg13g2_tielo \u_tie.t1  (.VDD(VDD),
+    .VSS(VSS),
+    .L_LO(lo));
  assign q[1] = d[1];
  assign q[2] = d[2];
 endmodule

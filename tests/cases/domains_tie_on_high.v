@@ -49,7 +49,7 @@ module amvel_bridge (VDD,
     .VDD(VDD),
     .VSS(VSS),
     .VDDH(VDDH));
- // a bare constant has no supply
+ // a bare constant, which no tie cell drives
  assign lo = 1'b0;
  sg13g2_tielo t1 (.VDD(VDD),
     .VSS(VSS),

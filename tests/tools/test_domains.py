@@ -13,16 +13,17 @@ AMVEL = ROOT / "lib" / "amvel_sg13g2_typ.lib"
 KIT = Path(os.environ.get("FLOW_HOME", "/nonexistent")) / "platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 KIT_CUT = CASES / "domains_kit.lib"
 SUPPLIES = ("VDD=1.2", "VDDH=3.3", "VSS=0")
+CORE_SUPPLIES = ("VDD=1.2", "VSS=0")
 
 
-def run(netlist, ports="domains_block.ports", liberty=(KIT_CUT, AMVEL), supplies=SUPPLIES):
+def run(netlist, ports="domains_block.ports", liberty=(KIT_CUT, AMVEL), supplies=SUPPLIES, env=None):
     command = [sys.executable, str(DOMAINS), "--netlist", str(CASES / netlist), "--top", "amvel_bridge",
                "--ports", str(CASES / ports), "--power-pin", "VDD"]
     for path in liberty:
         command += ["--liberty", str(path)]
     for supply in supplies:
         command += ["--supply", supply]
-    return subprocess.run(command, capture_output=True, text=True)
+    return subprocess.run(command, capture_output=True, text=True, env=env)
 
 
 def edited(source, tmp_path, *changes):
@@ -70,7 +71,93 @@ def test_crossing_through_unmarked_cell_fails():
 def test_tie_cell_carries_its_domain():
     result = run("domains_tie_on_high.v", "domains_tie_on_high.ports")
     assert result.returncode == 1, result.stderr
-    assert "net qtie: driver t1/L_LO in VDD, load port qtie in VDDH" in result.stdout.splitlines()
+    assert result.stdout.splitlines() == [
+        "u_shift (amvel_lsconv_1): VDD -> VDDH",
+        "port lo is tied to 1'b0 without a tie cell, so it has no supply domain",
+        "net qtie: driver t1/L_LO in VDD, load port qtie in VDDH",
+        "crossings = 1",
+    ]
+
+
+# constants
+
+def test_constant_on_high_port_fails():
+    result = run("domains_constant_on_high.v")
+    assert result.returncode == 1, result.stderr
+    assert result.stdout.splitlines() == [
+        "u_shift (amvel_lsconv_1): VDD -> VDDH",
+        "port qh_tied is tied to 1'b1 without a tie cell, so it has no supply domain",
+        "crossings = 1",
+    ]
+
+
+def test_constant_on_core_port_fails(tmp_path):
+    netlist = edited(CASES / "domains_constant_on_high.v", tmp_path, ("qh_tied", "q"),
+                     ("assign q = 1'b1;", "assign q = 1'b0;"))
+    result = run(netlist)
+    assert result.returncode == 1, result.stderr
+    assert "port q is tied to 1'b0 without a tie cell, so it has no supply domain" in result.stdout.splitlines()
+
+
+def test_constant_on_cell_pin_fails():
+    result = run("domains_literal_pin.v")
+    assert result.returncode == 1, result.stderr
+    assert result.stdout.splitlines() == [
+        "u_shift (amvel_lsconv_1): VDD -> VDDH",
+        "u_bank.r0 (sg13g2_dfrbp_1) pin D is tied to 1'b1 without a tie cell, so it has no supply domain",
+        "crossings = 1",
+    ]
+
+
+def test_constant_on_supply_pin_fails(tmp_path):
+    netlist = edited(CASES / "domains_crossing.v", tmp_path,
+                     ("    .VSS(VSS),\n    .VDDH", "    .VSS(1'b0),\n    .VDDH"))
+    result = run(netlist)
+    assert result.returncode == 1, result.stderr
+    assert result.stdout.splitlines() == [
+        "u_shift (amvel_lsconv_1): VDD -> VDDH",
+        "u_shift (amvel_lsconv_1) supply pin VSS is tied to 1'b0, not to a supply net",
+        "crossings = 1",
+    ]
+
+
+def test_undefined_constant_fails(tmp_path):
+    netlist = edited(CASES / "domains_literal_pin.v", tmp_path, (".D(1'b1)", ".D(1'bx)"))
+    result = run(netlist)
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert "u_bank.r0 pin D is on 1'bx, which is not read" in result.stderr
+
+
+# antenna diodes
+
+def test_kit_antenna_diode_on_high_net_fails():
+    result = run("domains_antenna_on_high.v", liberty=(KIT, AMVEL))
+    assert result.returncode == 1, result.stderr
+    assert result.stdout.splitlines() == [
+        "u_shift (amvel_lsconv_1): VDD -> VDDH",
+        "net qh: driver u_shift/X in VDDH, load ANTENNA_1/A in VDD; a cell without outputs is a diode to VDD, "
+        "which would forward-bias at 3.3 V",
+        "crossings = 1",
+    ]
+
+
+def test_kit_antenna_diode_on_core_net_passes(tmp_path):
+    netlist = edited(CASES / "domains_antenna_on_high.v", tmp_path, ("(.A(qh),", "(.A(\\u_bank.q[0] ),"))
+    result = run(netlist, liberty=(KIT, AMVEL))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout == "u_shift (amvel_lsconv_1): VDD -> VDDH\ncrossings = 1\n"
+
+
+def test_kit_antenna_diode_on_high_supply_fails(tmp_path):
+    netlist = edited(CASES / "domains_antenna_on_high.v", tmp_path,
+                     ("(.A(qh),\n    .VDD(VDD)", "(.A(qh),\n    .VDD(VDDH)"))
+    result = run(netlist, liberty=(KIT, AMVEL))
+    assert result.returncode == 1, result.stderr
+    assert result.stdout.splitlines() == [
+        "u_shift (amvel_lsconv_1): VDD -> VDDH",
+        "ANTENNA_1 (sg13g2_antennanp) pin VDD is on VDDH at 3.3 V, but needs 1.2 V",
+        "crossings = 1",
+    ]
 
 
 def test_write_verilog_constructs_pass():
@@ -102,24 +189,73 @@ def test_two_crossings_in_either_order(order, tmp_path):
     ]
 
 
-@pytest.mark.parametrize("netlist, ports, liberty, message", [
-    ("domains_missing.v", "domains_block.ports", (KIT_CUT, AMVEL), "cannot read netlist"),
-    ("domains_garbled.v", "domains_block.ports", (KIT_CUT, AMVEL), "file ends inside instance u_bank.r0"),
-    ("domains_positional.v", "domains_block.ports", (KIT_CUT, AMVEL), "connections by position are not read"),
-    ("domains_unknown_cell.v", "domains_block.ports", (KIT_CUT, AMVEL), "cell nokit_buf_1 of u_buf is in no Liberty"),
-    ("domains_unknown_pin.v", "domains_block.ports", (KIT_CUT, AMVEL), "connects pin Z"),
-    ("domains_no_power.v", "domains_block.ports", (KIT_CUT, AMVEL), "has no connection on VDD"),
-    ("domains_two_drivers.v", "domains_block.ports", (KIT_CUT, AMVEL), "net q has 2 drivers"),
-    ("domains_undriven.v", "domains_undriven.ports", (KIT_CUT, AMVEL), "net lo has no driver"),
-    ("domains_literal_pin.v", "domains_block.ports", (KIT_CUT, AMVEL), "to 1'b1 without a tie cell"),
-    ("domains_crossing.v", "domains_partial.ports", (KIT_CUT, AMVEL), "no line matches port rst_n"),
-    ("domains_crossing.v", "domains_conflict.ports", (KIT_CUT, AMVEL), "port qh matches more than one supply"),
-    ("domains_crossing.v", "domains_missing.ports", (KIT_CUT, AMVEL), "cannot read ports file"),
-    ("domains_crossing.v", "domains_block.ports", (CASES / "domains_garbled.lib", AMVEL), "not a readable Liberty"),
-    ("domains_crossing.v", "domains_block.ports", (KIT_CUT,), "cell amvel_lsconv_1 of u_shift is in no Liberty"),
+@pytest.mark.parametrize("netlist, ports, liberty, message, supplies", [
+    ("domains_missing.v", "domains_block.ports", (KIT_CUT, AMVEL), "cannot read netlist", SUPPLIES),
+    ("domains_garbled.v", "domains_block.ports", (KIT_CUT, AMVEL),
+     "ERROR: syntax error, unexpected end of file", SUPPLIES),
+    ("domains_positional.v", "domains_block.ports", (KIT_CUT, AMVEL),
+     "connections by position are not read", CORE_SUPPLIES),
+    ("domains_unknown_cell.v", "domains_block.ports", (KIT_CUT, AMVEL),
+     "cell nokit_buf_1 of u_buf is in no Liberty", CORE_SUPPLIES),
+    ("domains_unknown_pin.v", "domains_block.ports", (KIT_CUT, AMVEL), "connects pin Z", CORE_SUPPLIES),
+    ("domains_no_power.v", "domains_block.ports", (KIT_CUT, AMVEL), "has no connection on VDD", CORE_SUPPLIES),
+    ("domains_two_drivers.v", "domains_block.ports", (KIT_CUT, AMVEL), "net q has 2 drivers", CORE_SUPPLIES),
+    ("domains_undriven.v", "domains_undriven.ports", (KIT_CUT, AMVEL), "net lo has no driver", SUPPLIES),
+    ("domains_crossing.v", "domains_partial.ports", (KIT_CUT, AMVEL), "no line matches port rst_n", SUPPLIES),
+    ("domains_crossing.v", "domains_conflict.ports", (KIT_CUT, AMVEL),
+     "port qh matches more than one supply", SUPPLIES),
+    ("domains_crossing.v", "domains_missing.ports", (KIT_CUT, AMVEL), "cannot read ports file", SUPPLIES),
+    ("domains_crossing.v", "domains_block.ports", (CASES / "domains_garbled.lib", AMVEL),
+     "not a readable Liberty", SUPPLIES),
+    ("domains_crossing.v", "domains_block.ports", (KIT_CUT,),
+     "cell amvel_lsconv_1 of u_shift is in no Liberty", SUPPLIES),
 ])
-def test_unreadable_input_fails(netlist, ports, liberty, message):
-    result = run(netlist, ports, liberty)
+def test_unreadable_input_fails(netlist, ports, liberty, message, supplies):
+    result = run(netlist, ports, liberty, supplies)
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+@pytest.mark.parametrize("changes, top, message", [
+    ([(".D(d[0])", ".D(d[5])")], "amvel_bridge", "yosys warns on"),
+    ([(".Q(\\u_bank.q[0] )", ".Q(nowhere)")], "amvel_bridge",
+     "ERROR: Identifier `\\nowhere' is implicitly declared"),
+    ([(" amvel_lsconv_1 u_shift", " amvel_core u_core (.a(qh));\n amvel_lsconv_1 u_shift"),
+      ("endmodule\n", "endmodule\nmodule amvel_core (a);\n input a;\nendmodule\n")], "amvel_bridge",
+     "u_core is an instance of module amvel_core, hierarchical netlists are not read"),
+    ([], "nokit_top", "ERROR: Module `nokit_top' not found"),
+])
+def test_netlist_yosys_refuses_fails(changes, top, message, tmp_path):
+    netlist = edited(CASES / "domains_crossing.v", tmp_path, *changes)
+    result = subprocess.run(
+        [sys.executable, str(DOMAINS), "--netlist", str(netlist), "--top", top,
+         "--ports", str(CASES / "domains_block.ports"), "--power-pin", "VDD", "--liberty", str(KIT_CUT),
+         "--liberty", str(AMVEL)] + [f"--supply={supply}" for supply in SUPPLIES],
+        capture_output=True, text=True)
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+def fake_yosys(tmp_path, body):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    if body is not None:
+        script = folder / "yosys"
+        script.write_text(f"#!/bin/sh\n{body}\n")
+        script.chmod(0o755)
+    return {**os.environ, "PATH": str(folder)}
+
+
+@pytest.mark.parametrize("body, message", [
+    (None, "yosys is not on PATH"),
+    ("echo 'ERROR: out of licences' >&2; exit 3", "yosys cannot read"),
+    ("exit 0", "yosys wrote no readable netlist"),
+    ("echo '{\"modules\": {}}' > netlist.json", "yosys wrote no readable netlist"),
+])
+def test_missing_or_failing_yosys_fails(body, message, tmp_path):
+    result = run("domains_crossing.v", env=fake_yosys(tmp_path, body))
     assert result.returncode == 2, result.stdout + result.stderr
     assert result.stdout == ""
     assert message in result.stderr
@@ -186,6 +322,44 @@ def test_kit_power_pin_takes_nom_voltage(tmp_path):
     assert "u_bank.r0 (sg13g2_dfrbp_1) pin VDD is on VDD at 1.2 V, but needs 3.3 V" in result.stdout.splitlines()
 
 
+def test_kit_ground_without_voltage_map_needs_zero():
+    result = run("domains_crossing.v", supplies=("VDD=1.2", "VDDH=3.3", "VSS=0.0011"))
+    assert result.returncode == 1, result.stderr
+    assert result.stdout.splitlines() == [
+        "u_shift (amvel_lsconv_1): VDD -> VDDH",
+        "u_bank.r0 (sg13g2_dfrbp_1) pin VSS is on VSS at 0.0011 V, but needs 0 V",
+        "u_shift (amvel_lsconv_1) pin VSS is on VSS at 0.0011 V, but needs 0 V",
+        "crossings = 1",
+    ]
+
+
+def test_kit_voltage_map_without_ground_fails(tmp_path):
+    kit = edited(KIT_CUT, tmp_path, ("nom_voltage : 1.2;", "nom_voltage : 1.2;\n  voltage_map (VDD, 1.2);"))
+    result = run("domains_crossing.v", liberty=(kit, AMVEL))
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert "no voltage_map for VSS" in result.stderr
+
+
+def test_kit_voltage_map_sets_ground(tmp_path):
+    kit = edited(KIT_CUT, tmp_path,
+                 ("nom_voltage : 1.2;", "nom_voltage : 1.2;\n  voltage_map (VDD, 1.2);\n  voltage_map (VSS, 0.3);"))
+    result = run("domains_crossing.v", liberty=(kit, AMVEL))
+    assert result.returncode == 1, result.stderr
+    assert result.stdout.splitlines() == [
+        "u_shift (amvel_lsconv_1): VDD -> VDDH",
+        "u_bank.r0 (sg13g2_dfrbp_1) pin VSS is on VSS at 0 V, but needs 0.3 V",
+        "crossings = 1",
+    ]
+
+
+def test_kit_voltage_map_sets_power_over_nom_voltage(tmp_path):
+    kit = edited(KIT_CUT, tmp_path,
+                 ("nom_voltage : 1.2;", "nom_voltage : 1.2;\n  voltage_map (VDD, 3.3);\n  voltage_map (VSS, 0);"))
+    result = run("domains_crossing.v", liberty=(kit, AMVEL))
+    assert result.returncode == 1, result.stderr
+    assert "u_bank.r0 (sg13g2_dfrbp_1) pin VDD is on VDD at 1.2 V, but needs 3.3 V" in result.stdout.splitlines()
+
+
 def test_voltage_unit_scales_voltage_map(tmp_path):
     amvel = edited(AMVEL, tmp_path, ('voltage_unit : "1V";', 'voltage_unit : "1mV";'),
                    ("voltage_map (VDD, 1.2);", "voltage_map (VDD, 1200);"),
@@ -204,6 +378,7 @@ def test_voltage_unit_scales_voltage_map(tmp_path):
     (("VDD=nan", "VDDH=3.3", "VSS=0"), "expected NET=VOLTS, found 'VDD=nan'"),
     (("VDD=1.2", "VDDH=3.3", "VSS=0", "VDD=1.2"), "--supply VDD is given twice"),
     (("VDD=1.2", "VDDH=3.3", "VSS=0", "d=1.2"), "--supply d names a bus"),
+    (("VDD=1.2", "VDDH=3.3", "VSS=0", "VDDX=3.3"), "--supply VDDX names no net of amvel_bridge"),
 ])
 def test_missing_or_garbled_supply_fails(supplies, message):
     result = run("domains_crossing.v", supplies=supplies)

@@ -1,31 +1,20 @@
 #!/usr/bin/env python3
 import argparse
 import fnmatch
+import json
 import re
+import shutil
+import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-TOKEN = re.compile(r"""
-    (?P<space>\s+)
-  | (?P<comment>//[^\n]*|/\*.*?\*/)
-  | (?P<escaped>\\\S+)
-  | (?P<constant>\d*'[sS]?[bBoOdDhH][0-9a-fA-FxXzZ_?]+)
-  | (?P<number>\d+)
-  | (?P<name>[A-Za-z_][A-Za-z0-9_$]*)
-  | (?P<symbol>[()\[\]:;,.={}\#])
-""", re.X | re.S)
-
-CONSTANTS = {"1'b0", "1'b1"}
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 VOLTAGE_UNITS = {"1V": 1.0, "100mV": 0.1, "10mV": 0.01, "1mV": 0.001}
 TOLERANCE = 0.001
-DIRECTIONS = {"input", "output", "inout"}
-NET_TYPES = {"wire", "tri"}
-UNREAD = {"reg", "supply0", "supply1", "tri0", "tri1", "triand", "trior", "trireg", "wand", "wor", "uwire",
-          "parameter", "localparam", "defparam", "always", "initial", "generate", "genvar", "function",
-          "task", "specify", "integer", "real", "begin", "end", "primitive", "macromodule", "interface"}
+YOSYS_SECONDS = 600
 
 
 class DomainError(Exception):
@@ -39,244 +28,108 @@ def read_text(path, what):
         raise DomainError(f"cannot read {what} {path}: {error}") from None
 
 
-# verilog
-
-def tokens(text, path):
-    found = []
-    line = 1
-    position = 0
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if not match:
-            raise DomainError(f"{path}:{line}: cannot read {text[position:position + 20]!r}")
-        kind = match.lastgroup
-        if kind not in ("space", "comment"):
-            found.append((kind, match.group(), line))
-        line += match.group().count("\n")
-        position = match.end()
-    found.append(("end", "end of file", line))
-    return found
-
-
-class Module:
-    def __init__(self, name, line):
-        self.name = name
-        self.line = line
-        self.header = []
-        self.ports = {}
-        self.nets = {}
-        self.assigns = []
-        self.instances = {}
-
-
-class Parser:
-    def __init__(self, text, path):
-        self.path = path
-        self.tokens = tokens(text, path)
-        self.position = 0
-
-    def peek(self):
-        return self.tokens[self.position]
-
-    def fail(self, message, line=None):
-        raise DomainError(f"{self.path}:{line or self.peek()[2]}: {message}")
-
-    def more(self, where):
-        if self.peek()[0] == "end":
-            self.fail(f"file ends inside {where}")
-
-    def take(self, text=None):
-        kind, value, line = self.peek()
-        if kind == "end" or (text is not None and value != text):
-            self.fail(f"expected {text or 'more'}, found {value!r}")
-        self.position += 1
-        return value
-
-    def accept(self, text):
-        if self.peek()[1] == text and self.peek()[0] != "end":
-            self.position += 1
-            return True
-        return False
-
-    def identifier(self):
-        kind, value, line = self.peek()
-        if kind == "escaped":
-            self.position += 1
-            return value[1:]
-        if kind == "name":
-            if value in UNREAD or value in DIRECTIONS | NET_TYPES | {"assign", "module", "endmodule"}:
-                self.fail(f"expected a name, found the keyword {value!r}")
-            self.position += 1
-            return value
-        self.fail(f"expected a name, found {value!r}")
-
-    def number(self):
-        kind, value, _ = self.peek()
-        if kind != "number":
-            self.fail(f"expected a number, found {value!r}")
-        self.position += 1
-        return int(value)
-
-    def modules(self):
-        found = {}
-        while self.peek()[0] != "end":
-            line = self.peek()[2]
-            self.take("module")
-            module = self.module(line)
-            if module.name in found:
-                self.fail(f"module {module.name} is defined twice", line)
-            found[module.name] = module
-        return found
-
-    def module(self, line):
-        module = Module(self.identifier(), line)
-        if self.accept("("):
-            if not self.accept(")"):
-                while True:
-                    if self.peek()[1] in DIRECTIONS:
-                        self.fail("ANSI port declarations are not read")
-                    module.header.append(self.identifier())
-                    if self.accept(")"):
-                        break
-                    self.take(",")
-        self.take(";")
-
-        while not self.accept("endmodule"):
-            self.more(f"module {module.name}")
-            kind, value, line = self.peek()
-            if kind == "name" and value in DIRECTIONS:
-                self.declaration(module, value, line)
-            elif kind == "name" and value in NET_TYPES:
-                self.declaration(module, value, line)
-            elif kind == "name" and value == "assign":
-                self.assign(module, line)
-            elif kind == "name" and value in UNREAD:
-                self.fail(f"'{value}' is not read")
-            elif kind in ("name", "escaped"):
-                self.instance(module, line)
-            else:
-                self.fail(f"cannot read {value!r} in module {module.name}")
-
-        declared = set(module.ports)
-        listed = set(module.header)
-        if len(listed) != len(module.header):
-            self.fail(f"module {module.name} lists a port twice", module.line)
-        if declared != listed:
-            names = ", ".join(sorted(declared ^ listed))
-            self.fail(f"module {module.name}: ports listed and declared differ ({names})", module.line)
-        return module
-
-    def declaration(self, module, keyword, line):
-        self.take(keyword)
-        bits = None
-        if self.accept("["):
-            first = self.number()
-            self.take(":")
-            last = self.number()
-            self.take("]")
-            bits = (first, last)
-        while True:
-            name = self.identifier()
-            if keyword in DIRECTIONS:
-                if name in module.ports or name in module.nets:
-                    self.fail(f"{name} is declared twice", line)
-                module.ports[name] = (keyword, bits)
-            elif name in module.ports:
-                # a port may be declared again as a net (write_verilog adds "tri" for a three-state port)
-                if module.ports[name][1] != bits:
-                    self.fail(f"{keyword} {name} does not match the width of its port", line)
-            elif name in module.nets:
-                self.fail(f"{name} is declared twice", line)
-            else:
-                module.nets[name] = bits
-            if self.accept(";"):
-                return
-            self.take(",")
-
-    def reference(self, constants):
-        kind, value, line = self.peek()
-        if kind == "constant":
-            if not constants or value not in CONSTANTS:
-                self.fail(f"constant {value} is not read here")
-            self.position += 1
-            return value
-        if value == "{":
-            self.fail("concatenations are not read")
-        name = self.identifier()
-        bit = None
-        if self.accept("["):
-            bit = self.number()
-            if self.peek()[1] == ":":
-                self.fail("part selects are not read")
-            self.take("]")
-        return (name, bit, line)
-
-    def assign(self, module, line):
-        self.take("assign")
-        target = self.reference(constants=False)
-        self.take("=")
-        source = self.reference(constants=True)
-        if self.peek()[1] == ",":
-            self.fail("assign lists are not read")
-        self.take(";")
-        module.assigns.append((target, source, line))
-
-    def instance(self, module, line):
-        cell = self.identifier()
-        if self.peek()[1] == "#":
-            self.fail(f"parameters on instance of {cell} are not read")
-        name = self.identifier()
-        if name in module.instances:
-            self.fail(f"instance {name} is there twice", line)
-        self.take("(")
-        pins = {}
-        if not self.accept(")"):
-            while True:
-                self.more(f"instance {name}")
-                if self.peek()[1] != ".":
-                    self.fail(f"instance {name}: connections by position are not read")
-                self.take(".")
-                pin = self.identifier()
-                if pin in pins:
-                    self.fail(f"instance {name}: pin {pin} is connected twice")
-                self.take("(")
-                pins[pin] = None if self.accept(")") else self.reference(constants=True)
-                if pins[pin] is not None:
-                    self.take(")")
-                if self.accept(")"):
-                    break
-                self.take(",")
-        self.take(";")
-        module.instances[name] = (cell, pins, line)
-
-
-def width(bits):
-    if bits is None:
-        return None
-    low, high = sorted(bits)
-    return range(low, high + 1)
-
-
-def net_key(module, reference, path):
-    name, bit, line = reference
-    if name in module.ports:
-        bits = module.ports[name][1]
-    elif name in module.nets:
-        bits = module.nets[name]
-    else:
-        raise DomainError(f"{path}:{line}: {name} is not declared")
-    if bits is None and bit is not None:
-        raise DomainError(f"{path}:{line}: {name} is not a bus")
-    if bits is not None and bit is None:
-        raise DomainError(f"{path}:{line}: whole bus {name} is connected, only single bits are read")
-    if bit is not None and bit not in width(bits):
-        raise DomainError(f"{path}:{line}: {name}[{bit}] is outside [{bits[0]}:{bits[1]}]")
-    return (name, bit)
-
+# netlist
 
 def show(key):
     name, bit = key
     return name if bit is None else f"{name}[{bit}]"
+
+
+def order(key):
+    name, bit = key
+    return (name, -1 if bit is None else bit)
+
+
+def constant(bit):
+    return isinstance(bit, str)
+
+
+def indexed(net):
+    bits = net["bits"]
+    offset = net.get("offset", 0)
+    if len(bits) == 1 and "offset" not in net and "upto" not in net:
+        return [(None, bits[0])]
+    if net.get("upto"):
+        return [(offset + len(bits) - 1 - position, bit) for position, bit in enumerate(bits)]
+    return [(offset + position, bit) for position, bit in enumerate(bits)]
+
+
+def source_line(attributes):
+    match = re.search(r":(\d+)\.\d+-", attributes.get("src", ""))
+    return match.group(1) if match else "?"
+
+
+class Netlist:
+    def __init__(self, path, top, data):
+        self.path = path
+        self.modules = set(data["modules"])
+        module = data["modules"][top]
+
+        # a bit takes the lowest of its names, so one net reads the same wherever it is reported
+        names = {}
+        for name, net in module["netnames"].items():
+            for index, bit in indexed(net):
+                if not constant(bit):
+                    names.setdefault(bit, []).append((net.get("hide_name", 0), order((name, index)), (name, index)))
+        keys = {bit: min(found)[2] for bit, found in names.items()}
+
+        def reference(bit):
+            return bit if constant(bit) else keys[bit]
+
+        self.nets = {}
+        for name, net in module["netnames"].items():
+            bits = sorted(indexed(net), key=lambda pair: -1 if pair[0] is None else pair[0])
+            self.nets[name] = [(index, reference(bit)) for index, bit in bits]
+        self.ports = {name: (port["direction"], self.nets[name]) for name, port in module["ports"].items()}
+
+        self.instances = {}
+        for name, cell in module["cells"].items():
+            line = source_line(cell.get("attributes", {}))
+            pins = {}
+            for pin, bits in cell["connections"].items():
+                if pin.startswith("$"):
+                    raise DomainError(f"{path}:{line}: instance {name}: connections by position are not read")
+                if len(bits) > 1:
+                    raise DomainError(f"{path}:{line}: instance {name} puts {len(bits)} bits on pin {pin}, "
+                                      f"only single bits are read")
+                pins[pin] = reference(bits[0]) if bits else None
+            self.instances[name] = (cell["type"], pins, line)
+
+
+def read_netlist(path, top):
+    read_text(path, "netlist")
+    yosys = shutil.which("yosys")
+    if yosys is None:
+        raise DomainError("yosys is not on PATH, and it reads the netlist")
+
+    # no Liberty is read into yosys, so each cell keeps the supply pins the netlist gives it, and a
+    # connection by position keeps its $N name and is refused, not matched to a port order
+    with tempfile.TemporaryDirectory() as folder:
+        output = Path(folder) / "netlist.json"
+        script = Path(folder) / "read.ys"
+        script.write_text(f'read_verilog -noautowire "{Path(path).resolve()}"\n'
+                          f"hierarchy -top {top}\n"
+                          f'write_json "{output}"\n')
+        try:
+            run = subprocess.run([yosys, "-q", "-s", str(script)], capture_output=True, text=True,
+                                 cwd=folder, timeout=YOSYS_SECONDS)
+        except subprocess.TimeoutExpired:
+            raise DomainError(f"yosys did not read {path} within {YOSYS_SECONDS} s") from None
+        except OSError as error:
+            raise DomainError(f"cannot run yosys: {error}") from None
+        messages = [line.strip() for line in (run.stdout + run.stderr).splitlines() if line.strip()]
+        if run.returncode != 0:
+            errors = [line for line in messages if "ERROR" in line] or messages[-1:] or ["no message"]
+            raise DomainError(f"yosys cannot read {path} (exit {run.returncode}): {errors[0]}")
+        warnings = [line for line in messages if "Warning" in line]
+        if warnings:
+            raise DomainError(f"yosys warns on {path}: {warnings[0]}")
+        try:
+            data = json.loads(output.read_text())
+            return Netlist(path, top, data)
+        except (OSError, ValueError, KeyError, TypeError, IndexError) as error:
+            raise DomainError(f"yosys wrote no readable netlist for {path}: "
+                              f"{type(error).__name__} {error}") from None
 
 
 # liberty
@@ -326,6 +179,14 @@ class Library:
             raise DomainError(f"{self.path}: voltage_map for {name} is there {len(found)} times")
         return found[0] * self.scale()
 
+    def single_supply(self, pin, kind):
+        if self.group.get_attributes("voltage_map"):
+            return self.mapped(pin)
+
+        # without a voltage_map, Liberty describes one supply at nom_voltage over a ground at 0 V,
+        # the reference of every voltage in the file
+        return self.nominal() if kind == "power" else 0.0
+
 
 class Cell:
     def __init__(self, group, library, power_pin, ground_pin):
@@ -355,7 +216,8 @@ class Cell:
         # the kit Liberty has no pg_pin groups, so its supply pins are named on the command line
         if not has_pg:
             self.supplies = {power_pin: "power", ground_pin: "ground"}
-            self.voltages = {power_pin: library.nominal(), ground_pin: 0.0}
+            self.voltages = {power_pin: library.single_supply(power_pin, "power"),
+                             ground_pin: library.single_supply(ground_pin, "ground")}
 
         self.pins = {}
         for pin in group.get_groups("pin"):
@@ -429,50 +291,36 @@ def port_supply(rules, name, path):
 
 # nets
 
-class Nets:
-    def __init__(self):
-        self.parent = {}
-
-    def find(self, key):
-        self.parent.setdefault(key, key)
-        while self.parent[key] != key:
-            self.parent[key] = self.parent[self.parent[key]]
-            key = self.parent[key]
-        return key
-
-    def join(self, first, second):
-        first, second = self.find(first), self.find(second)
-        if first != second:
-            low, high = sorted((first, second), key=lambda key: (key[0], -1 if key[1] is None else key[1]))
-            self.parent[high] = low
+def scalar(netlist, name):
+    bits = netlist.nets.get(name)
+    if bits is None or len(bits) != 1 or bits[0][0] is not None:
+        return None
+    return bits[0][1]
 
 
-def block_supply(module, nets, supply_nets, name):
-    if name in module.ports:
-        direction, bits = module.ports[name]
-        if bits is None and direction == "inout" and nets.find((name, None)) not in supply_nets:
-            return True
-    elif name not in module.nets or module.nets[name] is not None:
+def block_supply(netlist, supply_nets, name):
+    key = scalar(netlist, name)
+    if key is None or constant(key):
         return False
-    return supply_nets.get(nets.find((name, None))) == {"power"}
+    if name in netlist.ports and netlist.ports[name][0] == "inout" and key not in supply_nets:
+        return True
+    return supply_nets.get(key) == {"power"}
 
 
-def supply_voltages(module, nets, options):
+def supply_voltages(netlist, top, options):
     voltages = {}
     named = set()
     for name, voltage in options:
         if name in named:
             raise DomainError(f"--supply {name} is given twice")
         named.add(name)
-        if name in module.ports:
-            bits = module.ports[name][1]
-        elif name in module.nets:
-            bits = module.nets[name]
-        else:
-            continue
-        if bits is not None:
+        if name not in netlist.nets:
+            raise DomainError(f"--supply {name} names no net of {top}")
+        key = scalar(netlist, name)
+        if key is None:
             raise DomainError(f"--supply {name} names a bus")
-        key = nets.find((name, None))
+        if constant(key):
+            raise DomainError(f"--supply {name} names a net tied to 1'b{key}")
         if key in voltages and voltages[key][1] != voltage:
             raise DomainError(f"--supply {voltages[key][0]} and {name} are the same net "
                               f"at {voltages[key][1]:g} V and {voltage:g} V")
@@ -480,68 +328,66 @@ def supply_voltages(module, nets, options):
     return {key: voltage for key, (_, voltage) in voltages.items()}
 
 
-def check(netlist, top, liberty_paths, ports_path, power_pin, ground_pin, supply_options):
-    modules = Parser(read_text(netlist, "netlist"), netlist).modules()
-    if top not in modules:
-        raise DomainError(f"{netlist}: no module {top}")
-    module = modules[top]
+def tie(value, where):
+    if value not in ("0", "1"):
+        raise DomainError(f"{where} is on 1'b{value}, which is not read")
+    return f"1'b{value}"
+
+
+def check(netlist_path, top, liberty_paths, ports_path, power_pin, ground_pin, supply_options):
     groups = read_libraries(liberty_paths)
     rules = read_ports(ports_path)
-
-    nets = Nets()
-    constant_nets = set()
-    for target, source, line in module.assigns:
-        key = net_key(module, target, netlist)
-        if source in CONSTANTS:
-            # a bare constant has no supply, so its loads are left unchecked
-            if key in constant_nets:
-                raise DomainError(f"{netlist}:{line}: {show(key)} is assigned a constant twice")
-            constant_nets.add(key)
-            nets.find(key)
-        else:
-            nets.join(key, net_key(module, source, netlist))
-    constant_nets = [nets.find(key) for key in constant_nets]
-    voltages = supply_voltages(module, nets, supply_options)
+    netlist = read_netlist(netlist_path, top)
+    voltages = supply_voltages(netlist, top, supply_options)
 
     # instance pins
     cells = {}
     supply_nets = {}
     connections = []
-    for name, (cell_name, pins, line) in sorted(module.instances.items()):
-        if cell_name in modules:
-            raise DomainError(f"{netlist}:{line}: {name} is an instance of module {cell_name}, "
+    failures = []
+    for name, (cell_name, pins, line) in sorted(netlist.instances.items()):
+        where = f"{netlist_path}:{line}"
+        if cell_name in netlist.modules:
+            raise DomainError(f"{where}: {name} is an instance of module {cell_name}, "
                               f"hierarchical netlists are not read")
         if cell_name not in groups:
-            raise DomainError(f"{netlist}:{line}: cell {cell_name} of {name} is in no Liberty file given")
+            raise DomainError(f"{where}: cell {cell_name} of {name} is in no Liberty file given")
         if cell_name not in cells:
             cells[cell_name] = Cell(*groups[cell_name], power_pin, ground_pin)
         cell = cells[cell_name]
         supplies = {}
         signals = {}
-        for pin, reference in pins.items():
+        tied = set()
+        for pin, reference in sorted(pins.items()):
             if pin not in cell.supplies and pin not in cell.pins:
-                raise DomainError(f"{netlist}:{line}: {name} connects pin {pin}, which {cell_name} does not have")
+                raise DomainError(f"{where}: {name} connects pin {pin}, which {cell_name} does not have")
             if reference is None:
                 continue
-            if reference in CONSTANTS:
-                # a routed netlist ties a pin through a tie cell, which gives it a domain
-                raise DomainError(f"{netlist}:{line}: {name} ties {cell_name} pin {pin} to {reference} "
-                                  f"without a tie cell")
-            key = nets.find(net_key(module, reference, netlist))
+            if constant(reference):
+                # a constant comes from no supply, so only a tie cell gives a tied pin its domain
+                value = tie(reference, f"{where}: {name} pin {pin}")
+                tied.add(pin)
+                if pin in cell.supplies:
+                    failures.append(f"{name} ({cell_name}) supply pin {pin} is tied to {value}, not to a supply net")
+                else:
+                    failures.append(f"{name} ({cell_name}) pin {pin} is tied to {value} without a tie cell, "
+                                    f"so it has no supply domain")
+                continue
             if pin in cell.supplies:
-                supplies[pin] = key
-                supply_nets.setdefault(key, set()).add(cell.supplies[pin])
+                supplies[pin] = reference
+                supply_nets.setdefault(reference, set()).add(cell.supplies[pin])
             else:
-                signals[pin] = key
-        connections.append((name, cell, supplies, signals, line))
+                signals[pin] = reference
+        connections.append((name, cell, supplies, signals, tied, line))
 
     # supply pins
-    failures = []
-    for key in sorted(supply_nets):
+    for key in sorted(supply_nets, key=order):
         if key not in voltages:
-            raise DomainError(f"{netlist}: supply net {show(key)} has no --supply")
-    for name, cell, supplies, _, _ in connections:
+            raise DomainError(f"{netlist_path}: supply net {show(key)} has no --supply")
+    for name, cell, supplies, _, tied, _ in connections:
         for pin, needed in sorted(cell.voltages.items()):
+            if pin in tied:
+                continue
             if pin not in supplies:
                 failures.append(f"{name} ({cell.name}) pin {pin} is not connected, but needs {needed:g} V")
             elif abs(voltages[supplies[pin]] - needed) > TOLERANCE:
@@ -551,66 +397,76 @@ def check(netlist, top, liberty_paths, ports_path, power_pin, ground_pin, supply
     drivers = {}
     loads = {}
     sides = {}
-    for name, cell, supplies, signals, line in connections:
+    for name, cell, supplies, signals, _, line in connections:
         inputs, outputs = sides[name] = (set(), set())
+        diode = not any(direction == "output" for direction, _ in cell.pins.values())
         for pin, key in signals.items():
             direction, supply = cell.pins[pin]
             if key in supply_nets:
-                raise DomainError(f"{netlist}:{line}: supply net {show(key)} is on signal pin {name}/{pin}")
+                raise DomainError(f"{netlist_path}:{line}: supply net {show(key)} is on signal pin {name}/{pin}")
             if direction not in ("input", "output"):
-                raise DomainError(f"{netlist}:{line}: {name}/{pin} is an {direction} pin, which is not read")
+                raise DomainError(f"{netlist_path}:{line}: {name}/{pin} is an {direction} pin, which is not read")
             if supply not in supplies:
-                raise DomainError(f"{netlist}:{line}: {name} ({cell.name}) has no connection on {supply}, "
+                raise DomainError(f"{netlist_path}:{line}: {name} ({cell.name}) has no connection on {supply}, "
                                   f"the supply of pin {pin}")
             if supply_nets[supplies[supply]] != {"power"}:
-                raise DomainError(f"{netlist}:{line}: {name} has {supply} on {show(supplies[supply])}, "
+                raise DomainError(f"{netlist_path}:{line}: {name} has {supply} on {show(supplies[supply])}, "
                                   f"which is also on a ground pin")
-            domain = show(supplies[supply])
+            domain = supplies[supply]
             if direction == "output":
-                outputs.add(domain)
+                outputs.add(show(domain))
                 drivers.setdefault(key, []).append((f"{name}/{pin}", domain))
             else:
-                inputs.add(domain)
-                loads.setdefault(key, []).append((f"{name}/{pin}", domain))
+                inputs.add(show(domain))
+                loads.setdefault(key, []).append((f"{name}/{pin}", domain, diode))
 
     # block ports
-    for port, (direction, bits) in sorted(module.ports.items()):
-        for bit in width(bits) or [None]:
-            key = nets.find((port, bit))
+    for port, (direction, bits) in sorted(netlist.ports.items()):
+        for index, key in bits:
+            if constant(key):
+                value = tie(key, f"{netlist_path}: port {show((port, index))}")
+                failures.append(f"port {show((port, index))} is tied to {value} without a tie cell, "
+                                f"so it has no supply domain")
+                continue
             if key in supply_nets:
                 continue
             if direction == "inout":
                 if key in drivers or key in loads:
-                    raise DomainError(f"{netlist}: inout port {show((port, bit))} carries a signal, "
+                    raise DomainError(f"{netlist_path}: inout port {show((port, index))} carries a signal, "
                                       f"only supply ports may be inout")
                 continue
             supply = port_supply(rules, port, ports_path)
-            if not block_supply(module, nets, supply_nets, supply):
+            if not block_supply(netlist, supply_nets, supply):
                 raise DomainError(f"{ports_path}: supply {supply} of port {port} is neither a supply port "
                                   f"of {top} nor on a power pin")
             side = drivers if direction == "input" else loads
-            side.setdefault(key, []).append((f"port {show((port, bit))}", show(nets.find((supply, None)))))
-    for key in constant_nets:
-        drivers.setdefault(key, []).append(("a constant", None))
+            entry = (f"port {show((port, index))}", scalar(netlist, supply))
+            side.setdefault(key, []).append(entry if side is drivers else entry + (False,))
 
     # nets
-    for key in sorted(set(drivers) | set(loads)):
+    for key in sorted(set(drivers) | set(loads), key=order):
         sources = drivers.get(key, [])
         if len(sources) > 1:
             names = ", ".join(sorted(source for source, _ in sources))
             raise DomainError(f"net {show(key)} has {len(sources)} drivers: {names}")
         if not sources:
-            names = ", ".join(sorted(load for load, _ in loads[key]))
+            names = ", ".join(sorted(load for load, _, _ in loads[key]))
             raise DomainError(f"net {show(key)} has no driver (loads {names})")
         source, source_domain = sources[0]
-        for load, domain in sorted(loads.get(key, [])):
-            if source_domain is not None and domain != source_domain:
-                failures.append(f"net {show(key)}: driver {source} in {source_domain}, "
-                                f"load {load} in {domain}")
+        for load, domain, diode in sorted(loads.get(key, []), key=lambda entry: entry[0]):
+            if domain == source_domain:
+                continue
+            failure = f"net {show(key)}: driver {source} in {show(source_domain)}, load {load} in {show(domain)}"
+            if diode and voltages.get(source_domain, 0) > voltages.get(domain, 0) + TOLERANCE:
+                # an antenna diode (a cell with no output, e.g. sg13g2_antennanp) only loads its net,
+                # from its own supply, and its diode from the pin to that supply conducts on a higher net
+                failure += (f"; a cell without outputs is a diode to {show(domain)}, "
+                            f"which would forward-bias at {voltages[source_domain]:g} V")
+            failures.append(failure)
 
     # crossings
     crossings = []
-    for name, cell, _, _, _ in connections:
+    for name, cell, _, _, _, _ in connections:
         inputs, outputs = sides[name]
         if not inputs or not outputs or len(inputs | outputs) == 1:
             continue
@@ -633,8 +489,9 @@ def main():
         description="Propagate supply domains through a gate-level netlist written by OpenROAD "
                     "(write_verilog -include_pwr_gnd) and fail when a pin is driven from another domain "
                     "without a level shifter or isolation cell between, or when a supply pin is on a net "
-                    "at another voltage. Exit 0 when clean, 1 on a domain or supply violation, 2 on a "
-                    "missing or unreadable input.")
+                    "at another voltage. A constant on a pin or port is a violation, because only a tie cell "
+                    "gives it a domain. Yosys reads the netlist. Exit 0 when clean, 1 on a domain or supply "
+                    "violation, 2 on a missing or unreadable input.")
     parser.add_argument("--netlist", required=True, type=Path)
     parser.add_argument("--top", required=True, help="module to check")
     parser.add_argument("--liberty", required=True, action="append", type=Path,
@@ -647,9 +504,10 @@ def main():
     parser.add_argument("--ground-pin", default="VSS",
                         help="ground pin of cells whose Liberty has no pg_pin groups (default: VSS)")
     parser.add_argument("--supply", required=True, action="append", type=supply_option, metavar="NET=VOLTS",
-                        help="voltage of a supply net, once for each net on a supply pin; every supply pin "
-                             "must be within 1 mV of its pg_pin voltage_map entry, or of nom_voltage "
-                             "(power pin) and 0 (ground pin) for cells without pg_pin groups")
+                        help="voltage of a supply net of the top module, once for each net on a supply pin; "
+                             "every supply pin must be within 1 mV of its pg_pin voltage_map entry; a cell "
+                             "without pg_pin groups takes the voltage_map entries of its power and ground pins, "
+                             "or, in a Liberty file without voltage_map, nom_voltage and 0 V")
     args = parser.parse_args()
 
     try:

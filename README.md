@@ -68,6 +68,6 @@ The specification is signoff/amvel.limits.toml. It is a locked copy and is never
 | signoff/ | configuration, locked limits and the pending list |
 | doc/ | design review, flow timing, cell notes, the test block |
 | block/ | the test block amvel_bridge: RTL, constraints, the flow's design configuration, floorplan, PDN and VDDH scripts |
-| tools/domains/ | supply-domain check of a routed netlist |
+| tools/domains/ | supply-domain check of a routed netlist, which it reads through Yosys |
 | tools/soacheck/ | static check that no thin-oxide terminal sits on a net that reaches VDDH |
 | tests/ | unit tests; inputs written here are in tests/cases/, planted faults in tests/faults/ |
