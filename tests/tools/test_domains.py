@@ -296,14 +296,14 @@ def test_open_supply_pin_fails():
     ]
 
 
-@pytest.mark.parametrize("vdd", ["1.2005", "1.1995"])
+@pytest.mark.parametrize("vdd", ["1.2009", "1.1991"])
 def test_supply_within_tolerance_passes(vdd):
     result = run("domains_crossing.v", supplies=(f"VDD={vdd}", "VDDH=3.3", "VSS=0"))
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stdout == "u_shift (amvel_lsconv_1): VDD -> VDDH\ncrossings = 1\n"
 
 
-@pytest.mark.parametrize("vdd", ["1.202", "1.198"])
+@pytest.mark.parametrize("vdd", ["1.2011", "1.1989"])
 def test_supply_past_tolerance_fails(vdd):
     result = run("domains_crossing.v", supplies=(f"VDD={vdd}", "VDDH=3.3", "VSS=0"))
     assert result.returncode == 1, result.stderr
