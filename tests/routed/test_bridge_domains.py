@@ -8,16 +8,9 @@ ROOT = Path(__file__).resolve().parents[2]
 KIT_LIB = Path(os.environ.get("FLOW_HOME", "/nonexistent")) / "platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 
 
-def netlist():
-    path = Path(os.environ.get("AMVEL_NETLIST", ROOT / "build/block/results/ihp-sg13g2/amvel_bridge/base/6_final_pwr.v"))
-    assert path.is_file(), f"no routed netlist at {path}; make -C block builds it"
-    return path
-
-
-def test_crossings_equal_interface_cells():
-    path = netlist()
+def test_crossings_equal_interface_cells(routed_netlist):
     run = subprocess.run(
-        [sys.executable, str(ROOT / "tools/domains/domains.py"), "--netlist", str(path), "--top", "amvel_bridge",
+        [sys.executable, str(ROOT / "tools/domains/domains.py"), "--netlist", str(routed_netlist), "--top", "amvel_bridge",
          "--liberty", str(KIT_LIB), "--liberty", str(ROOT / "lib/amvel_sg13g2_typ.lib"),
          "--ports", str(ROOT / "block/amvel_bridge.ports"), "--power-pin", "VDD",
          "--supply", "VDD=1.2", "--supply", "VDDH=3.3", "--supply", "VSS=0"],
@@ -27,6 +20,6 @@ def test_crossings_equal_interface_cells():
     assert len(found) == 1, run.stdout
 
     # second count: instances of the library's cells, read straight from the netlist text
-    instances = re.findall(r"^\s*amvel_\w+\s+\S+\s*\(", path.read_text(), re.M)
+    instances = re.findall(r"^\s*amvel_\w+\s+\S+\s*\(", routed_netlist.read_text(), re.M)
     assert len(instances) == 8
     assert int(found[0]) == len(instances)

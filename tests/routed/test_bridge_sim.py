@@ -8,10 +8,15 @@ KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg
 BENCH = Path(__file__).with_name("amvel_bridge_tb.v")
 
 
-def routed_netlist():
-    path = ROOT / "build/block/results/ihp-sg13g2/amvel_bridge/base/6_final.v"
-    assert path.is_file(), f"no routed netlist at {path}; make -C block builds it"
-    return path
+def unpowered(text):
+    # the kit's cell models have no supply pins, so every connection to a supply port of the block goes
+    supplies = re.findall(r"^\s*inout\s+(\w+)\s*;", text, re.M)
+    assert supplies, "the netlist has no supply ports"
+    names = "|".join(map(re.escape, supplies))
+    text = re.sub(rf",\s*\.\w+\(\s*(?:{names})\s*\)", "", text)
+    text = re.sub(rf"\(\s*\.\w+\(\s*(?:{names})\s*\)\s*,?\s*", "(", text)
+    assert not re.search(rf"\(\s*(?:{names})\s*\)", text), "a supply connection is left"
+    return text
 
 
 def simulate(netlist, folder):
@@ -29,15 +34,17 @@ def simulate(netlist, folder):
     return int(figures["checked"]), int(figures["mismatches"]), run.stdout
 
 
-def test_routed_block_does_its_function(tmp_path):
-    checked, mismatches, text = simulate(routed_netlist(), tmp_path)
+def test_routed_block_does_its_function(routed_netlist, tmp_path):
+    netlist = tmp_path / "unpowered.v"
+    netlist.write_text(unpowered(routed_netlist.read_text()))
+    checked, mismatches, text = simulate(netlist, tmp_path)
     assert checked == 200
     assert mismatches == 0, text
 
 
-def test_bench_sees_swapped_outputs(tmp_path):
+def test_bench_sees_swapped_outputs(routed_netlist, tmp_path):
     # the same netlist with the two output ports of u_conv and u_lift_en swapped must fail
-    text = routed_netlist().read_text()
+    text = unpowered(routed_netlist.read_text())
     swapped = text.replace(".X(q_conv)", ".X(swap_tmp)").replace(".X(q_park)", ".X(q_conv)").replace(
         ".X(swap_tmp)", ".X(q_park)")
     assert swapped != text
