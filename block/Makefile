@@ -41,7 +41,7 @@ $(RESULTS)/6_final_pwr.v: $(RESULTS)/6_final.gds netlist.tcl
 # every pin in the domain of its driver, and the crossings counted against the interface cells
 domains: $(RESULTS)/6_final_pwr.v amvel_bridge.ports
 	python3 $(AMVEL_ROOT)/tools/domains/domains.py --netlist $< --top amvel_bridge \
-	  --liberty $(KIT_LIB) --liberty $(AMVEL_LIB) --ports amvel_bridge.ports --power-pin VDD \
+	  --liberty $(KIT_LIB) --liberty $(AMVEL_LIB) --ports amvel_bridge.ports --power-pin VDD --ground-volts 0 \
 	  --supply VDD=1.2 --supply VDDH=3.3 --supply VSS=0
 	cd $(AMVEL_ROOT) && AMVEL_NETLIST=$< python3 -m pytest -q tests/routed
 

@@ -113,8 +113,9 @@ fails as well, because it comes from no supply. A constant must be driven by a k
 which takes the domain of its VDD pin. The check also fails when a supply pin is on a net whose
 voltage, given with ``--supply`` (VDD at 1.2 V, VDDH at 3.3 V, VSS at 0 V), differs by more
 than 1 mV from the pin's own, which the library's voltage_map gives. The kit Liberty has no
-voltage_map, so kit cells need its nom_voltage on VDD and 0 V on VSS, the reference of a
-Liberty file with one supply. A ``--supply`` that names no net of the block fails.
+voltage_map, so kit cells need its nom_voltage on VDD, and on VSS the voltage given with
+``--ground-volts`` (0 V in block/Makefile). A Liberty with neither pg_pin groups nor a
+voltage_map is refused without that option. A ``--supply`` that names no net of the block fails.
 
 An antenna diode such as sg13g2_antennanp has no output and only loads its net, in the domain
 of its own VDD pin. On a VDDH net, a kit diode powered from VDD fails the domain check,

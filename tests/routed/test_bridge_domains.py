@@ -12,7 +12,7 @@ def test_crossings_equal_interface_cells(routed_netlist):
     run = subprocess.run(
         [sys.executable, str(ROOT / "tools/domains/domains.py"), "--netlist", str(routed_netlist), "--top", "amvel_bridge",
          "--liberty", str(KIT_LIB), "--liberty", str(ROOT / "lib/amvel_sg13g2_typ.lib"),
-         "--ports", str(ROOT / "block/amvel_bridge.ports"), "--power-pin", "VDD",
+         "--ports", str(ROOT / "block/amvel_bridge.ports"), "--power-pin", "VDD", "--ground-volts", "0",
          "--supply", "VDD=1.2", "--supply", "VDDH=3.3", "--supply", "VSS=0"],
         capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr

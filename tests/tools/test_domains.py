@@ -16,9 +16,12 @@ SUPPLIES = ("VDD=1.2", "VDDH=3.3", "VSS=0")
 CORE_SUPPLIES = ("VDD=1.2", "VSS=0")
 
 
-def run(netlist, ports="domains_block.ports", liberty=(KIT_CUT, AMVEL), supplies=SUPPLIES, env=None):
+def run(netlist, ports="domains_block.ports", liberty=(KIT_CUT, AMVEL), supplies=SUPPLIES, env=None,
+        ground="0"):
     command = [sys.executable, str(DOMAINS), "--netlist", str(CASES / netlist), "--top", "amvel_bridge",
                "--ports", str(CASES / ports), "--power-pin", "VDD"]
+    if ground is not None:
+        command += ["--ground-volts", ground]
     for path in liberty:
         command += ["--liberty", str(path)]
     for supply in supplies:
@@ -230,7 +233,8 @@ def test_netlist_yosys_refuses_fails(changes, top, message, tmp_path):
     netlist = edited(CASES / "domains_crossing.v", tmp_path, *changes)
     result = subprocess.run(
         [sys.executable, str(DOMAINS), "--netlist", str(netlist), "--top", top,
-         "--ports", str(CASES / "domains_block.ports"), "--power-pin", "VDD", "--liberty", str(KIT_CUT),
+         "--ports", str(CASES / "domains_block.ports"), "--power-pin", "VDD", "--ground-volts", "0",
+         "--liberty", str(KIT_CUT),
          "--liberty", str(AMVEL)] + [f"--supply={supply}" for supply in SUPPLIES],
         capture_output=True, text=True)
     assert result.returncode == 2, result.stdout + result.stderr
@@ -331,6 +335,28 @@ def test_kit_ground_without_voltage_map_needs_zero():
         "u_shift (amvel_lsconv_1) pin VSS is on VSS at 0.0011 V, but needs 0 V",
         "crossings = 1",
     ]
+
+
+def test_kit_ground_without_voltage_map_or_option_fails():
+    result = run("domains_crossing.v", ground=None)
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert "no voltage_map, and no --ground-volts gives the voltage of ground pin VSS" in result.stderr
+
+
+def test_kit_ground_takes_the_option():
+    result = run("domains_crossing.v", ground="0.3")
+    assert result.returncode == 1, result.stderr
+    assert result.stdout.splitlines() == [
+        "u_shift (amvel_lsconv_1): VDD -> VDDH",
+        "u_bank.r0 (sg13g2_dfrbp_1) pin VSS is on VSS at 0 V, but needs 0.3 V",
+        "crossings = 1",
+    ]
+
+
+def test_kit_ground_option_is_a_number():
+    result = run("domains_crossing.v", ground="zero")
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert "--ground-volts" in result.stderr
 
 
 def test_kit_voltage_map_without_ground_fails(tmp_path):

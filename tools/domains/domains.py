@@ -179,17 +179,22 @@ class Library:
             raise DomainError(f"{self.path}: voltage_map for {name} is there {len(found)} times")
         return found[0] * self.scale()
 
-    def single_supply(self, pin, kind):
+    def single_supply(self, pin, kind, ground_volts):
         if self.group.get_attributes("voltage_map"):
             return self.mapped(pin)
 
-        # without a voltage_map, Liberty describes one supply at nom_voltage over a ground at 0 V,
-        # the reference of every voltage in the file
-        return self.nominal() if kind == "power" else 0.0
+        # without a voltage_map, Liberty gives one supply at nom_voltage and leaves the ground
+        # unstated, so its voltage must come from the command line
+        if kind == "power":
+            return self.nominal()
+        if ground_volts is None:
+            raise DomainError(f"{self.path}: no voltage_map, and no --ground-volts gives the voltage "
+                              f"of ground pin {pin}")
+        return ground_volts
 
 
 class Cell:
-    def __init__(self, group, library, power_pin, ground_pin):
+    def __init__(self, group, library, power_pin, ground_pin, ground_volts):
         self.name = plain(group.args[0])
         path = library.path
         self.path = path
@@ -216,8 +221,8 @@ class Cell:
         # the kit Liberty has no pg_pin groups, so its supply pins are named on the command line
         if not has_pg:
             self.supplies = {power_pin: "power", ground_pin: "ground"}
-            self.voltages = {power_pin: library.single_supply(power_pin, "power"),
-                             ground_pin: library.single_supply(ground_pin, "ground")}
+            self.voltages = {power_pin: library.single_supply(power_pin, "power", ground_volts),
+                             ground_pin: library.single_supply(ground_pin, "ground", ground_volts)}
 
         self.pins = {}
         for pin in group.get_groups("pin"):
@@ -334,7 +339,7 @@ def tie(value, where):
     return f"1'b{value}"
 
 
-def check(netlist_path, top, liberty_paths, ports_path, power_pin, ground_pin, supply_options):
+def check(netlist_path, top, liberty_paths, ports_path, power_pin, ground_pin, ground_volts, supply_options):
     groups = read_libraries(liberty_paths)
     rules = read_ports(ports_path)
     netlist = read_netlist(netlist_path, top)
@@ -353,7 +358,7 @@ def check(netlist_path, top, liberty_paths, ports_path, power_pin, ground_pin, s
         if cell_name not in groups:
             raise DomainError(f"{where}: cell {cell_name} of {name} is in no Liberty file given")
         if cell_name not in cells:
-            cells[cell_name] = Cell(*groups[cell_name], power_pin, ground_pin)
+            cells[cell_name] = Cell(*groups[cell_name], power_pin, ground_pin, ground_volts)
         cell = cells[cell_name]
         supplies = {}
         signals = {}
@@ -503,16 +508,19 @@ def main():
                         help="power pin of cells whose Liberty has no pg_pin groups (VDD for the kit)")
     parser.add_argument("--ground-pin", default="VSS",
                         help="ground pin of cells whose Liberty has no pg_pin groups (default: VSS)")
+    parser.add_argument("--ground-volts", type=float,
+                        help="voltage of that ground pin where the Liberty has no voltage_map either (0 for "
+                             "the kit); such a Liberty is refused without it")
     parser.add_argument("--supply", required=True, action="append", type=supply_option, metavar="NET=VOLTS",
                         help="voltage of a supply net of the top module, once for each net on a supply pin; "
                              "every supply pin must be within 1 mV of its pg_pin voltage_map entry; a cell "
                              "without pg_pin groups takes the voltage_map entries of its power and ground pins, "
-                             "or, in a Liberty file without voltage_map, nom_voltage and 0 V")
+                             "or, in a Liberty file without voltage_map, nom_voltage and --ground-volts")
     args = parser.parse_args()
 
     try:
         crossings, failures = check(args.netlist, args.top, args.liberty, args.ports,
-                                    args.power_pin, args.ground_pin, args.supply)
+                                    args.power_pin, args.ground_pin, args.ground_volts, args.supply)
     except DomainError as error:
         print(f"domains: {error}", file=sys.stderr)
         return 2
