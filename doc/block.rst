@@ -132,7 +132,9 @@ Function
 --------
 
 tests/routed/test_bridge_sim.py simulates the routed netlist with Icarus Verilog, the kit's
-cell models and the library's Verilog views. tests/routed/amvel_bridge_tb.v drives 200 clock
+cell models and the library's Verilog views. It takes the netlist that the domain check reads
+(AMVEL_NETLIST, by default the one block/netlist.tcl writes) with its supply connections
+removed, because the kit's cell models have no supply pins. tests/routed/amvel_bridge_tb.v drives 200 clock
 cycles of random inputs from a fixed seed and compares every output, 4 ns after each rising
 edge, with a model of the block's function. The same test swaps the output nets of u_conv and
 u_lift_en in a copy of the netlist and requires the bench to report mismatches.

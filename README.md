@@ -44,7 +44,7 @@ The specification is signoff/amvel.limits.toml. It is a locked copy and is never
 | g++ (C++17), CMake, make, GoogleTest, toml++ | cellgen, cellchar and their unit tests |
 | Python 3 with the klayout module | GDS writing |
 | python3 with pytest, pytest-xdist and liberty-parser | Verilog views, bench post-processing, tests |
-| OpenSTA (sta), Yosys, Icarus Verilog | tests that read the Liberty and compile the Verilog |
+| OpenSTA (sta), Yosys, Icarus Verilog | tests that read the Liberty and compile the Verilog, and tools/domains, which reads the routed netlist through Yosys |
 | ngspice 45, KLayout, Magic, Netgen | called by signoff and by the bench tests |
 | OpenROAD-flow-scripts at $FLOW_HOME, with OpenROAD and its ihp-sg13g2 platform; Tcl (tclsh) | the test block and the keep-out tests |
 | IHP SG13G2 under $PDK_ROOT/ihp-sg13g2 | models, rules, kit cells |
