@@ -162,11 +162,15 @@ wiring):
      - 0.000
      - 0.114
 
-At skew_sf with 30 mismatch samples: flip 0.815 V, rising threshold 0.754 and falling
-threshold 0.542 of VDD (mean plus or minus 3 sigma). The clean-clone CI run of commit cffb6f1,
-before the landings, read 0.499 for the falling threshold; the change was not looked into. The truth and soa_hv rows are 0 at
-every corner; the raw HV peak over VDDH is 411 mV at fast and is not held for 1 ns. The
-600 ps stretch row is missed at typ, slow and skew_fs.
+At skew_sf with 30 mismatch samples the flip voltage is 0.815 V, the rising threshold 0.754
+of VDD (mean plus 3 sigma) and the falling threshold 0.499 of VDD (mean minus 3 sigma), each
+on the side its row is judged on. The falling figure did not move with the pin landings.
+``signoff sim signoff/amvel.toml threshold_lsconv1 --corner skew_sf`` reads 0.4985, from a
+mean of 0.5205 and a sigma of 0.0073, at commits cffb6f1, d14d847, 32234d4 and bd6dc18, and
+the clean-clone CI run of cffb6f1 read 0.499. The 0.542 once given here for the run of
+d14d847 was the mean plus 3 sigma, the greatest value of the row in signoff's table. The
+truth and soa_hv rows are 0 at every corner; the raw HV peak over VDDH is 411 mV at fast and
+is not held for 1 ns. The 600 ps stretch row is missed at typ, slow and skew_fs.
 
 Liberty
 -------

@@ -249,9 +249,12 @@ amvel_lsconv_1 come from the same run.
      - 0.325
 
 The truth row has no mismatch at any corner, and lv_excess_mv is under 1.2 mV. With 30
-mismatch samples at skew_sf the flip voltage is 0.837 V and the rising and falling
-thresholds 0.774 and 0.541 of VDD (mean plus or minus 3 sigma), against 0.815 V, 0.754 and
-0.542 for amvel_lsconv_1.
+mismatch samples at skew_sf the flip voltage is 0.837 V, the rising threshold 0.774 of VDD
+(mean plus 3 sigma) and the falling threshold 0.510 of VDD (mean minus 3 sigma), against
+0.815 V, 0.754 and 0.499 for amvel_lsconv_1. ``signoff sim signoff/amvel.toml
+threshold_lsgate1 --corner skew_sf`` reads a falling threshold of 0.5103 at commits cffb6f1,
+d14d847, 32234d4 and bd6dc18. The 0.541 once given here for the run of d14d847 was the mean
+plus 3 sigma, the greatest value of the row in signoff's table.
 
 The three figures the library is judged on:
 
