@@ -290,8 +290,12 @@ amvel_lsmux2_1 but speed is met.
      - 34.1
      - 50
 
-With 30 mismatch samples at skew_sf the flip voltage is 0.840 V and the rising and falling
-thresholds 0.777 and 0.541 of VDD (mean plus or minus 3 sigma). The largest held HV excess
+With 30 mismatch samples at skew_sf the flip voltage is 0.840 V, the rising threshold 0.777
+of VDD (mean plus 3 sigma) and the falling threshold 0.507 of VDD (mean minus 3 sigma).
+``signoff sim signoff/amvel.toml threshold_lsmux2 --corner skew_sf`` reads a falling threshold
+of 0.5065 at commits cffb6f1, d14d847, 32234d4 and bd6dc18. The 0.541 once given here for the
+run of d14d847 was the mean plus 3 sigma, the greatest value of the row in signoff's table,
+and not the side the row's lower limit judges. The largest held HV excess
 is across T2 of core 0, between A0 and NODE_A, at slow, and its margin of 13 mV is the
 smallest of the met rows. signoff's faults check plants tests/faults/en_mux_swapped.patch in
 a copy and sees spec row lsmux2_truth fail: the disabled core's T9 then sees EN and beats
