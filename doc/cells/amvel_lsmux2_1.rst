@@ -380,12 +380,22 @@ that no specification row reads with second simulations of the extracted netlist
    * - A1 to X, cell_rise / cell_fall (ps)
      - 446.0 / 935.5
      - 446.0 / 935.5
+   * - X settled after the later edge, S rises, then SN falls, A0 = 1, A1 = 0 (ps)
+     - 749.9 (contention_lsmux2, case 1)
+     - 748.4 (1 ps transient of that overlap alone, read from v(x))
+   * - the same, SN rises, then S falls (ps)
+     - -1426.9 (case 2)
+     - -1425.4
 
 With both selects high, the NODE_A of the core whose data input is high is driven by nothing
 but T2 and the leakage of the devices on it. Within the 2 ns of the bench it stays near VDDH,
 so that core's T5 stays off. A plain operating point lets it leak down to 0.889 V, and then
 that core's T5 conducts too and the current reads 123.6 uA. The plain comparison is kept in
 the test as an expected failure, and the comparison with NODE_A held at VDDH (0.6 pA into
-the holding source) is the one that passes. The settling times of the overlap bench have no
-second opinion.
+the holding source) is the one that passes. The settling times are compared within 20 ps.
+The bench steps at most 20 ps and the second run 1 ps, while a halved or doubled time, one
+taken from the first select edge, or the last crossing of the band of the rail that X leaves
+would each read at least 240 ps off. The settling rows come from the test command above at
+commit c1184a5, which runs the bench through ``signoff sim signoff/amvel.toml
+contention_lsmux2 --corner typ --samples 0``.
 
