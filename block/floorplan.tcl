@@ -2,7 +2,6 @@
 # bottom, and clear of the TopMetal1 strap columns; the nets they drive are dont_touch.
 
 source $::env(BLOCK_DIR)/keepout.tcl
-source $::env(BLOCK_DIR)/pdn_grid.tcl
 
 # row pair, counted from the core's bottom edge, and the instances in it from left to right
 set amvel_plan {
@@ -14,16 +13,14 @@ set amvel_start_um 17.0
 
 set block [ord::get_db_block]
 set dbu [$block getDbUnitsPerMicron]
-proc amvel_dbu {um} { return [expr {round($um * [[ord::get_db_block] getDbUnitsPerMicron])}] }
 
 set core [$block getCoreArea]
 set core_left [$core xMin]
 set core_right [$core xMax]
 set core_bottom [$core yMin]
 
-set columns [amvel_keepout::columns $core_left $core_right \
-    [amvel_dbu $amvel_strap_offset] [amvel_dbu $amvel_strap_pitch] [amvel_dbu $amvel_strap_width]]
-set margin [amvel_dbu $amvel_keepout::clearance_um]
+set columns [amvel_keepout::strap_columns $core_left $core_right $dbu]
+set margin [amvel_keepout::dbu $amvel_keepout::clearance_um $dbu]
 
 # double-height rows by their lower edge
 set double_rows {}
@@ -35,14 +32,14 @@ foreach row [$block getRows] {
 
 set planned {}
 foreach {pair names} $amvel_plan {
-    set y [expr {$core_bottom + $pair * [amvel_dbu 7.56]}]
+    set y [expr {$core_bottom + $pair * [amvel_keepout::dbu 7.56 $dbu]}]
     if {![dict exists $double_rows $y]} {
         error "amvel floorplan: no R0 AmvelCoreDbl row at row pair $pair (y = $y)"
     }
     set row [dict get $double_rows $y]
     set site [[$row getSite] getWidth]
     set row_left [lindex [$row getOrigin] 0]
-    set x [expr {$core_left + [amvel_dbu $amvel_start_um]}]
+    set x [expr {$core_left + [amvel_keepout::dbu $amvel_start_um $dbu]}]
     foreach name $names {
         set inst [$block findInst $name]
         if {$inst eq "NULL"} {

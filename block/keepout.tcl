@@ -1,8 +1,22 @@
 # TopMetal1 strap columns and the clearance every interface cell keeps from them.
 # Lengths are integers in database units, so that a 0.30 um gap is never read as 0.2999.
 
+source [file join [file dirname [info script]] pdn_grid.tcl]
+
 namespace eval amvel_keepout {
     variable clearance_um 0.30
+
+    proc dbu {um per_micron} {
+        return [expr {round($um * $per_micron)}]
+    }
+
+    proc require_lengths {values} {
+        foreach value $values {
+            if {![string is wide -strict $value]} {
+                error "amvel_keepout: '$value' is not a length in database units"
+            }
+        }
+    }
 
     # strap columns as {left right} pairs over the core; pdngen puts a strap of each net in
     # every pitch, half a pitch apart, and offset is the centre of the first
@@ -15,13 +29,15 @@ namespace eval amvel_keepout {
         return $result
     }
 
+    # the columns of the grid in pdn_grid.tcl
+    proc strap_columns {core_left core_right per_micron} {
+        return [columns $core_left $core_right [dbu $::amvel_strap_offset $per_micron] \
+            [dbu $::amvel_strap_pitch $per_micron] [dbu $::amvel_strap_width $per_micron]]
+    }
+
     # true when [left, right] keeps margin to every column
     proc clear {left right columns margin} {
-        foreach value [list $left $right $margin {*}[concat {*}$columns]] {
-            if {![string is wide -strict $value]} {
-                error "amvel_keepout: '$value' is not a length in database units"
-            }
-        }
+        require_lengths [list $left $right $margin {*}[concat {*}$columns]]
         foreach column $columns {
             lassign $column column_left column_right
             if {$right + $margin > $column_left && $left < $column_right + $margin} {
@@ -33,6 +49,7 @@ namespace eval amvel_keepout {
 
     # first x from start, on the site grid counted from origin, whose span of width is clear
     proc next_clear {start width origin site limit columns margin} {
+        require_lengths [list $start $width $origin $site $limit]
         set offset [expr {($start - $origin) % $site}]
         set x [expr {$offset == 0 ? $start : $start + $site - $offset}]
         while {$x + $width <= $limit} {

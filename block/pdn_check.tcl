@@ -5,9 +5,9 @@ source $::env(BLOCK_DIR)/keepout.tcl
 
 set block [ord::get_db_block]
 set dbu [$block getDbUnitsPerMicron]
-set margin [expr {round($amvel_keepout::clearance_um * $dbu)}]
+set margin [amvel_keepout::dbu $amvel_keepout::clearance_um $dbu]
 set core [$block getCoreArea]
-set pair [expr {round(7.56 * $dbu)}]
+set pair [amvel_keepout::dbu 7.56 $dbu]
 set half [expr {$pair / 2}]
 
 set interface {}

@@ -74,7 +74,49 @@ def test_next_clear_with_no_room_fails():
     "amvel_keepout::clear 9.7 2000 {{10000 12200}} 300",
     "amvel_keepout::clear 2000 9700 {{10000 twelve}} 300",
     "amvel_keepout::clear 2000 9700",
+    "amvel_keepout::next_clear 37160.5 11520 20160 480 170880 {} 300",
 ])
 def test_garbled_input_fails(body):
     code, out, err = tcl(body)
     assert code != 0
+
+
+# the floorplan's case: core and AmvelCoreDbl rows from 20.16 um, the first interface cell
+# 17.0 um into the core, 0.48 um sites; 17000 / 480 = 35.42, so the cell goes to site 36
+CORE_LEFT = 20160
+SITE = 480
+CORE_COLUMNS = "{{32660 34860} {70460 72660} {108260 110460} {146060 148260}}"
+
+
+def next_clear(start, width=11520):
+    code, out, err = tcl(f"amvel_keepout::next_clear {start} {width} {CORE_LEFT} {SITE} 170880 {CORE_COLUMNS} 300")
+    assert code == 0, err
+    return int(out)
+
+
+def test_next_clear_start_on_the_grid_stays():
+    assert next_clear(CORE_LEFT + 36 * SITE) == 37440
+
+
+def test_next_clear_start_one_dbu_past_the_grid_goes_to_the_next_site():
+    assert next_clear(37441) == 37920
+
+
+def test_next_clear_start_one_dbu_short_of_the_grid_goes_up_one_dbu():
+    assert next_clear(37439) == 37440
+
+
+def test_next_clear_floorplan_start():
+    assert next_clear(CORE_LEFT + 17000) == CORE_LEFT + 17280
+
+
+def test_strap_columns_of_the_grid():
+    code, out, err = tcl("amvel_keepout::strap_columns 20160 170880 1000")
+    assert code == 0, err
+    assert out == CORE_COLUMNS[1:-1]
+
+
+def test_dbu_rounds():
+    code, out, err = tcl("list [amvel_keepout::dbu 0.30 1000] [amvel_keepout::dbu 0.2999 1000] [amvel_keepout::dbu 7.56 2000]")
+    assert code == 0, err
+    assert out == "300 300 15120"
