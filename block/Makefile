@@ -14,9 +14,9 @@ RESULTS := $(WORK_HOME)/results/ihp-sg13g2/amvel_bridge/$(FLOW_VARIANT)
 ORFS = $(MAKE) -j1 --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(DESIGN_CONFIG) \
   AMVEL_ROOT=$(AMVEL_ROOT) PLATFORM_DIR=$(PLATFORM_COPY) WORK_HOME=$(WORK_HOME) FLOW_VARIANT=$(FLOW_VARIANT)
 
-.PHONY: all platform domains kit clean
+.PHONY: all platform domains timing kit clean
 
-all: $(RESULTS)/6_final.gds domains
+all: $(RESULTS)/6_final.gds domains timing
 
 platform: $(PLATFORM_COPY)/config.mk
 
@@ -26,7 +26,7 @@ $(PLATFORM_COPY)/config.mk:
 	rm -rf $(PLATFORM_COPY)
 	cp -r $(FLOW_HOME)/platforms/ihp-sg13g2 $(PLATFORM_COPY)
 
-$(RESULTS)/6_final.gds: $(PLATFORM_COPY)/config.mk $(wildcard *.tcl *.v *.sdc config*.mk) \
+$(RESULTS)/6_final.gds: $(PLATFORM_COPY)/config.mk $(filter-out netlist.tcl sta.tcl timing.tcl,$(wildcard *.tcl)) $(wildcard *.v *.sdc config*.mk) \
     $(wildcard ../lef/*.lef ../lib/*.lib ../build/gds/*.gds)
 	rm -rf $(foreach d,results logs objects reports,$(WORK_HOME)/$d/ihp-sg13g2/amvel_bridge/$(FLOW_VARIANT))
 	$(ORFS) finish
@@ -45,10 +45,29 @@ domains: $(RESULTS)/6_final_pwr.v amvel_bridge.ports
 	  --supply VDD=1.2 --supply VDDH=3.3 --supply VSS=0
 	cd $(AMVEL_ROOT) && AMVEL_NETLIST=$< python3 -m pytest -q tests/routed
 
+# Worst setup and hold slack on OpenRCX parasitics at every corner of the library. The kit
+# ships Liberty for its cells at typ, slow and fast only, so its slow one stands in at both
+# skewed corners.
+TIMING_CORNERS := typ slow fast skew_sf skew_fs
+KIT_LIB_typ     := sg13g2_stdcell_typ_1p20V_25C.lib
+KIT_LIB_slow    := sg13g2_stdcell_slow_1p08V_125C.lib
+KIT_LIB_fast    := sg13g2_stdcell_fast_1p32V_m40C.lib
+KIT_LIB_skew_sf := sg13g2_stdcell_slow_1p08V_125C.lib
+KIT_LIB_skew_fs := sg13g2_stdcell_slow_1p08V_125C.lib
+
+timing: $(TIMING_CORNERS:%=$(RESULTS)/timing_%.rpt)
+
+$(RESULTS)/timing_%.rpt: $(RESULTS)/6_final.gds sta.tcl timing.tcl $(AMVEL_ROOT)/lib/amvel_sg13g2_%.lib
+	AMVEL_LIBERTY="$(PLATFORM_COPY)/lib/$(KIT_LIB_$*) $(AMVEL_ROOT)/lib/amvel_sg13g2_$*.lib" \
+	  AMVEL_ODB=$(RESULTS)/6_final.odb AMVEL_SDC=$(RESULTS)/6_final.sdc PLATFORM_DIR=$(PLATFORM_COPY) \
+	  openroad -exit -no_splash sta.tcl > $@.log 2>&1 || { cat $@.log; exit 1; }
+	mv $@.log $@
+	@echo "$*: $$(grep -h _slack_ns $@ | tr '\n' ' ')"
+
 # the same logic with kit cells in place of the interface cells, for comparison only
 kit:
 	$(MAKE) FLOW_VARIANT=kit DESIGN_CONFIG=$(AMVEL_ROOT)/block/config_kit.mk \
-	  $(WORK_HOME)/results/ihp-sg13g2/amvel_bridge/kit/6_final.gds
+	  $(WORK_HOME)/results/ihp-sg13g2/amvel_bridge/kit/6_final.gds timing
 
 clean:
 	rm -rf $(WORK_HOME)

@@ -1,0 +1,1 @@
+create_clock -name core_clock -period 10 [get_ports clk]

@@ -1,0 +1,3 @@
+module empty (clk);
+  input clk;
+endmodule

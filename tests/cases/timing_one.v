@@ -1,0 +1,6 @@
+module one (clk, a, x);
+  input clk;
+  input a;
+  output x;
+  amvel_lsconv_1 u_conv (.A(a), .X(x));
+endmodule

@@ -1,0 +1,6 @@
+create_clock -name core_clock -period 10 [get_ports clk]
+set_input_delay 2 -clock core_clock [get_ports a]
+set_input_transition 0.0966 [get_ports a]
+set_load 0.01 [get_ports x]
+set_output_delay -max 2 -clock core_clock [get_ports x]
+set_output_delay -min -2.2689 -clock core_clock [get_ports x]

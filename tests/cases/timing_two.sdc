@@ -1,0 +1,6 @@
+create_clock -name core_clock -period 10 [get_ports clk]
+set_input_delay 2 -clock core_clock [get_ports {a b}]
+set_input_transition 0.0966 [get_ports {a b}]
+set_output_delay 2 -clock core_clock [get_ports {x0 x1}]
+set_load 0.01 [get_ports x0]
+set_load 0.0234 [get_ports x1]
