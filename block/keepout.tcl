@@ -1,10 +1,14 @@
 # TopMetal1 strap columns and the clearance every interface cell keeps from them.
 # Lengths are integers in database units, so that a 0.30 um gap is never read as 0.2999.
 
-source [file join [file dirname [info script]] pdn_grid.tcl]
-
 namespace eval amvel_keepout {
     variable clearance_um 0.30
+
+    # the platform's TopMetal1 and TopMetal2 straps, in um from the core's lower left corner;
+    # these are namespace variables because the flow sources its hooks inside a procedure
+    variable strap_offset_um 13.6
+    variable strap_pitch_um 75.6
+    variable strap_width_um 2.2
 
     proc dbu {um per_micron} {
         return [expr {round($um * $per_micron)}]
@@ -29,10 +33,12 @@ namespace eval amvel_keepout {
         return $result
     }
 
-    # the columns of the grid in pdn_grid.tcl
     proc strap_columns {core_left core_right per_micron} {
-        return [columns $core_left $core_right [dbu $::amvel_strap_offset $per_micron] \
-            [dbu $::amvel_strap_pitch $per_micron] [dbu $::amvel_strap_width $per_micron]]
+        variable strap_offset_um
+        variable strap_pitch_um
+        variable strap_width_um
+        return [columns $core_left $core_right [dbu $strap_offset_um $per_micron] \
+            [dbu $strap_pitch_um $per_micron] [dbu $strap_width_um $per_micron]]
     }
 
     # true when [left, right] keeps margin to every column
