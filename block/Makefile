@@ -45,9 +45,9 @@ domains: $(RESULTS)/6_final_pwr.v amvel_bridge.ports
 	  --supply VDD=1.2 --supply VDDH=3.3 --supply VSS=0
 	cd $(AMVEL_ROOT) && AMVEL_NETLIST=$< python3 -m pytest -q tests/routed
 
-# Worst setup and hold slack on OpenRCX parasitics at every corner of the library. The kit
-# ships Liberty for its cells at typ, slow and fast only, so its slow one stands in at both
-# skewed corners.
+# Worst setup and hold slack on the flow's OpenRCX parasitics at every corner of the library.
+# The kit ships Liberty for its cells at typ, slow and fast only, so its slow one stands in at
+# both skewed corners.
 TIMING_CORNERS := typ slow fast skew_sf skew_fs
 KIT_LIB_typ     := sg13g2_stdcell_typ_1p20V_25C.lib
 KIT_LIB_slow    := sg13g2_stdcell_slow_1p08V_125C.lib
@@ -59,7 +59,7 @@ timing: $(TIMING_CORNERS:%=$(RESULTS)/timing_%.rpt)
 
 $(RESULTS)/timing_%.rpt: $(RESULTS)/6_final.gds sta.tcl timing.tcl $(AMVEL_ROOT)/lib/amvel_sg13g2_%.lib
 	AMVEL_LIBERTY="$(PLATFORM_COPY)/lib/$(KIT_LIB_$*) $(AMVEL_ROOT)/lib/amvel_sg13g2_$*.lib" \
-	  AMVEL_ODB=$(RESULTS)/6_final.odb AMVEL_SDC=$(RESULTS)/6_final.sdc PLATFORM_DIR=$(PLATFORM_COPY) \
+	  AMVEL_ODB=$(RESULTS)/6_final.odb AMVEL_SDC=$(RESULTS)/6_final.sdc AMVEL_SPEF=$(RESULTS)/6_final.spef \
 	  openroad -exit -no_splash sta.tcl > $@.log 2>&1 || { cat $@.log; exit 1; }
 	mv $@.log $@
 	@echo "$*: $$(grep -h _slack_ns $@ | tr '\n' ' ')"

@@ -1,10 +1,12 @@
-# worst setup and hold slack of the routed block at one corner, on OpenRCX parasitics
+# Worst setup and hold slack of the routed block at one corner. The parasitics are the flow's
+# own OpenRCX extraction, read back from its SPEF, because extract_parasitics alone leaves
+# OpenSTA without them.
 
 source [file join [file dirname [info script]] timing.tcl]
 
 amvel_timing::read_libraries $::env(AMVEL_LIBERTY)
 read_db $::env(AMVEL_ODB)
 read_sdc $::env(AMVEL_SDC)
-source $::env(PLATFORM_DIR)/setRC.tcl
-extract_parasitics -ext_model_file $::env(PLATFORM_DIR)/rcx_patterns.rules
+read_spef $::env(AMVEL_SPEF)
+amvel_timing::require_parasitics
 amvel_timing::report

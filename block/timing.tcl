@@ -1,6 +1,6 @@
 # Checks around the worst setup and hold slack of a linked design. A Liberty that cannot be
-# read, an instance without a Liberty cell, an SDC problem that check_setup reports, a side
-# with no path and a negative slack all stop the script.
+# read, an instance without a Liberty cell, a net without parasitics, an SDC problem that
+# check_setup reports, a side with no path and a negative slack all stop the script.
 
 namespace eval amvel_timing {
     # slacks beyond this are OpenSTA's infinity, which means no path
@@ -35,6 +35,21 @@ namespace eval amvel_timing {
             }
         }
         return $result
+    }
+
+    # every driver's net annotated in full, from report_parasitic_annotation's two counts
+    proc require_parasitics {} {
+        sta::redirect_string_begin
+        report_parasitic_annotation -report_unannotated
+        set text [sta::redirect_string_end]
+        if {![regexp {Found (\d+) unannotated drivers} $text -> none]
+                || ![regexp {Found (\d+) partially unannotated drivers} $text -> partly]} {
+            error "amvel timing: no counts in the parasitic annotation report: $text"
+        }
+        if {$none > 0 || $partly > 0} {
+            error "amvel timing: parasitics missing on $none drivers and partly on $partly:\n$text"
+        }
+        puts "parasitics: every driver annotated"
     }
 
     proc report {} {

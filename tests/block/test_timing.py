@@ -12,7 +12,7 @@ PLATFORM = Path(os.environ.get("FLOW_HOME", "/nonexistent")) / "platforms" / "ih
 TYP = ROOT / "lib" / "amvel_sg13g2_typ.lib"
 
 
-def timing(netlist, top, sdc, liberty=(TYP,)):
+def timing(netlist, top, sdc, liberty=(TYP,), spef=None, parasitics=False):
     # the design is linked from Verilog, so the checks run as in block/sta.tcl without an odb
     lefs = [PLATFORM / "lef" / "sg13g2_tech.lef", ROOT / "lef" / "amvel_sites.lef", ROOT / "lef" / "amvel_lsconv_1.lef"]
     lines = [f"source {ROOT / 'block' / 'timing.tcl'}"]
@@ -22,8 +22,12 @@ def timing(netlist, top, sdc, liberty=(TYP,)):
         f"read_verilog {CASES / netlist}",
         f"link_design {top}",
         f"read_sdc {CASES / sdc}",
-        "amvel_timing::report",
     ]
+    if spef:
+        lines.append(f"read_spef {CASES / spef}")
+    if parasitics:
+        lines.append("amvel_timing::require_parasitics")
+    lines.append("amvel_timing::report")
     with tempfile.TemporaryDirectory() as folder:
         script = Path(folder) / "case.tcl"
         script.write_text("\n".join(lines) + "\n")
@@ -42,6 +46,35 @@ def test_one_shifter_against_its_table():
     code, output = timing("timing_one.v", "one", "timing_one.sdc")
     assert code == 0, output
     assert slacks(output) == ("5.313", "4.269")
+
+
+def test_parasitics_add_to_the_load():
+    # 13.4 fF of wire on x brings the load to 23.4 fF: cell_fall 0.748991 and cell_rise 0.364568
+    code, output = timing("timing_one.v", "one", "timing_one.sdc", spef="timing_one.spef", parasitics=True)
+    assert code == 0, output
+    assert "every driver annotated" in output
+    assert slacks(output) == ("5.251", "4.365")
+
+
+def test_no_parasitics_fails():
+    code, output = timing("timing_one.v", "one", "timing_one.sdc", parasitics=True)
+    assert code != 0
+    assert "parasitics missing on 3 drivers and partly on 0" in output
+    assert "slack_ns" not in output
+
+
+def test_one_unannotated_driver_fails():
+    # the SPEF has no net clk
+    code, output = timing("timing_one.v", "one", "timing_one.sdc", spef="timing_one_no_clk.spef", parasitics=True)
+    assert code != 0
+    assert "parasitics missing on 1 drivers and partly on 0" in output
+
+
+def test_partly_annotated_nets_fail():
+    # caps without the resistors that join the pins
+    code, output = timing("timing_one.v", "one", "timing_one.sdc", spef="timing_one_partial.spef", parasitics=True)
+    assert code != 0
+    assert "parasitics missing on 0 drivers and partly on 2" in output
 
 
 @pytest.mark.parametrize("sdc", ["timing_two.sdc", "timing_two_swapped.sdc"])
