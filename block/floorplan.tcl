@@ -3,10 +3,12 @@
 
 source $::env(BLOCK_DIR)/keepout.tcl
 
-# row pair, counted from the core's bottom edge, and the instances in it from left to right
+# row pair, counted from the core's bottom edge, and the instances in it from left to right with
+# their orientation (MY is FN in DEF); each cell type has at least one in MY, because the
+# strap hazard differs by orientation
 set amvel_plan {
-    4 {u_lift_en u_lift_enb u_lift_en_mux u_gate}
-    6 {u_lift_s u_lift_sn u_conv u_mux}
+    4 {u_lift_en R0 u_lift_enb MY u_lift_en_mux R0 u_gate MY}
+    6 {u_lift_s R0 u_lift_sn MY u_conv R0 u_mux MY}
 }
 set amvel_gap_sites 2
 set amvel_start_um 17.0
@@ -40,18 +42,18 @@ foreach {pair names} $amvel_plan {
     set site [[$row getSite] getWidth]
     set row_left [lindex [$row getOrigin] 0]
     set x [expr {$core_left + [amvel_keepout::dbu $amvel_start_um $dbu]}]
-    foreach name $names {
+    foreach {name orient} $names {
         set inst [$block findInst $name]
         if {$inst eq "NULL"} {
             error "amvel floorplan: no instance $name"
         }
         set width [[$inst getMaster] getWidth]
         set x [amvel_keepout::next_clear $x $width $row_left $site $core_right $columns $margin]
-        $inst setOrient R0
+        $inst setOrient $orient
         $inst setLocation $x $y
         $inst setPlacementStatus FIRM
         lappend planned $name
-        puts "amvel floorplan: $name at [expr {$x / double($dbu)}] [expr {$y / double($dbu)}] um"
+        puts "amvel floorplan: $name at [expr {$x / double($dbu)}] [expr {$y / double($dbu)}] um, $orient"
         set x [expr {$x + $width + $amvel_gap_sites * $site}]
     }
 }

@@ -66,4 +66,55 @@ namespace eval amvel_keepout {
         }
         error "amvel_keepout: no clear place of width $width from $start before $limit"
     }
+
+    # a {left bottom right top} rect of a master in the block, for a cell whose placed lower
+    # left corner is at x y; R0 is DEF's N and MY its FN, the two that a double-height row takes
+    proc placed {rect orient x y width} {
+        require_lengths [list {*}$rect $x $y $width]
+        lassign $rect left bottom right top
+        switch -- $orient {
+            R0 {
+                return [list [expr {$x + $left}] [expr {$y + $bottom}] [expr {$x + $right}] [expr {$y + $top}]]
+            }
+            MY {
+                return [list [expr {$x + $width - $right}] [expr {$y + $bottom}] [expr {$x + $width - $left}] [expr {$y + $top}]]
+            }
+            default {
+                error "amvel_keepout: orientation $orient is not R0 or MY"
+            }
+        }
+    }
+
+    # Supply shapes {label layers left bottom right top} that overlap a cell {name left bottom
+    # right top pins} in y and come within margin of it in x, as {label name pins}, where pins
+    # are those of the cell's {pin layer left bottom right top} that the shape covers on one
+    # of its layers.
+    proc intrusions {shapes cells margin} {
+        set result {}
+        foreach shape $shapes {
+            lassign $shape label layers left bottom right top
+            require_lengths [list $left $bottom $right $top]
+            foreach cell $cells {
+                lassign $cell name cell_left cell_bottom cell_right cell_top pins
+                require_lengths [list $cell_bottom $cell_top]
+                if {$top <= $cell_bottom || $bottom >= $cell_top} {
+                    continue
+                }
+                if {[clear $cell_left $cell_right [list [list $left $right]] $margin]} {
+                    continue
+                }
+                set covered {}
+                foreach pin $pins {
+                    lassign $pin pin_name layer pin_left pin_bottom pin_right pin_top
+                    require_lengths [list $pin_left $pin_bottom $pin_right $pin_top]
+                    if {[lsearch -exact $layers $layer] >= 0 && $pin_right > $left && $pin_left < $right
+                            && $pin_top > $bottom && $pin_bottom < $top && [lsearch -exact $covered $pin_name] < 0} {
+                        lappend covered $pin_name
+                    }
+                }
+                lappend result [list $label $name $covered]
+            }
+        }
+        return $result
+    }
 }

@@ -10,18 +10,39 @@ set core [$block getCoreArea]
 set pair [amvel_keepout::dbu 7.56 $dbu]
 set half [expr {$pair / 2}]
 
-set interface {}
+# interface cells with their pin shapes where the orientation puts them
+set cells {}
+set orients {}
 foreach inst [$block getInsts] {
-    set site [[$inst getMaster] getSite]
-    if {$site ne "NULL" && [$site getName] eq "AmvelCoreDbl"} {
-        lappend interface $inst
+    set master [$inst getMaster]
+    set site [$master getSite]
+    if {$site eq "NULL" || [$site getName] ne "AmvelCoreDbl"} {
+        continue
     }
+    set box [$inst getBBox]
+    set pins {}
+    foreach mterm [$master getMTerms] {
+        foreach mpin [$mterm getMPins] {
+            foreach geometry [$mpin getGeometry] {
+                set layer [$geometry getTechLayer]
+                if {$layer eq "NULL"} {
+                    continue
+                }
+                set rect [amvel_keepout::placed [list [$geometry xMin] [$geometry yMin] [$geometry xMax] [$geometry yMax]] \
+                    [$inst getOrient] [$box xMin] [$box yMin] [$master getWidth]]
+                lappend pins [list [$mterm getName] [$layer getName] {*}$rect]
+            }
+        }
+    }
+    lappend cells [list [$inst getName] [$box xMin] [$box yMin] [$box xMax] [$box yMax] $pins]
+    dict incr orients [$inst getOrient]
 }
-if {[llength $interface] == 0} {
+if {[llength $cells] == 0} {
     error "amvel pdn check: no interface cell in the block"
 }
 
 set rails 0
+set shapes {}
 foreach name {VDD VSS} {
     set net [$block findNet $name]
     foreach swire [$net getSWires] {
@@ -53,19 +74,22 @@ foreach name {VDD VSS} {
             if {[$box isVia] == 0 && $layer_names eq "TopMetal2"} {
                 continue
             }
-            foreach inst $interface {
-                set cell [$inst getBBox]
-                set columns [list [list [$box xMin] [$box xMax]]]
-                set overlaps_y [expr {[$box yMax] > [$cell yMin] && [$box yMin] < [$cell yMax]}]
-                if {$overlaps_y && ![amvel_keepout::clear [$cell xMin] [$cell xMax] $columns $margin]} {
-                    error "amvel pdn check: $name on $layer_names at\
-                        [expr {[$box xMin] / double($dbu)}] um is within the keep-out of [$inst getName]"
-                }
-            }
+            set label "$name on [join $layer_names { to }] at [expr {[$box xMin] / double($dbu)}] um"
+            lappend shapes [list $label $layer_names [$box xMin] [$box yMin] [$box xMax] [$box yMax]]
         }
     }
 }
 if {$rails == 0} {
     error "amvel pdn check: no Metal1 rail found"
 }
-puts "amvel pdn check: $rails Metal1 rails placed, [llength $interface] interface cells clear"
+
+set found [amvel_keepout::intrusions $shapes $cells $margin]
+if {[llength $found] > 0} {
+    foreach intrusion $found {
+        lassign $intrusion label name pins
+        puts "amvel pdn check: $label is within the keep-out of $name[expr {[llength $pins] ? ", over [join $pins {, }]" : ""}]"
+    }
+    error "amvel pdn check: [llength $found] supply shapes within the keep-out of an interface cell"
+}
+puts "amvel pdn check: $rails Metal1 rails placed, [llength $cells] interface cells clear\
+    ([join [lmap {orient count} $orients {string cat "$count $orient"}] {, }]), [llength $shapes] supply shapes checked"

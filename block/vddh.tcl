@@ -57,20 +57,17 @@ foreach inst [$block getInsts] {
     if {[$iterm getNet] ne $net} {
         error "amvel vddh: [$inst getName] VDDH is not on net VDDH"
     }
-    if {[$inst getOrient] ne "R0"} {
-        error "amvel vddh: [$inst getName] is placed [$inst getOrient]; the floorplan places interface cells R0"
-    }
+    set cell [$inst getBBox]
     set found 0
     foreach mpin [[$iterm getMTerm] getMPins] {
         foreach geometry [$mpin getGeometry] {
             if {[$geometry getTechLayer] ne $metal2} {
                 continue
             }
-            lassign [$inst getLocation] origin_x origin_y
-            set rect [list [expr {$origin_x + [$geometry xMin]}] [expr {$origin_x + [$geometry xMax]}] \
-                [expr {$origin_y + [$geometry yMin]}] [expr {$origin_y + [$geometry yMax]}]]
+            set rect [amvel_keepout::placed [list [$geometry xMin] [$geometry yMin] [$geometry xMax] [$geometry yMax]] \
+                [$inst getOrient] [$cell xMin] [$cell yMin] [[$inst getMaster] getWidth]]
             # the bar is the Metal2 shape that spans the cell's height
-            if {[lindex $rect 3] - [lindex $rect 2] >= [amvel_keepout::dbu 7.0 $dbu]} {
+            if {[lindex $rect 3] - [lindex $rect 1] >= [amvel_keepout::dbu 7.0 $dbu]} {
                 dict lappend bars [[$inst getBBox] yMin] $rect
                 set found 1
             }
@@ -96,11 +93,11 @@ set lowest {}
 foreach {bottom list} [lsort -stride 2 -integer -index 0 $bars] {
     # the strap runs on a Metal3 track in the lower row of the pair
     set strap_y [expr {(($bottom + [amvel_keepout::dbu 1.89 $dbu] - [$die yMin]) / $track3) * $track3 + [$die yMin]}]
-    set right [tcl::mathfunc::max {*}[lmap bar $list {lindex $bar 1}]]
+    set right [tcl::mathfunc::max {*}[lmap bar $list {lindex $bar 2}]]
     odb::dbSBox_create $swire $metal3 [expr {$spine_x - $spine_width / 2}] [expr {$strap_y - $strap_width / 2}] \
         [expr {$right}] [expr {$strap_y + $strap_width / 2}] STRIPE
     foreach bar $list {
-        lassign $bar bar_left bar_right bar_bottom bar_top
+        lassign $bar bar_left bar_bottom bar_right bar_top
         if {$strap_y - [amvel_keepout::dbu 0.145 $dbu] < $bar_bottom || $strap_y + [amvel_keepout::dbu 0.145 $dbu] > $bar_top} {
             error "amvel vddh: the strap at $strap_y misses a bar"
         }

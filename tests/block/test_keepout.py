@@ -120,3 +120,71 @@ def test_dbu_rounds():
     code, out, err = tcl("list [amvel_keepout::dbu 0.30 1000] [amvel_keepout::dbu 0.2999 1000] [amvel_keepout::dbu 7.56 2000]")
     assert code == 0, err
     assert out == "300 300 15120"
+
+
+# amvel_lsconv_1 (11.52 um wide) and its X bar on Metal2 from 8.40 to 8.60 um, 3.08 to 4.48 um
+LSCONV_WIDTH = 11520
+X_BAR = "{8400 3080 8600 4480}"
+
+
+def test_placed_n_and_fn():
+    code, out, err = tcl(f"list [amvel_keepout::placed {X_BAR} R0 37440 49140 {LSCONV_WIDTH}]"
+                         f" [amvel_keepout::placed {X_BAR} MY 37440 49140 {LSCONV_WIDTH}]")
+    assert code == 0, err
+    # FN: 37440 + 11520 - 8600 and 37440 + 11520 - 8400
+    assert out == "{45840 52220 46040 53620} {40360 52220 40560 53620}"
+
+
+@pytest.mark.parametrize("orient", ["R90", "MX", "FN"])
+def test_placed_other_orientation_fails(orient):
+    code, out, err = tcl(f"amvel_keepout::placed {X_BAR} {orient} 0 0 {LSCONV_WIDTH}")
+    assert code != 0
+    assert "is not R0 or MY" in err
+
+
+# the cell from 37440 to 48960 at y 49140, its X and A bars in FN, and a
+# VDD Via1 pad of pdngen (1.84 um by 0.29 um) at its middle rail, y = 49140 + 3780
+FN_CELL = "{u_fn 37440 49140 48960 56700 {{X Metal2 40360 52220 40560 53620} {A Metal2 47640 52220 47840 53620}}}"
+
+
+def intrusions(left, right, cells=FN_CELL, bottom=52775, top=53065):
+    code, out, err = tcl(f"amvel_keepout::intrusions {{{{vdd {{Metal1 Metal2}} {left} {bottom} {right} {top}}}}} {{{cells}}} 300")
+    assert code == 0, err
+    return out
+
+
+def test_pad_over_x_in_fn_is_caught_and_named():
+    assert intrusions(39540, 41380) == "{vdd u_fn X}"
+
+
+def test_pad_at_the_keep_out_edge():
+    # the cell's left edge at 37440 keeps 300 from a pad that ends at 37140, not from one at 37141
+    assert intrusions(35300, 37140) == ""
+    assert intrusions(35301, 37141) == "{vdd u_fn {}}"
+
+
+def test_pad_on_another_layer_names_no_pin():
+    code, out, err = tcl(f"amvel_keepout::intrusions {{{{vdd TopMetal1 39540 52775 41380 53065}}}} {{{FN_CELL}}} 300")
+    assert code == 0, err
+    assert out == "{vdd u_fn {}}"
+
+
+def test_pad_above_the_cell_is_not_an_intrusion():
+    assert intrusions(39540, 41380, bottom=56700, top=56990) == ""
+    assert intrusions(39540, 41380, bottom=56699, top=56990) == "{vdd u_fn {}}"
+
+
+def test_each_cell_counts_in_both_orders():
+    other = "{u_far 100000 49140 111520 56700 {}}"
+    assert intrusions(39540, 41380, f"{FN_CELL} {other}") == "{vdd u_fn X}"
+    assert intrusions(39540, 41380, f"{other} {FN_CELL}") == "{vdd u_fn X}"
+
+
+@pytest.mark.parametrize("body", [
+    "amvel_keepout::intrusions {{vdd Metal2 39540 52775 41380 top}} {{u 37440 49140 48960 56700 {}}} 300",
+    "amvel_keepout::intrusions {{vdd Metal2 39540 52775 41380 53065}} {{u 37440 49140 48960 56700 {{X Metal2 1 2 3}}}} 300",
+    "amvel_keepout::placed {8400 3080 8600} R0 0 0 11520",
+])
+def test_garbled_shapes_fail(body):
+    code, out, err = tcl(body)
+    assert code != 0
