@@ -47,12 +47,57 @@ double-height row pairs. The core's lower left corner (20.16 um, 18.90 um) is on
 grid and the Metal2 track grid. ``ADDITIONAL_SITES = AmvelCoreDbl`` gives the flow a
 double-height row on every pair of CoreSite rows.
 
-block/floorplan.tcl runs after the floorplan is made. It places the interface cells in R0 on
-the double-height rows of row pairs 4 and 6, from left to right with two sites between them,
-and marks them FIRM before global placement, so that no interface cell can sit across a VDD
-rail. It also marks every net that an interface cell drives dont_touch, so that timing repair
-never puts a 1.2 V kit buffer on a 3.3 V net. A double-height instance that the plan does not
-name stops the flow.
+block/floorplan.tcl runs after the floorplan is made. It places the interface cells on the
+double-height rows of row pairs 4 and 6, from left to right with two sites between them, and
+marks them FIRM before global placement, so that no interface cell can sit across a VDD rail.
+The first cell of a row is meant to start 17.0 um into the core. That is off the 0.48 um site
+grid, so it goes up to the next site, 17.28 um into the core (37.44 um in the die). The script
+also marks every net that an interface cell drives dont_touch, so that timing repair never
+puts a 1.2 V kit buffer on a 3.3 V net. A double-height instance that the plan does not name
+stops the flow.
+
+Half of the interface cells are placed in FN (mirrored about the y axis), so that every cell
+type of the library is placed, powered and routed in both orientations:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Cell
+     - Orientation
+     - Lower left corner (um)
+   * - u_lift_en
+     - amvel_lsconv_1
+     - N
+     - 37.44, 49.14
+   * - u_lift_enb
+     - amvel_lsconv_1
+     - FN
+     - 49.92, 49.14
+   * - u_lift_en_mux
+     - amvel_lsconv_1
+     - N
+     - 72.96, 49.14
+   * - u_gate
+     - amvel_lsgate_1
+     - FN
+     - 85.44, 49.14
+   * - u_lift_s
+     - amvel_lsconv_1
+     - N
+     - 37.44, 64.26
+   * - u_lift_sn
+     - amvel_lsconv_1
+     - FN
+     - 49.92, 64.26
+   * - u_conv
+     - amvel_lsconv_1
+     - N
+     - 72.96, 64.26
+   * - u_mux
+     - amvel_lsmux2_1
+     - FN
+     - 110.88, 64.26
 
 Keep-out from the strap columns
 -------------------------------
@@ -65,17 +110,32 @@ interface cells do. Their VDDH bar and the Metal2 links that cross the middle ra
 shorted to VDD or VSS by such a pad, and OpenROAD's detailed router does not report it,
 because it does not check overlaps of two fixed shapes.
 
-Every interface cell must therefore keep 0.30 um, over its whole width, from every strap
-column. block/keepout.tcl computes the columns and the next clear place on the site grid, in
-database units, and its unit tests (tests/block/test_keepout.py) refuse a cell edge 0.29 um
-from a column and accept one at 0.30 um. After pdngen, block/pdn_check.tcl reads the strap,
-ring and via shapes that pdngen drew and stops the flow if any of them comes within the
-keep-out of an interface cell, or if a Metal1 rail is not where the double-height cells have
-theirs.
+Which pin such a pad would short depends on the orientation. In amvel_lsconv_1 the VSS bar
+(2.78 um to 2.98 um from the cell's left edge) and the X bar (8.40 um to 8.60 um) both cross
+the middle VDD rail. In N a pad there lies over the VSS bar and shorts VDD to VSS. In FN the X
+bar is mirrored to 2.92 um to 3.12 um from the left edge, so the same pad shorts X to VDD.
+
+Every interface cell must therefore keep 0.30 um, over its whole width and in either
+orientation, from every strap column. block/keepout.tcl holds the strap grid (offset, pitch
+and width) that block/pdn.tcl draws, and computes the columns, the next clear place on the
+site grid and the place of a pin shape in N or FN, in database units. Its unit tests
+(tests/block/test_keepout.py) refuse a cell edge 0.29 um from a column and accept one at
+0.30 um, and round a start on the site grid, one database unit past it and the floorplan's
+17.0 um start to hand-computed sites. After pdngen, block/pdn_check.tcl reads the strap, ring
+and via shapes that pdngen drew and stops the flow if any of them comes within the keep-out
+of an interface cell, or if a Metal1 rail is not where the double-height cells have theirs.
+It places each cell's pin shapes by its orientation and names the pins that an offending
+shape covers. tests/block/test_pdn_check.py runs it in OpenROAD on a block of one
+amvel_lsconv_1 with pdngen's rails and a VDD Metal2 pad of 1.84 um by 0.29 um on the middle
+rail. The pad over X of the FN cell stops the check, which names X. The same pad with the cell
+in N names VSS. A pad that ends 0.30 um from the cell passes in both orientations and one that
+ends 0.299 um from it fails. On the block built with ``make block`` at commit ac035dc, the
+check finds the 8 interface cells (4 in N and 4 in FN) clear of all 584 VDD and VSS shapes
+other than the Metal1 rails and TopMetal2.
 
 The same keep-out holds in any design that uses the library on a grid like the platform's.
-Designers should place interface cells before global placement, FIRM, at least 0.30 um clear
-of every strap column that drops stacks onto the Metal1 rails.
+Designers should place interface cells before global placement, FIRM, in N or FN, at least
+0.30 um clear of every strap column that drops stacks onto the Metal1 rails.
 
 Power
 -----
@@ -87,7 +147,8 @@ the rails of both the kit's rows and the double-height cells lie. The ring, the 
 TopMetal2 straps and their connections are those of the platform.
 
 pdngen serves only one power and one ground net in a voltage domain, so VDDH is drawn by
-block/vddh.tcl with odb after detailed placement:
+block/vddh.tcl with odb after detailed placement. It finds each cell's VDDH bar where the
+cell's orientation puts it, and draws:
 
 - one Metal3 strap, 0.30 um wide on a Metal3 track in the lower row, across each row pair that
   holds interface cells, from the spine to the last VDDH bar;
@@ -111,9 +172,9 @@ that is not a level shifter or isolation cell has inputs and outputs in differen
 It also fails when a supply pin is on a net whose voltage, given with ``--supply`` (VDD at
 1.2 V, VDDH at 3.3 V, VSS at 0 V), differs by more than 1 mV from the pin's own, which the
 library's voltage_map gives, or the kit Liberty's nom_voltage for kit cells.
-``make -C block`` runs it after the flow. On the block built at commit d14d847 (and in the
-clean-clone CI run of f37e667) it reports 8 crossings, one for each
-interface cell, and tests/routed/test_bridge_domains.py compares that count with the
+``make -C block`` runs it after the flow. On the block built with ``make block`` at commit
+ac035dc (as at d14d847 and in the clean-clone CI run of f37e667) it reports 8 crossings, one
+for each interface cell, and tests/routed/test_bridge_domains.py compares that count with the
 instances of library cells counted straight from the netlist text.
 
 Function
@@ -125,72 +186,167 @@ cycles of random inputs from a fixed seed and compares every output, 4 ns after 
 edge, with a model of the block's function. The same test swaps the output nets of u_conv and
 u_lift_en in a copy of the netlist and requires the bench to report mismatches.
 
+Timing
+------
+
+``make -C block timing``, which ``make block`` runs after the domain check, times the routed
+block at each of the library's corners with block/sta.tcl in OpenROAD. It reads the final
+database and SDC of the flow and the SPEF of the flow's own OpenRCX extraction, and writes
+build/block/results/ihp-sg13g2/amvel_bridge/base/timing_CORNER.rpt, with the worst setup and
+hold path and the lines ``setup_slack_ns`` and ``hold_slack_ns``. The platform has one RC
+corner, so the parasitics are the same at every corner. The script stops, and the target
+fails, when a Liberty file is missing or cannot be parsed, an instance with a signal pin has
+no Liberty cell, a driver's net is not annotated in full, check_setup reports any problem
+(a port without delay, a register without clock, an unconstrained endpoint, a loop), setup or
+hold has no path, or a slack is negative.
+
+The kit's Liberty for its standard cells comes at three corners, each at two supplies:
+sg13g2_stdcell_typ_1p20V_25C, typ_1p50V_25C, slow_1p08V_125C, slow_1p35V_125C,
+fast_1p32V_m40C and fast_1p65V_m40C. The platform's lib folder also holds Liberty of the kit's
+I/O cells at the same three corners and a dummy I/O library, and of ten SRAM macros at
+typ, slow (1.08 V, 125 C) and fast (1.32 V, -55 C). None of it is at a skewed corner. At
+typ, slow and fast the kit's file has the corner's supply and temperature. At skew_sf (sf,
+1.08 V, -40 C) and skew_fs (fs, 1.08 V, 125 C) the library's own skewed Liberty is read with
+the kit's slow_1p08V_125C file, which has the supply of both and the temperature of skew_fs
+only. The kit cells are therefore timed at ss instead of a skewed process at both, which
+makes their part of the setup figure pessimistic and their part of the hold figure
+optimistic. Hold of the kit cells is bounded at the fast corner instead.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Kit Liberty
+     - Library Liberty
+   * - typ
+     - sg13g2_stdcell_typ_1p20V_25C
+     - amvel_sg13g2_typ
+   * - slow
+     - sg13g2_stdcell_slow_1p08V_125C
+     - amvel_sg13g2_slow
+   * - fast
+     - sg13g2_stdcell_fast_1p32V_m40C
+     - amvel_sg13g2_fast
+   * - skew_sf
+     - sg13g2_stdcell_slow_1p08V_125C (stand-in)
+     - amvel_sg13g2_skew_sf
+   * - skew_fs
+     - sg13g2_stdcell_slow_1p08V_125C (stand-in)
+     - amvel_sg13g2_skew_fs
+
+tests/block/test_timing.py runs the same checks on one amvel_lsconv_1 between two ports,
+with 2 ns of input and output delay on a 10 ns clock and a 0.0966 ns input slew. With 10 fF
+on the output the worst setup slack is 10 - 2 - 2 - 0.686793 = 5.313 ns (the typ cell_fall
+at that slew and load) and the hold slack 2 + 0.268864 + 2 = 4.269 ns (cell_rise). A SPEF
+with 13.4 fF of wire on the output brings the load to 23.4 fF and the slacks to 5.251 ns and
+4.365 ns, as the table gives. The test also covers output delays that leave less than 0.1 ps
+of setup or hold slack, which pass, and ones 0.1 ps beyond them, which fail, two outputs with
+unequal loads in both orders, and each of the failures above. On the block of commit ac035dc
+the script's typ figures, 5.815 ns of setup and 0.219 ns of hold slack, equal the flow's final
+report (5.8147 ns and 0.2189 ns).
+
+Before commit 7a1afbb, block/sta.tcl ran extract_parasitics without reading its result back,
+and OpenSTA timed the block with no wire load at all. The slack of block/sta.tcl in earlier
+versions of this document (5.888 ns at typ at commit d14d847) has no parasitics. The same
+figures of the all-N block of commit bd6dc18, timed by the present script, equal the flow's
+final report (5.826 ns of setup and 0.224 ns of hold slack at typ).
+
 Results
 -------
 
-The block was built with ``make block`` at commit d14d847. The same logic with kit cells in
-place of the interface cells was built with ``make -C block kit`` at commit 1f24789, whose
-block files are those of d14d847 (block/amvel_bridge_kit.v, the same floorplan, grid and
-flow, nothing placed by the floorplan script and no VDDH). In the kit form each amvel_lsconv_1 is a
-sg13g2_buf_1, amvel_lsgate_1 is a sg13g2_or2_1 and amvel_lsmux2_1 is a sg13g2_mux2_1. ENB,
-EN_MUX and SN have no counterpart
-there, so three shifters have none either. The figures come from the flow's final report
-(6_report.json and 5_2_route.json). The slack columns of block/sta.tcl are on OpenRCX
-parasitics, at skew_sf with the library's skew_sf Liberty and the kit's slow Liberty (1.08 V,
-125 C), because the kit has no skewed Liberty.
+The block was built with ``make block`` at commit ac035dc, and its timing figures are those of
+the ``make -C block timing`` that it runs. The same logic with kit cells in place of the
+interface cells was built with ``make -C block kit`` at ac035dc (block/amvel_bridge_kit.v,
+the same floorplan, grid and flow, nothing placed by the floorplan script and no VDDH). In the
+kit form each amvel_lsconv_1 is a sg13g2_buf_1, amvel_lsgate_1 is a sg13g2_or2_1 and
+amvel_lsmux2_1 is a sg13g2_mux2_1. ENB, EN_MUX and SN have no counterpart there, so three
+shifters have none either. The column "all in N" is the block of ``make block`` at commit
+bd6dc18, before four of its interface cells were turned to FN, timed by block/sta.tcl of
+7a1afbb with the inputs and Liberty of the timing target. The other figures come from the
+flow's final report (6_report.json, 5_1_grt.json and 5_2_route.json).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - amvel_bridge
+     - all in N
      - kit cells only
    * - core area (um2)
      - 12533.9
      - 12533.9
+     - 12533.9
    * - cell area (um2)
+     - 1362.6
      - 1362.6
      - 522.5
    * - utilisation
      - 10.9 %
+     - 10.9 %
      - 4.2 %
    * - detailed-route wire length (um)
-     - 1396
+     - 1388
+     - 1405
      - 1005
-   * - worst setup slack at typ, flow report (ns)
-     - 5.824
-     - 7.296
-   * - worst setup slack at typ, block/sta.tcl (ns)
-     - 5.888
-     - 7.347
-   * - worst setup slack at skew_sf, block/sta.tcl (ns)
-     - 5.860
-     - 7.022
-   * - worst hold slack at typ, block/sta.tcl (ns)
-     - 0.208
-     - 0.151
    * - detailed-route violations, by iteration
-     - 8, 0
+     - 6, 0
+     - 15, 2, 0
      - 3, 0
-   * - pin access in detailed routing (s)
-     - 82
-     - 3
-   * - signoff routed DRC and LVS (``signoff run`` at d14d847)
-     - no violation, 2130 devices match
+   * - nets with antenna violations, global and detailed routing
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - worst setup slack at typ, flow report (ns)
+     - 5.815
+     - 5.826
+     - 7.296
+   * - worst setup and hold slack at typ (ns)
+     - 5.815, 0.219
+     - 5.826, 0.224
+     - 7.296, 0.158
+   * - at slow (ns)
+     - 4.395, 0.408
+     - 4.415, 0.417
+     - 6.946, 0.310
+   * - at fast (ns)
+     - 6.506, 0.114
+     - 6.513, 0.118
+     - 7.500, 0.073
+   * - at skew_sf (ns)
+     - 5.764, 0.411
+     - 5.795, 0.420
+     - 6.946, 0.310
+   * - at skew_fs (ns)
+     - 4.769, 0.415
+     - 4.786, 0.424
+     - 6.946, 0.310
+   * - pin access in global and detailed routing (s)
+     - 68, 60
+     - 54, 52
+     - 3, 4
+   * - signoff routed DRC and LVS
+     - no violation, 2126 devices match
+     - not run
      - not run
 
-In the block the worst setup path runs from the select register through an inverter,
-u_lift_sn (0.722 ns at typ) and u_mux (0.863 ns) to q_mux. At skew_sf the kit cells on it are
-slower and the interface cells faster, and the path arrives at 2.040 ns against 2.012 ns at
-typ. The flow's setup slack at typ and block/sta.tcl's differ by 0.06 ns in the block and
-0.05 ns in the kit form, because the flow's report uses its own parasitic estimate.
+The kit form holds no library cell, so its skewed corners read only the kit's slow Liberty
+and equal its slow figures. In the block the worst setup path at typ runs from the select
+register through an inverter, u_lift_sn (0.751 ns) and u_mux (0.889 ns) to q_mux, which it
+reaches at 2.085 ns. At slow the same path takes 1.306 ns in u_lift_sn and 1.503 ns in u_mux.
+At skew_sf, with the kit cells on their slow Liberty, the worst path runs instead from the
+parked register through an inverter, u_lift_enb (0.679 ns) and u_gate (0.572 ns) to q_gate,
+at 2.136 ns.
 
-The interface cells add 840 um2 of cell area and 391 um of wire, and cost 1.5 ns of slack at
-typ on the 10 ns clock. They also cost the router time: pin access on the interface cells
-takes well over a minute in both global and detailed routing (87 s and 82 s), against a few
-seconds in the kit form. The pin landings did not shorten it. It was 62 s in detailed routing
-before them (commit edc87f5) and 55 s at commit 1f24789, whose amvel_lsmux2_1 was routed
-differently.
+The interface cells add 840 um2 of cell area and 383 um of wire, and cost 1.5 ns of slack at
+typ on the 10 ns clock. Turning four of them to FN shortened the wire by 17 um and cost
+0.011 ns of setup slack at typ. Pin access on the interface cells takes about a minute in
+both global and detailed routing, against a few seconds in the kit form. The times are
+elapsed times on a shared machine and vary by some seconds from run to run. Pin access was
+62 s in detailed routing before the pin landings (commit edc87f5).
+
+The routed check of signoff (``signoff run signoff/amvel.toml --only routed`` on the block of
+ac035dc) passes: each of the three cells is used as now drawn, KLayout's DRC finds no
+violation and LVS matches 2126 devices.
 
 Pins and Metal2
 ---------------
