@@ -249,6 +249,20 @@ TEST(route, lone_contact_pad_of_a_pin_grows_to_the_area_rule) {
     Coord least = least_metal1_piece(pl, wires, "A");
     EXPECT_GE(least, rules["m1_area"]);
     EXPECT_LT(least, rules["m1_area"] + rules["route_grid"] * rules["m1_width"]);
+
+    // the run leaves the middle of the pad (0.95 to 1.21 um each way), so that it makes no
+    // notch to fill beside the pad
+    int runs = 0;
+    for (const auto& w : wires) {
+        if (w.net != "A" || w.layer != Layer::Metal1) continue;
+        bool across = w.rect.x1 > 1210 || w.rect.x0 < 950;
+        bool along = w.rect.y1 > 1210 || w.rect.y0 < 950;
+        if (w.rect.y1 > 3500 || (!across && !along)) continue;
+        ++runs;
+        if (across) EXPECT_EQ(w.rect.y0 + w.rect.y1, 2160);
+        if (along) EXPECT_EQ(w.rect.x0 + w.rect.x1, 2160);
+    }
+    EXPECT_EQ(runs, 1);
 }
 
 TEST(route, pin_pad_without_room_to_grow_fails) {

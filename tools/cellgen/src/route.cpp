@@ -504,6 +504,15 @@ private:
                 for (int j = static_cast<int>(ceil_div(rect.y0 + half, g_)); j * g_ <= rect.y1 - half; ++j)
                     for (int i = static_cast<int>(ceil_div(rect.x0 + half, g_)); i * g_ <= rect.x1 - half; ++i)
                         if (i >= 0 && j >= 0 && i < nx_ && j < ny_) starts.push_back({i, j});
+
+            // a run from the middle of the piece leaves no notch beside it to fill
+            Rect box = piece.front();
+            for (const auto& rect : piece) box = bounding(box, rect);
+            auto off_centre = [&](const std::pair<int, int>& at) {
+                return std::abs(2 * at.first * g_ - box.x0 - box.x1) + std::abs(2 * at.second * g_ - box.y0 - box.y1);
+            };
+            std::stable_sort(starts.begin(), starts.end(),
+                             [&](const auto& a, const auto& b) { return off_centre(a) < off_centre(b); });
             bool grown = false;
             const int di[4] = {1, -1, 0, 0}, dj[4] = {0, 0, 1, -1};
             for (const auto& [i, j] : starts) {
