@@ -129,8 +129,8 @@ shape covers. tests/block/test_pdn_check.py runs it in OpenROAD on a block of on
 amvel_lsconv_1 with pdngen's rails and a VDD Metal2 pad of 1.84 um by 0.29 um on the middle
 rail. The pad over X of the FN cell stops the check, which names X. The same pad with the cell
 in N names VSS. A pad that ends 0.30 um from the cell passes in both orientations and one that
-ends 0.299 um from it fails. On the block built with ``make block`` at commit ac035dc, the
-check finds the 8 interface cells (4 in N and 4 in FN) clear of all 584 VDD and VSS shapes
+ends 0.299 um from it fails. On the blocks built with ``make block`` at commits ac035dc and
+a9d5c52, the check finds the 8 interface cells (4 in N and 4 in FN) clear of all 584 VDD and VSS shapes
 other than the Metal1 rails and TopMetal2.
 
 The same keep-out holds in any design that uses the library on a grid like the platform's.
@@ -269,7 +269,9 @@ Results
 -------
 
 The block was built with ``make block`` at commit ac035dc, and its timing figures are those of
-the ``make -C block timing`` that it runs. The same logic with kit cells in place of the
+the ``make -C block timing`` that it runs. The same command at commit a9d5c52, after some small
+Metal1 pieces inside amvel_lsgate_1 and amvel_lsmux2_1 moved, gave the same figures in the
+amvel_bridge column. The same logic with kit cells in place of the
 interface cells was built with ``make -C block kit`` at ac035dc (block/amvel_bridge_kit.v,
 the same floorplan, grid and flow, nothing placed by the floorplan script and no VDDH). In the
 kit form each amvel_lsconv_1 is a sg13g2_buf_1, amvel_lsgate_1 is a sg13g2_or2_1 and
@@ -359,7 +361,7 @@ elapsed times on a shared machine and vary by some seconds from run to run. Pin 
 62 s in detailed routing before the pin landings (commit edc87f5).
 
 The routed check of signoff (``signoff run signoff/amvel.toml --only routed`` on the block of
-ac035dc) passes: each of the three cells is used as now drawn, KLayout's DRC finds no
+ac035dc, and the full ``signoff run signoff/amvel.toml`` on the work tree of a9d5c52) passes: each of the three cells is used as now drawn, KLayout's DRC finds no
 violation and LVS matches 2126 devices.
 
 Pins and Metal2

@@ -26,7 +26,7 @@ First review
        pitch and 3.78 um between the pair.
      - Routed LVS of amvel_bridge: ``signoff run signoff/amvel.toml`` on the work tree of
        commit d14d847, with the block that ``make block`` built there, found 2130 devices
-       matching (doc/block.rst). block/pdn_check.tcl stops the flow when a Metal1 rail is off
+       matching (Test block amvel_bridge, Results). block/pdn_check.tcl stops the flow when a Metal1 rail is off
        that grid.
    * - 2
      - A VDDH bar under a TopMetal1 strap column (x = 40.32 um) picks up the Metal2 pads of
@@ -36,7 +36,7 @@ First review
        strap column; the keep-out is documented for users.
      - tests/block/test_keepout.py (0.29 um refused, 0.30 um accepted); block/pdn_check.tcl
        on the shapes pdngen drew; block/vddh.tcl keeps the Metal4 spine clear with the same
-       procedure. Routed DRC and LVS in the same run at commit d14d847 pass (doc/block.rst).
+       procedure. Routed DRC and LVS in the same run at commit d14d847 pass (Test block amvel_bridge, Results).
    * - 3
      - The SOA rows took the instantaneous peak, which capacitive kicks through the pull-downs
        push far above the 50 mV limit at the fast corner.
@@ -63,14 +63,14 @@ First review
      - blocker
      - The budget is counted in core-minutes. The 60-minute limit on 2 cores stays on the
        pending list while the planned work cannot meet it.
-     - ``.ci/run`` timed on 8 cores and under ``taskset -c 0,1`` (doc/flow.rst).
+     - ``.ci/run`` timed on 8 cores and under ``taskset -c 0,1`` (Flow and CI time).
    * - 6
      - ngspice 45 starts two OpenMP threads and ignores OMP_NUM_THREADS, so parallel runs
        crowd each other.
      - major
      - Every run folder gets a .spiceinit with ``set num_threads=1``; signoff gets the same
        line through ``[spice] init``.
-     - Eight decks in parallel by scripts/thread_timing.sh (doc/flow.rst); unit test of the
+     - Eight decks in parallel by scripts/thread_timing.sh (Flow and CI time); unit test of the
        bench tests' run folder. cellchar's .spiceinit is checked by the unit test
        deck.spiceinit_holds_one_thread and by tests/tools/test_cellchar_cli.py.
    * - 7
@@ -198,7 +198,7 @@ amvel_lsbidir_1. The findings of its review are numbered on from the first revie
        group. A transient ends once the output has settled within 1 % of its rail and every
        supply current has fallen below 0.1 uA.
      - cellchar unit tests plan.group_switch_is_simulated_once and the settle cases; the step
-       times with characterisation in doc/flow.rst; ``plan:ci:two_core_budget`` in
+       times with characterisation in Flow and CI time; ``plan:ci:two_core_budget`` in
        signoff/pending.
    * - 14
      - For amvel_lsgate_1 with A = 0 the legal switch of EN, ENB and EN_MUX makes X rise, yet
@@ -218,8 +218,11 @@ amvel_lsbidir_1. The findings of its review are numbered on from the first revie
      - The floorplan keeps every interface cell, over its whole width, 0.3 um clear of each
        strap column.
      - tests/block/test_keepout.py (cell edge at 0.29 um refused, 0.30 um accepted), the
-       check of pdngen's shapes in block/pdn_check.tcl, and routed DRC and LVS of the block
-       built at commit d14d847: no violation, 2130 devices matching (doc/block.rst).
+       check of pdngen's shapes in block/pdn_check.tcl with its one-cell cases in
+       tests/block/test_pdn_check.py (a VDD pad over X in FN and over VSS in N stops it and
+       names the pin), four interface cells placed FN in the block, and routed DRC and LVS in
+       ``signoff run signoff/amvel.toml`` on the work tree of commit a9d5c52: no violation,
+       2126 devices matching (Test block amvel_bridge, Results).
    * - 16
      - Pin A's Metal1 pads are 0.26 um wide, under a Via1 landing, so the router reaches A
        off-track or with a Metal2 patch. 12 to 13 of the 27 to 28 Metal2 tracks over the cell
@@ -234,7 +237,7 @@ amvel_lsbidir_1. The findings of its review are numbered on from the first revie
        area equals the sum of W times L in its schematic, 2.9418 um2) and the Via1 cuts. It
        reports the blocked Metal2 tracks, but the Metal2 is not kept low, which stands in
        signoff/pending as ``plan:lef:metal2_use``. Routed DRC and LVS of the block pass
-       (doc/block.rst).
+       (Test block amvel_bridge, Results).
 
 Findings while building the mux
 -------------------------------
@@ -312,7 +315,7 @@ that the plan's review gave it, which is not one of this project's rows 17 to 19
        characterisation, and signoff alone after them. Characterisation runs two transients
        a grid point, the flip bisection stops at a stated 2 mV, and each fault rebuilds only
        the cell it patches.
-     - The step table of doc/flow.rst: ``scripts/time_ci.sh`` in clean clones of 7f2bd07
+     - The step table of Flow and CI time: ``scripts/time_ci.sh`` in clean clones of 7f2bd07
        took 24.4 minutes and 141 core-minutes on 8 cores and 58.8 minutes under ``taskset -c
        0,1``, which fits 12.9 minutes of serial work. A clean-clone ``.ci/run`` of the same
        commit on six cores passed in 27.5 minutes, and one of 0031f83 on 8 cores in 17.9

@@ -116,7 +116,7 @@ Each lever was measured on its own before and after, on this machine.
    * - Lever
      - Before
      - After
-   * - Two transients a grid point in cellchar (doc/characterisation.rst)
+   * - Two transients a grid point in cellchar (Characterisation)
      - One transient under a ceiling of 5 % of the input ramp, 1 ps to 5 ps, up to the quiet
        supply current. The three cells at typ with ``-j 8`` on an idle machine: 206 s wall,
        1395 processor-seconds. ``make lib`` at 32234d4: 14.7 minutes and about 110
@@ -218,7 +218,7 @@ Test block
 characterisation on 8 cores (step table above). At commit 1f24789, alone on the machine,
 it took 215.3 s wall and 286.0 processor-seconds on 8 cores and 209.7 s wall under
 ``taskset -c 0,1``. The flow runs mostly on one thread. About two minutes of it are the
-routers' pin access on the interface cells (doc/block.rst).
+routers' pin access on the interface cells (Test block amvel_bridge, Results).
 
 ngspice threads
 ---------------

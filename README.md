@@ -7,7 +7,7 @@ Amvel is a library of 1.2 V to 3.3 V interface cells for IHP SG13G2. The cells a
 | amvel_lsconv_1 | X = A, conventional cross-coupled up-shifter | layout, LEF, Liberty at five corners, Verilog, benches |
 | amvel_lsgate_1 | X = A while EN = 0, ENB = 1, EN_MUX = 0; X = 1 while EN = 1, ENB = 0, EN_MUX = 1 | layout, LEF, Liberty at five corners, Verilog, benches, planted faults; area goal missed |
 | amvel_lsmux2_1 | X = A0 while S = 0, SN = 1; X = A1 while S = 1, SN = 0 | layout, LEF, Liberty at five corners, Verilog, benches, planted fault; area goal and the speed row at slow missed |
-| amvel_lsgate_4, amvel_lsgatez_1, amvel_lsdown_1, amvel_isolo_1, amvel_isohi_1, amvel_tapdh, amvel_filldh_1/_2/_4, amvel_lsbidir_1 | see doc/design_review.rst and signoff/pending | not built yet |
+| amvel_lsgate_4, amvel_lsgatez_1, amvel_lsdown_1, amvel_isolo_1, amvel_isohi_1, amvel_tapdh, amvel_filldh_1/_2/_4, amvel_lsbidir_1 | see the Design review and signoff/pending | not built yet |
 
 ## Use
 
@@ -16,7 +16,7 @@ On a fresh machine with the tools below:
     make          # builds the tools, every cell's GDS, LEF, extraction, Liberty and Verilog
     make check    # unit tests, the block and characterisation side by side, the open items, then signoff run signoff/amvel.toml
 
-`make block` places and routes the test block amvel_bridge with OpenROAD-flow-scripts, from the committed LEF and Liberty and the GDS just generated, then runs the supply-domain check on its netlist (doc/block.rst). `make check` builds it beside the unit tests and characterisation, once the cells are extracted.
+`make block` places and routes the test block amvel_bridge with OpenROAD-flow-scripts, from the committed LEF and Liberty and the GDS just generated, then runs the supply-domain check on its netlist (Test block amvel_bridge). `make check` builds it beside the unit tests and characterisation, once the cells are extracted.
 
 `make extract` regenerates the layouts and runs `signoff extract`, which writes build/extracted/CELL.spice. `make lib` characterises every cell on that netlist at every corner of the specification and writes build/lib/amvel_sg13g2_CORNER.lib. `make views` copies the freshly generated LEF and Liberty over the committed files in lef/ and lib/, then writes the Verilog views from the committed typ Liberty into verilog/.
 
@@ -28,7 +28,7 @@ On a fresh machine with the tools below:
 | timing and power | lib/amvel_sg13g2_{typ,slow,fast,skew_sf,skew_fs}.lib | cellchar, on the extracted netlist |
 | behavioural model | verilog/CELL.v | scripts/verilog_views.py: the model in cells/CELL/CELL.v with a specify block from the typ Liberty at 96.6 ps and 10 fF; VDD, VDDH and VSS ports under `ifdef USE_POWER_PINS` |
 
-Every corner has its own library, because no single corner bounds an up-shifter's delay. The Liberty units are the kit's: ns, pF, V, pW and pJ, 50 % delay thresholds and 20 % to 80 % slews. doc/characterisation.rst describes how cellchar measures.
+Every corner has its own library, because no single corner bounds an up-shifter's delay. The Liberty units are the kit's: ns, pF, V, pW and pJ, 50 % delay thresholds and 20 % to 80 % slews. The Characterisation document describes how cellchar measures.
 
 ## Sign-off
 
