@@ -303,18 +303,18 @@ one legal group, switched together once, and the same tables stand under each of
    * - A to X
      - positive_unate
      - 384.8
-     - 671.2
+     - 671.3
    * - EN, EN_MUX to X
      - positive_unate
-     - 565.8
+     - 565.9
      - 608.4
    * - ENB to X
      - negative_unate
-     - 565.8
+     - 565.9
      - 608.4
 
 Pin capacitance at typ is 24.4 fF on A, 15.4 fF on ENB, 5.2 fF on EN and 1.6 fF on EN_MUX
-(the typ Liberty of commit 06ac625). cellchar takes each control's figure from the charge into
+(the typ Liberty of commit a9d5c52). cellchar takes each control's figure from the charge into
 the pin during the group switch with A low, the only control switch that moves X. The cell
 carries the level-shifter attributes and, for the enable, ``is_isolation_cell`` with
 ``isolation_cell_enable_pin`` on the three controls, which is what OpenSTA reads of an enable
@@ -324,11 +324,11 @@ signoff's arcs check does not simulate the control arcs or the control pin capac
 this cell, and notes that no allowed input sequence shows them (EN, ENB and EN_MUX only ever
 switch together). ``python3 -m pytest -q -rP tests/benches/test_control_arc_liberty.py`` sets
 the group switch against a plain transient of the extracted netlist at typ, 96.6 ps and 10 fF,
-within 5 %. At commit f3b38f6 the transient gave 608.3 ps falling and 565.8 ps rising, against
-608.4 ps and 565.8 ps in the typ Liberty of commit 06ac625, for each of the three pins.
+within 5 %. At commit a9d5c52 the transient gave 608.4 ps falling and 565.9 ps rising, the
+same as the typ Liberty of that commit, for each of the three pins.
 
 ``python3 -m pytest -q -rP tests/benches/test_control_cap_liberty.py`` gives each control pin
-capacitance two second opinions, at commit f3b38f6 on the extracted netlist of ``make tools
+capacitance two second opinions, at commit a9d5c52 on the extracted netlist of ``make tools
 extract``. The first is a transient of the extracted netlist at typ, in which the three
 controls switch together on 161 ps ramps with 10 fF on X, into and out of the gated state,
 first with A low and then with A high. The charge that each source delivers over 20 ns from
@@ -362,13 +362,13 @@ fall figures of each pin differ by under 0.2 %, so a swapped edge cannot be told
      - 4.98
    * - ENB
      - 15.43 / 15.43
-     - 15.44 / 15.43
-     - 15.52 / 15.49
+     - 15.43 / 15.42
+     - 15.51 / 15.49
      - 12.34
      - 3.95
      - 16.29
    * - EN_MUX
-     - 1.594 / 1.594
+     - 1.594 / 1.593
      - 1.595 / 1.593
      - 1.380 / 1.378
      - 0.63

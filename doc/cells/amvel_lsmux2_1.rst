@@ -376,14 +376,14 @@ that no specification row reads with second simulations of the extracted netlist
      - 79.4
      - 79.5
    * - S, SN to X, cell_rise / cell_fall (ps)
-     - 386.9 / 875.7 (typ Liberty)
-     - 385.0 / 875.7 (transient, slower data order)
+     - 388.3 / 878.1 (typ Liberty)
+     - 386.4 / 878.0 (transient, slower data order)
    * - A0 to X, cell_rise / cell_fall (ps)
-     - 445.8 / 921.5
-     - 445.8 / 921.5 (transient, slower level of A1)
+     - 447.2 / 923.5
+     - 447.2 / 923.4 (transient, slower level of A1)
    * - A1 to X, cell_rise / cell_fall (ps)
-     - 446.0 / 935.5
-     - 446.0 / 935.5
+     - 447.4 / 937.4
+     - 447.5 / 937.4
    * - X settled after the later edge, S rises, then SN falls, A0 = 1, A1 = 0 (ps)
      - 749.9 (contention_lsmux2, case 1)
      - 748.4 (1 ps transient of that overlap alone, read from v(x))
@@ -399,7 +399,7 @@ the test as an expected failure, and the comparison with NODE_A held at VDDH (0.
 the holding source) is the one that passes. The settling times are compared within 20 ps.
 The bench steps at most 20 ps and the second run 1 ps, while a halved or doubled time, one
 taken from the first select edge, or the last crossing of the band of the rail that X leaves
-would each read at least 240 ps off. The settling rows come from the test command above at
-commit c1184a5, which runs the bench through ``signoff sim signoff/amvel.toml
+would each read at least 240 ps off. The rows come from the test command above at commit
+a9d5c52 (the settling rows first at c1184a5, with the same figures), which runs the bench through ``signoff sim signoff/amvel.toml
 contention_lsmux2 --corner typ --samples 0``.
 
