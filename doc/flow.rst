@@ -104,6 +104,13 @@ of 0031f83, which adds only documents, pending rows and one unit test's layout, 
 processor time than the step table's run on 8 cores for the same work. The caps are judged
 here by the step table, the slower of the two.
 
+A clean clone of f776638, which adds the block's timing at five corners, its pdn-check cases
+and the bench tests of the review's repairs (the overlap settling, the control pin
+capacitances of amvel_lsgate_1), passed ``.ci/run`` alone on the 8 cores in 21.3 minutes
+(1276 s wall, ``CI=true``, empty HOME), with ``SIGNOFF OPEN``. Its spec check took 290 s and
+faults 254 s, and pytest on two workers 325 s beside characterisation. Processor time was not
+taken in that run, so the step table above is not renewed.
+
 Levers
 ------
 
