@@ -21,6 +21,13 @@ def figures(text):
     return found
 
 
+def agree(name, measured, expected, share):
+    print(f"{name}: {measured:.4g} against {expected:.4g}")
+    assert measured > 0 and expected > 0, f"{name}: {measured:.4g} and {expected:.4g} are not both positive"
+    assert abs(measured - expected) <= share * expected, (
+        f"{name}: {measured:.4g} and {expected:.4g} differ by more than {share:.0%}")
+
+
 def spice_folder(folder):
     kit = os.environ.get("PDK_ROOT")
     assert kit, "PDK_ROOT must be set to the folder that holds ihp-sg13g2"

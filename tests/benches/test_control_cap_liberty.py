@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from conftest import CASES, spice_folder
+from conftest import CASES, agree, spice_folder
 from test_second_opinions import ROOT, corner, figure, run_case
 
 CELL = "amvel_lsgate_1"
@@ -27,13 +27,6 @@ VDDH = corner("typ")["params"]["vddh"]
 # 2, a swing of VDD for VDDH (2.75) or two pins swapped (3 or more) falls outside both.
 TRANSIENT_SHARE = 0.02
 HAND_SHARE = 0.25
-
-
-def agree(name, measured, expected, share):
-    print(f"{name}: {measured:.4g} fF against {expected:.4g} fF")
-    assert measured > 0 and expected > 0, f"{name}: {measured:.4g} and {expected:.4g} are not both positive"
-    assert abs(measured - expected) <= share * expected, (
-        f"{name}: {measured:.4g} and {expected:.4g} differ by more than {share:.0%}")
 
 
 def greater(first, second):
@@ -87,7 +80,7 @@ def test_control_pin_capacitance_against_a_transient(switch_output, pin, name):
     # a driver sees the greater charge of the two states of A
     low, high = charges_ff(switch_output, pin, name.split("_")[0])
     print(f"{pin} {name}: A low {low:.4g} fF, A high {high:.4g} fF")
-    agree(f"{pin} {name}, transient against Liberty", greater(low, high), liberty(pin, name), TRANSIENT_SHARE)
+    agree(f"{pin} {name} (fF), transient against Liberty", greater(low, high), liberty(pin, name), TRANSIENT_SHARE)
 
 
 # hand figure: gate oxide from the schematic and wiring from the extracted netlist
@@ -193,7 +186,7 @@ def hand_ff(pin):
 
 @pytest.mark.parametrize("pin", PINS)
 def test_control_pin_capacitance_against_gate_oxide_and_wiring(pin):
-    agree(f"{pin} capacitance, hand figure against Liberty", hand_ff(pin), liberty(pin, "capacitance"), HAND_SHARE)
+    agree(f"{pin} capacitance (fF), hand figure against Liberty", hand_ff(pin), liberty(pin, "capacitance"), HAND_SHARE)
 
 
 def test_gate_areas_of_the_control_pins():
@@ -220,10 +213,10 @@ def test_oxide_of_the_kit():
 )
 def test_transient_comparison_limits(factor, passes):
     if passes:
-        agree("capacitance", 5.19 * factor, 5.19, TRANSIENT_SHARE)
+        agree("capacitance (fF)", 5.19 * factor, 5.19, TRANSIENT_SHARE)
     else:
         with pytest.raises(AssertionError):
-            agree("capacitance", 5.19 * factor, 5.19, TRANSIENT_SHARE)
+            agree("capacitance (fF)", 5.19 * factor, 5.19, TRANSIENT_SHARE)
 
 
 @pytest.mark.parametrize(
@@ -233,10 +226,10 @@ def test_transient_comparison_limits(factor, passes):
 )
 def test_hand_comparison_limits(factor, passes):
     if passes:
-        agree("capacitance", 15.4 * factor, 15.4, HAND_SHARE)
+        agree("capacitance (fF)", 15.4 * factor, 15.4, HAND_SHARE)
     else:
         with pytest.raises(AssertionError):
-            agree("capacitance", 15.4 * factor, 15.4, HAND_SHARE)
+            agree("capacitance (fF)", 15.4 * factor, 15.4, HAND_SHARE)
 
 
 @pytest.mark.parametrize("first, second", [(5.19, 4.64), (4.64, 5.19)], ids=["first greater", "second greater"])
@@ -247,16 +240,16 @@ def test_greater_takes_the_greater_charge(first, second):
 @pytest.mark.parametrize("pin, other", [("EN", "ENB"), ("EN", "EN_MUX"), ("ENB", "EN_MUX")])
 def test_swapped_pins_fail_against_the_liberty(pin, other):
     with pytest.raises(AssertionError):
-        agree(f"{pin} given {other}", liberty(other, "capacitance"), liberty(pin, "capacitance"), HAND_SHARE)
+        agree(f"{pin} given {other} (fF)", liberty(other, "capacitance"), liberty(pin, "capacitance"), HAND_SHARE)
     with pytest.raises(AssertionError):
-        agree(f"{other} given {pin}", liberty(pin, "capacitance"), liberty(other, "capacitance"), HAND_SHARE)
+        agree(f"{other} given {pin} (fF)", liberty(pin, "capacitance"), liberty(other, "capacitance"), HAND_SHARE)
 
 
 @pytest.mark.parametrize("pin", PINS)
 def test_swing_of_vdd_fails_against_the_liberty(pin):
     wrong = liberty(pin, "capacitance") * VDDH / corner("typ")["vdd"]
     with pytest.raises(AssertionError):
-        agree(f"{pin} over VDD", wrong, liberty(pin, "capacitance"), HAND_SHARE)
+        agree(f"{pin} over VDD (fF)", wrong, liberty(pin, "capacitance"), HAND_SHARE)
 
 
 # missing and garbled inputs

@@ -4,7 +4,7 @@ from functools import cache
 
 import pytest
 
-from conftest import CASES, figures, spice_folder
+from conftest import CASES, agree, figures, spice_folder
 from test_second_opinions import ROOT, corner, crossings, figure, read_waves, run_case, signoff_run, value_at
 from test_speed_liberty import interpolate, table
 
@@ -26,13 +26,6 @@ WINDOW = 15e-9
 # the rail X leaves) reads 241 ps and 262 ps off, the 50 % crossing 89 ps and 145 ps, a halved or
 # doubled figure 374 ps and 713 ps, and a figure from the first select edge 2000 ps.
 SETTLE_PS = 20
-
-
-def agree(name, measured, expected, share):
-    print(f"{name}: {measured:.4g} against {expected:.4g}")
-    assert measured > 0 and expected > 0, f"{name}: {measured:.4g} and {expected:.4g} are not both positive"
-    assert abs(measured - expected) <= share * expected, (
-        f"{name}: {measured:.4g} and {expected:.4g} differ by more than {share:.0%}")
 
 
 def agree_ps(name, measured, expected):
