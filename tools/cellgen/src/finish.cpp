@@ -69,14 +69,12 @@ Layout finish(const Placement& pl, const std::vector<Shape>& wires, const Recipe
     out.shapes.insert(out.shapes.end(), wires.begin(), wires.end());
 
     const Coord w = pl.width, h = pl.height, mid = r["row_height"];
-    const Coord over_nw = r["edge_overhang_nwell"], over_psd = r["edge_overhang_psd"];
+    const Coord over_psd = r["edge_overhang_psd"];
     const Coord site = r["site_width"];
     auto add = [&](Layer layer, Rect rect) { out.shapes.push_back({layer, rect, ""}); };
 
     // wells: the core-supply NWell at both side edges, and the VDDH island
-    Coord nw_bottom = r["lv_nwell_bottom"], nw_top = h - r["lv_nwell_bottom"];
-    add(Layer::NWell, {-over_nw, nw_bottom, pl.lv_nwell_right, nw_top});
-    add(Layer::NWell, {w - site - r["nwell_encl_ntie_lv"], nw_bottom, w + over_nw, nw_top});
+    for (const auto& well : core_supply_nwells(pl, r)) add(Layer::NWell, well);
     if (!pl.island.empty()) add(Layer::NWell, pl.island);
 
     // pSD: substrate ties, PMOS bands at the edges, and every PMOS region

@@ -48,6 +48,8 @@ int main(int argc, char** argv) {
         Placement placement = place(subckt, recipe, rules);
         draw_devices(placement, rules);
         draw_frame(placement, rules);
+        std::cout << recipe.cell << ": placed in " << placement.width / rules["site_width"] << " sites, width set by "
+                  << placement.width_set_by << "\n";
         RouteStats stats;
         std::set<std::string> pins;
         for (const auto& pin : recipe.pins) pins.insert(pin.name);

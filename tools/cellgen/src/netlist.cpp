@@ -49,10 +49,32 @@ namespace {
 
 struct Body {
     std::vector<std::string> ports;
+    std::map<std::string, std::string> defaults;  // parameters of the .subckt line, name=value
     std::vector<std::pair<std::string, std::vector<std::string>>> lines;  // where, words
 };
 
-Device read_device(const std::vector<std::string>& words, const std::string& where) {
+using Params = std::map<std::string, std::string>;
+
+// a value, or {name} for a parameter of the enclosing subcircuit; no other expression is read
+std::string resolve(const std::string& value, const Params& params, const std::string& where) {
+    if (value.find_first_of("{}") == std::string::npos) return value;
+    if (value.size() < 3 || value.front() != '{' || value.back() != '}' ||
+        value.find_first_of("{}", 1) != value.size() - 1)
+        throw Error(where + ": only a plain {name} is read, not '" + value + "'");
+    auto it = params.find(lower(value.substr(1, value.size() - 2)));
+    if (it == params.end()) throw Error(where + ": no parameter " + value);
+    return it->second;
+}
+
+bool split_parameter(const std::string& word, std::string& key, std::string& value) {
+    auto eq = word.find('=');
+    if (eq == std::string::npos) return false;
+    key = lower(word.substr(0, eq));
+    value = word.substr(eq + 1);
+    return true;
+}
+
+Device read_device(const std::vector<std::string>& words, const std::string& where, const Params& params) {
     if (words.size() < 6) throw Error(where + ": device needs drain gate source bulk model");
     Device device;
     device.name = words[0];
@@ -66,7 +88,7 @@ Device read_device(const std::vector<std::string>& words, const std::string& whe
         auto eq = words[i].find('=');
         if (eq == std::string::npos) throw Error(where + ": expected name=value, got '" + words[i] + "'");
         auto key = lower(words[i].substr(0, eq));
-        auto value = words[i].substr(eq + 1);
+        auto value = resolve(words[i].substr(eq + 1), params, where);
         Coord nm;
         if (key == "w" || key == "l") {
             if (!parse_length(value, nm, false) || nm <= 0) throw Error(where + ": bad " + key + " '" + value + "'");
@@ -83,7 +105,7 @@ Device read_device(const std::vector<std::string>& words, const std::string& whe
 
 // a subcircuit instance is drawn flat: its devices and inner nets take the instance name as a prefix
 void flatten(const std::map<std::string, Body>& bodies, const std::string& cell, const std::string& prefix,
-             const std::map<std::string, std::string>& nets, int depth, std::vector<Device>& devices) {
+             const std::map<std::string, std::string>& nets, const Params& params, int depth, std::vector<Device>& devices) {
     if (depth > 8) throw Error("subcircuits nest deeper than 8 levels under " + cell);
     const Body& body = bodies.at(cell);
     auto net = [&](const std::string& name) {
@@ -94,7 +116,7 @@ void flatten(const std::map<std::string, Body>& bodies, const std::string& cell,
         if (lower(words[0])[0] != 'x') throw Error(where + ": only X instances are read inside " + cell);
         DeviceKind kind;
         if (words.size() >= 6 && model_kind(words[5], kind)) {
-            Device device = read_device(words, where);
+            Device device = read_device(words, where, params);
             device.name = prefix + device.name;
             device.drain = net(device.drain);
             device.gate = net(device.gate);
@@ -103,15 +125,25 @@ void flatten(const std::map<std::string, Body>& bodies, const std::string& cell,
             devices.push_back(device);
             continue;
         }
-        const std::string& model = words.back();
+        // Xname nets... SUBCKT name=value...: the values set the subcircuit's parameters
+        size_t end = words.size();
+        while (end > 1 && words[end - 1].find('=') != std::string::npos) --end;
+        const std::string& model = words[end - 1];
         auto inner = bodies.find(model);
         if (inner == bodies.end()) throw Error(where + ": unknown device model or subcircuit '" + model + "'");
-        if (words.size() - 2 != inner->second.ports.size())
+        if (end - 2 != inner->second.ports.size())
             throw Error(where + ": " + model + " has " + std::to_string(inner->second.ports.size()) + " ports, given " +
-                        std::to_string(words.size() - 2));
+                        std::to_string(end - 2));
+        Params scope = inner->second.defaults;
+        for (size_t i = end; i < words.size(); ++i) {
+            std::string key, value;
+            split_parameter(words[i], key, value);
+            if (!scope.count(key)) throw Error(where + ": " + model + " has no parameter " + key);
+            scope[key] = resolve(value, params, where);
+        }
         std::map<std::string, std::string> mapping;
         for (size_t i = 0; i < inner->second.ports.size(); ++i) mapping[inner->second.ports[i]] = net(words[i + 1]);
-        flatten(bodies, model, prefix + words[0] + "/", mapping, depth + 1, devices);
+        flatten(bodies, model, prefix + words[0] + "/", mapping, scope, depth + 1, devices);
     }
 }
 
@@ -147,7 +179,20 @@ Subckt parse_subckt(const std::string& text, const std::string& origin, const st
             if (!inside.empty()) throw Error(where + ": nested .subckt");
             if (bodies.count(words[1])) throw Error(where + ": .subckt " + words[1] + " given twice");
             inside = words[1];
-            bodies[inside].ports.assign(words.begin() + 2, words.end());
+            // ports, then parameters with their defaults as name=value
+            auto& body = bodies[inside];
+            for (size_t i = 2; i < words.size(); ++i) {
+                std::string key, value;
+                if (split_parameter(words[i], key, value)) {
+                    if (key.empty() || value.empty() || value.find_first_of("{}") != std::string::npos)
+                        throw Error(where + ": a parameter default is name=value, not '" + words[i] + "'");
+                    if (!body.defaults.emplace(key, value).second) throw Error(where + ": parameter " + key + " given twice");
+                } else if (!body.defaults.empty()) {
+                    throw Error(where + ": port " + words[i] + " after the parameters");
+                } else {
+                    body.ports.push_back(words[i]);
+                }
+            }
             continue;
         }
         if (head == ".ends") {
@@ -167,7 +212,7 @@ Subckt parse_subckt(const std::string& text, const std::string& origin, const st
     result.ports = bodies.at(cell).ports;
     std::map<std::string, std::string> nets;
     for (const auto& port : result.ports) nets[port] = port;
-    flatten(bodies, cell, "", nets, 0, result.devices);
+    flatten(bodies, cell, "", nets, bodies.at(cell).defaults, 0, result.devices);
     if (result.devices.empty()) throw Error(origin + ": .subckt " + cell + " has no devices");
     for (size_t i = 0; i < result.devices.size(); ++i)
         for (size_t j = 0; j < i; ++j)

@@ -21,6 +21,7 @@ struct PlacedFinger {
     Finger finger;
     Coord gate_x0 = 0, gate_x1 = 0, y0 = 0, y1 = 0;
     Coord left_cx = 0, right_cx = 0;  // contact columns on both sides
+    bool gate_up = false;             // the gate's access stub leaves the diffusion upwards
 };
 
 struct DiffColumn {
@@ -48,14 +49,17 @@ struct Placement {
     Rect hv_activ;  // every HV diffusion, for ThickGateOx
     Coord vddh_bar_x = 0;
     std::string width_set_by;
+    std::vector<std::string> ports;  // of the schematic, supplies included
+    bool contact_inner = false;      // from the recipe
 };
 
 // index of the candidate with the least (greatest) key; the first such on a tie
 size_t pick_least(const std::vector<Coord>& keys);
 size_t pick_greatest(const std::vector<Coord>& keys);
 
-// finger sequence of a region with the least width, over device order and orientation
-std::vector<Finger> order_fingers(const std::vector<std::vector<Finger>>& devices, const Rules& rules);
+// finger sequence of a region with the least width, over device order and orientation; jog lets
+// fingers of unequal width share diffusion
+std::vector<Finger> order_fingers(const std::vector<std::vector<Finger>>& devices, const Rules& rules, bool jog = false);
 
 struct WidthNeed {
     std::string reason;
@@ -66,9 +70,19 @@ struct WidthNeed {
 Coord cell_width(const std::vector<WidthNeed>& needs, Coord site, std::string* set_by);
 
 // width of a finger sequence from its first diffusion edge to its last
-Coord sequence_width(const std::vector<Finger>& fingers, const Rules& rules);
+Coord sequence_width(const std::vector<Finger>& fingers, const Rules& rules, bool jog = false);
 
 Placement place(const Subckt& subckt, const Recipe& recipe, const Rules& rules);
+
+// the core-supply NWell at the left edge and the stub at the right edge
+std::vector<Rect> core_supply_nwells(const Placement& placement, const Rules& rules);
+
+// gate poly of a placed finger, with its endcap and its access stub
+Rect gate_rect(const PlacedFinger& finger, const Rules& rules);
+
+// the clearances between the wells and the HV NMOS, and between HV NMOS of the two rows; each failure
+// names the rule and its section in the SG13G2 layout rules
+void check_wells(const Placement& placement, const Rules& rules);
 
 }  // namespace cellgen
 

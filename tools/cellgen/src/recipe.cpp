@@ -45,7 +45,8 @@ Recipe parse_recipe(const std::string& text, const std::string& origin) {
                 throw Error(where + "passes COUNT (1 to 64)");
         } else if (key == "region") {
             // region NAME KIND HALF GATES DEVICE...
-            if (words.size() < 6) throw Error(where + "region NAME lvn|lvp|hvn|hvp lower|upper up|down DEVICE...");
+            if (words.size() < 6)
+                throw Error(where + "region NAME lvn|lvp|hvn|hvp lower|upper|upper-left|upper-right up|down DEVICE...");
             RegionSpec region;
             region.name = words[1];
             const auto& kind = words[2];
@@ -54,8 +55,19 @@ Recipe parse_recipe(const std::string& text, const std::string& origin) {
             else if (kind == "hvn") region.kind = RegionKind::HvN;
             else if (kind == "hvp") region.kind = RegionKind::HvP;
             else throw Error(where + "unknown region kind '" + kind + "'");
-            if (words[3] == "upper") region.upper = true;
-            else if (words[3] != "lower") throw Error(where + "half must be lower or upper");
+            // an HV NMOS region in the upper row names its side of the VDDH island; no other region may
+            const auto& half = words[3];
+            bool hvn = region.kind == RegionKind::HvN;
+            if (half == "upper-left" || half == "upper-right") {
+                if (!hvn) throw Error(where + "only an hvn region takes a side of the VDDH island");
+                region.upper = true;
+                region.side = half == "upper-left" ? Side::Left : Side::Right;
+            } else if (half == "upper") {
+                if (hvn) throw Error(where + "an hvn region in the upper row is upper-left or upper-right of the VDDH island");
+                region.upper = true;
+            } else if (half != "lower") {
+                throw Error(where + "half must be lower, upper, upper-left or upper-right");
+            }
             if (words[4] == "up") region.gates_up = true;
             else if (words[4] != "down") throw Error(where + "gates must be up or down");
             for (size_t i = 5; i < words.size(); ++i) {
@@ -78,6 +90,20 @@ Recipe parse_recipe(const std::string& text, const std::string& origin) {
                     found = true;
                 }
             if (!found) throw Error(where + "start names region " + words[1] + ", which is not given above");
+        } else if (key == "contact-inner") {
+            // every shared diffusion node gets contacts, also one that nothing else touches
+            if (words.size() != 1) throw Error(where + "contact-inner takes no value");
+            recipe.contact_inner = true;
+        } else if (key == "jog") {
+            // jog REGION: fingers of unequal width share their diffusion in this region
+            if (words.size() != 2) throw Error(where + "jog REGION");
+            bool found = false;
+            for (auto& region : recipe.regions)
+                if (region.name == words[1]) {
+                    region.jog = true;
+                    found = true;
+                }
+            if (!found) throw Error(where + "jog names region " + words[1] + ", which is not given above");
         } else if (key == "fingers") {
             int count;
             if (words.size() != 3 || !parse_int(words[2], count) || count < 1 || count > 32)

@@ -389,7 +389,8 @@ private:
         for (const auto* t : roots) add_tree(terminal_nodes(*t, net));
         if (roots.empty()) {
             if (pending.empty()) return true;
-            if (pending.size() < 2 && !pins_.count(name)) return true;
+            // a lone terminal has nothing to join, but its Metal1 must still meet M1.d
+            if (pending.size() < 2 && !pins_.count(name)) return grow_small_metal1(net);
             add_tree(terminal_nodes(*pending.front(), net));
             pending.erase(pending.begin());
         }
