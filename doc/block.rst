@@ -377,7 +377,8 @@ outputs, from the drawn gate and diffusion, and every Via1 cut of the cell, as a
 an obstruction. In the first routing of the block, before the cuts were in the LEF, signoff's
 DRC found a Via1 of the router closer than V1.b allows to a Via1 inside amvel_lsmux2_1.
 
-The cells' own Metal2 is not cut yet. cellgen reports (``make cells`` at commit d14d847),
+The cells' own Metal2 is not cut yet. cellgen reports (``make cells`` of the change that
+placed HV NMOS beside the VDDH island; the figures before it, of commit d14d847, in brackets),
 over every placement phase, how many
 platform Metal2 tracks over a cell come within spacing of its Metal2 somewhere:
 
@@ -389,17 +390,17 @@ platform Metal2 tracks over a cell come within spacing of its Metal2 somewhere:
      - Tracks blocked
      - Tracks over the cell
    * - amvel_lsconv_1
-     - 27
-     - 14 to 16
-     - 28
+     - 27 (27)
+     - 14 to 16 (14 to 16)
+     - 27 (28)
    * - amvel_lsgate_1
-     - 94
-     - 35 to 37
-     - 45
+     - 77 (94)
+     - 34 to 36 (35 to 37)
+     - 42 (45)
    * - amvel_lsmux2_1
-     - 121
-     - 54 to 56
-     - 68
+     - 118 (121)
+     - 54 to 56 (54 to 56)
+     - 68 (68)
 
 A higher Metal2 cost in cellgen's router (6 or 8 for a horizontal step and 4 or 6 for a
 vertical one, against 4 and 2) was tried with the landings in place. It saved at most six

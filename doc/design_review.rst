@@ -293,8 +293,8 @@ Review of the plan for the next steps
 
 After the three central cells and the block had landed, the plan's changes for the CI
 budget, HV NMOS in both rows, the mux's own core sizes and the yield study were read against
-the specification and the measured state of the project. The finding below keeps the number
-that the plan's review gave it, which is not one of this project's rows 17 to 19 above.
+the specification and the measured state of the project. The findings below keep the numbers
+that the plan's review gave them, which are not this project's rows 17 to 19 above.
 
 .. list-table::
    :header-rows: 1
@@ -305,6 +305,34 @@ that the plan's review gave it, which is not one of this project's rows 17 to 19
      - Severity
      - Fix, or reason for none
      - Test or run
+   * - 20
+     - The mux's speed row is nominal. A repair to 1490 ps at slow leaves a mismatch tail past
+       1500 ps, and a stronger T5 raises the skew_sf rising threshold: on amvel_lsgate_1, T5
+       from 0.3 to 0.4 um took it to 0.7998 with mismatch, and the mux had 0.023 of margin.
+     - major
+     - The gated core takes ``t5_w``; the mux's cores take 0.36 um and amvel_lsgate_1 keeps
+       0.3 um. The trials were judged at slow and skew_sf together: 0.4 um met the speed row
+       (1299.4 ps) and missed the threshold row (0.8022); 0.36 um meets both. The delay's
+       spread belongs to the yield study of build step 6.
+     - Spec rows lsmux2_speed (1380.7 ps at slow) and lsmux2_rise_threshold_mc (0.7953 of
+       VDD at skew_sf) in ``signoff run signoff/amvel.toml``; the trials in the cell notes of
+       amvel_lsmux2_1, section Speed.
+   * - 21
+     - Moving HV NMOS beside the island does not bring amvel_lsgate_1 to 95.2 um2. A finger
+       there widens the NW.b1 gap from 1.80 to at least 2.37 um, and the island holds eight
+       PMOS. The estimate is about 32 sites, 116 um2.
+     - major
+     - cellgen places HV NMOS regions upper-left and upper-right of the island, with NW.d1 to
+       the island and to the core-supply NWell, and checks the clearances between HV NMOS of
+       the two rows (Act.b, Gat.d, Gat.b); a finger beside the island takes the gap to 2.38 um.
+       Each cell's floor was worked out before it was placed: amvel_lsgate_1 34 sites
+       (123.4 um2), amvel_lsmux2_1 about 46 sites, amvel_lsconv_1 23 sites with an island of
+       one PMOS row. amvel_lsgate_1 went from 39 to 36 sites and amvel_lsconv_1 from 24 to 23;
+       amvel_lsmux2_1 stays at 59, because the router did not finish its denser placements.
+     - The goals check of ``signoff run``, with amvel_lsgate_1 and amvel_lsmux2_1 on the
+       pending list, each with its floor; the floors in the cell notes; the placement tests
+       in tests/cellgen/test_place.cpp (each clearance at the rule and one grid step under,
+       a recipe whose rows collide, a side without an island).
    * - 22
      - The CI caps did not add up. 10 minutes of serial work and 200 core-minutes on 8 cores
        is 35 minutes, not 30. The central cells' 15 minutes and 60 core-minutes leave
@@ -322,3 +350,13 @@ that the plan's review gave it, which is not one of this project's rows 17 to 19
        minutes and 107.7 core-minutes. The caps are missed, and
        ``plan:ci:central_budget`` and ``plan:ci:two_core_budget`` in signoff/pending say by
        how much.
+   * - 23
+     - Once the gated core takes parameters for the mux, both planted patches, which held
+       literal T3 and T5 size lines, no longer apply. Every fault then fails to run, and
+       signoff fails.
+     - major
+     - Both patches were written again against the parameterised core. The ratio patch swaps
+       the size expressions of T3 and T5 in the device lines, so that it acts on every
+       instance; the EN/EN_MUX patch acts on the core's T1 and T9, in every instance too.
+     - The faults check of ``signoff run signoff/amvel.toml``, and ``signoff sim`` of each
+       caught item on the patched copies (see the cell notes of amvel_lsgate_1).

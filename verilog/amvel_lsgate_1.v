@@ -20,10 +20,10 @@ module amvel_lsgate_1 (
     assign X = enabled ? A : gated ? 1'b1 : 1'bx;
 
     specify
-        (EN +=> X) = (0.565862, 0.608432);      // cell_rise, cell_fall from EN at slew 0.0966, load 0.01
-        (ENB -=> X) = (0.565862, 0.608432);     // cell_rise, cell_fall from ENB at slew 0.0966, load 0.01
-        (EN_MUX +=> X) = (0.565862, 0.608432);  // cell_rise, cell_fall from EN_MUX at slew 0.0966, load 0.01
-        (A +=> X) = (0.384784, 0.671251);       // cell_rise, cell_fall from A at slew 0.0966, load 0.01
+        (EN +=> X) = (0.525623, 0.553486);      // cell_rise, cell_fall from EN at slew 0.0966, load 0.01
+        (ENB -=> X) = (0.525623, 0.553486);     // cell_rise, cell_fall from ENB at slew 0.0966, load 0.01
+        (EN_MUX +=> X) = (0.525623, 0.553486);  // cell_rise, cell_fall from EN_MUX at slew 0.0966, load 0.01
+        (A +=> X) = (0.359057, 0.620156);       // cell_rise, cell_fall from A at slew 0.0966, load 0.01
     endspecify
 endmodule
 `endcelldefine

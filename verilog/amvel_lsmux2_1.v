@@ -20,10 +20,10 @@ module amvel_lsmux2_1 (
     assign X = selected ? (S ? A1 : A0) : (A0 === A1) ? A0 : 1'bx;
 
     specify
-        (S => X) = (0.388282, 0.878092);    // cell_rise, cell_fall from S at slew 0.0966, load 0.01
-        (SN => X) = (0.388282, 0.878092);   // cell_rise, cell_fall from SN at slew 0.0966, load 0.01
-        (A0 +=> X) = (0.447217, 0.923454);  // cell_rise, cell_fall from A0 at slew 0.0966, load 0.01
-        (A1 +=> X) = (0.447447, 0.937401);  // cell_rise, cell_fall from A1 at slew 0.0966, load 0.01
+        (S => X) = (0.394836, 0.779188);    // cell_rise, cell_fall from S at slew 0.0966, load 0.01
+        (SN => X) = (0.394836, 0.779188);   // cell_rise, cell_fall from SN at slew 0.0966, load 0.01
+        (A0 +=> X) = (0.462784, 0.827202);  // cell_rise, cell_fall from A0 at slew 0.0966, load 0.01
+        (A1 +=> X) = (0.463307, 0.839828);  // cell_rise, cell_fall from A1 at slew 0.0966, load 0.01
     endspecify
 endmodule
 `endcelldefine

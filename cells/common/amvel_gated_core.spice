@@ -1,8 +1,9 @@
 * amvel_gated_core: the gated, contention-reduced translator core of the reference paper on
 * the gated level translator (section III, Fig. 2), up to NODE_B. Device names follow Fig. 2;
-* T11 is this library's own.
+* T11 is this library's own. t5_w is the width of T5; amvel_lsgate_1 takes the default, and
+* amvel_lsmux2_1 sets its own.
 
-.subckt amvel_gated_core A NODE_B EN ENB EN_MUX VDD VDDH VSS
+.subckt amvel_gated_core A NODE_B EN ENB EN_MUX VDD VDDH VSS t5_w=0.3u
 * input inverter, core supply
 XMI0 INV_OUT A VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMI1 INV_OUT A VDD VDD sg13_lv_pmos w=1.6u l=0.13u
@@ -21,7 +22,7 @@ XT8 NB ENB VSS VSS sg13_hv_nmos w=2.7u l=0.45u
 * weak T3 under the header T1, stronger T5
 XT1 PA EN VDDH VDDH sg13_hv_pmos w=0.5u l=0.4u
 XT3 NODE_A NODE_B PA VDDH sg13_hv_pmos w=0.3u l=0.8u
-XT5 NODE_B NODE_A VDDH VDDH sg13_hv_pmos w=0.3u l=0.4u
+XT5 NODE_B NODE_A VDDH VDDH sg13_hv_pmos w={t5_w} l=0.4u
 
 * gated state: T6 parks NODE_A at VDDH, T9 pulls NODE_B down
 XT6 NODE_A ENB VDDH VDDH sg13_hv_pmos w=0.3u l=0.4u

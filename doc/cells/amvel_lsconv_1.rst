@@ -108,12 +108,40 @@ Layout
 ------
 
 cellgen places the inverter at the left edge, the seven HV NMOS fingers (2 um each, one
-shared diffusion row) in the lower row and the HV PMOS in a VDDH island in the upper row,
-with the VDDH bar on the Metal2 track nearest the island's middle. The cell is 24 sites,
-11.52 um by 7.56 um, 87.09 um2 (the amvel_lsconv_1.area_um2 figure of ``signoff run``, and
-cellgen's own line in ``make cells``), against the goal of 95.2 um2 (the kit's sg13g2_LevelUp). Its
-width is set by the 1.80 um of PWell the island keeps to the core-supply NWell on both sides
-(NW.b1).
+shared diffusion row) in the lower row and the HV PMOS in a VDDH island of the upper row,
+with the VDDH bar on the Metal2 track nearest the island's middle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - 
+     - Before (a2419be)
+     - After (this change)
+   * - Sites, size
+     - 24, 11.52 um by 7.56 um
+     - 23, 11.04 um by 7.56 um
+   * - Area (goal 95.2 um2)
+     - 87.09 um2
+     - 83.46 um2
+   * - Width set by
+     - the VDDH island's NW.b1 gaps
+     - the VDDH island's NW.b1 gaps
+   * - Platform Metal2 tracks blocked
+     - 14 to 16 of 28
+     - 14 to 16 of 27
+
+Both columns are cellgen's summary lines in ``make cells``; the area is also the
+amvel_lsconv_1.area_um2 figure of ``signoff run``. The one site comes from the island's VDDH
+tie, which is now one contact wide (0.30 um by 0.42 um, Act.d) instead of a 0.48 um bar.
+
+Floor. The upper row needs the core-supply NWell (1.26 um, set by the inverter's 1.12 um LV
+PMOS and NW.c), NW.b1 (1.80 um), the island (5.31 um: the three PMOS with one break at the
+VDDH node, which three devices share, the tie and NW.c1 on both sides), NW.b1 again and the
+right-edge stub (0.72 um): 10.90 um, 23 sites. The lower row needs 9.9 um. So 23 sites is the
+floor for an island of one PMOS row, and the cell sits on it. The 18 sites (65.3 um2) of the
+hand floorplan in the plan's section Supplies, rows and site stack the island's PMOS in two
+rows, which cellgen does not draw; that target is missed for this reason. The goal of signoff,
+95.2 um2, is met.
 
 Extracted figures
 -----------------

@@ -149,16 +149,62 @@ is one finger of 2.7 um, which shortened the cell by three sites against two fin
 Layout
 ------
 
-cellgen draws the inverter at the left edge, all thirteen HV NMOS fingers in the lower row
-with their gate contacts above the diffusion, and the eight HV PMOS in the VDDH island of
-the upper row. The shared core is drawn flat, with its devices and inner nets named
-``Xcore/...``. The cell is 39 sites, 18.72 um by 7.56 um, 141.5 um2 (the
-amvel_lsgate_1.area_um2 figure of ``signoff run``), against 87.1 um2 for amvel_lsconv_1 and
-the goal of 95.2 um2. The goal is missed and stands in signoff/pending. The width is set by
-the HV NMOS row and its NW.d1 clearance to the right-edge well stub. The two NMOS of the
-transmission-gate keeper took the cell from 35 to 39 sites (cellgen's summary line in
-``make cells``). A cell under the goal needs HV NMOS placed beside the island in the upper
-row, which cellgen cannot do yet.
+cellgen draws the inverter at the left edge, twelve HV NMOS fingers in the lower row with
+their gate contacts above the diffusion, T2 in the upper row left of the VDDH island, and the
+eight HV PMOS in the island. The island's PMOS share one diffusion along the path NA, T12,
+VDDH, T1, PA, T3, NODE_A, T6, VDDH, T5, NODE_B, XMK1, NK, XMK2, VDDH, XMP3, X; the recipe's
+``jog`` lets fingers of unequal width share it, and PA, which T1 and T3 alone touch, takes no
+contact. The shared core is drawn flat, with its devices and inner nets named ``Xcore/...``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - 
+     - Before (a2419be)
+     - After (this change)
+   * - Sites, size
+     - 39, 18.72 um by 7.56 um
+     - 36, 17.28 um by 7.56 um
+   * - Area (goal 95.2 um2)
+     - 141.5 um2
+     - 130.6 um2
+   * - Width set by
+     - the HV NMOS row's NW.d1 to the right-edge stub
+     - the HV NMOS row's NW.d1 to the right-edge stub
+   * - VDDH island
+     - 11.87 um, six pieces of diffusion
+     - 9.21 um, one piece
+   * - Platform Metal2 tracks blocked
+     - 35 to 37 of 45
+     - 34 to 36 of 42
+
+Both columns are cellgen's summary lines in ``make cells``; the area is also the
+amvel_lsgate_1.area_um2 figure of ``signoff run``.
+
+Floor, from the layout rules as cellgen draws them:
+
+* Upper row: the core-supply NWell (1.78 um, set by the inverter's two LV PMOS fingers and
+  NW.c), NW.b1 (1.80 um), the island (9.21 um: 7.04 um of gate pitches, 0.30 um of diffusion
+  ends, the jogs, the VDDH tie with Act.b, and NW.c1 of 0.62 um on both sides), NW.b1 again
+  and the right-edge stub (0.72 um): 15.31 um, 32 sites.
+* Lower row, every HV NMOS: the core-supply NWell, NW.d1 (0.62 um), thirteen fingers (11.2 um
+  of gate pitches), 0.30 um of ends, two breaks of 0.51 um (six nets of odd degree need three
+  pieces of diffusion), NW.d1 and the stub: 16.26 um, 34 sites.
+* A finger beside the island widens its NW.b1 gap to NW.d1, the finger and NW.d1 (2.38 um
+  for one finger, design review row 21). With T2 there, the upper row is 15.92 um and the
+  lower 14.9 um: 34 sites again.
+
+So the floor is 34 sites (123.4 um2), and the goal of 26 sites (95.2 um2) is out of reach
+with this content. Reaching it would take about 3 um out of each row: the keeper (XMK1 to
+XMK4, 1.96 um of the island and 1.96 um of the lower row, about 4 sites), and more, such as
+T12 with T11 (0.78 and 0.84 um). Both guard the high-impedance row against coupling below VSS
+(see Circuit). The goal stands in signoff/pending with this floor.
+
+The cell is 2 sites above the floor because its lower row keeps fingers of unequal width in
+separate diffusion. With ``jog`` on the lower row too (34 and 35 sites), and with other finger
+orders, cellgen's router did not finish the cell in 16 or 32 passes: a narrow gate between
+wider diffusion has its contact room only by the VSS rail, and the Metal1 there is full. The
+placements and the router's messages were read from trial recipes; none is kept.
 
 Extracted figures
 -----------------

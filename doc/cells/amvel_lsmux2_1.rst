@@ -80,7 +80,8 @@ and with it high, and reads the slowest. With the deselected input high, the des
 core's T7 is on and hangs NB, with the drains of T8 and T11, on NODE_B. The weak T5 must
 charge that too, and the falling edge of X at slow takes 1537.3 ps, past the 1500 ps row
 (1540.6 ps with the pin landings).
-The row is missed and stands in signoff/pending. The schematic rows come from ``signoff sim
+The row was missed and stood in signoff/pending until the mux's cores took a T5 of their own
+(below). The schematic rows come from ``signoff sim
 signoff/amvel.toml speed_lsmux2 --schematic --corner slow`` with and without ``--at
 nodeb_wire=3e-15``, the extracted ones from the same command without ``--schematic``. The
 first two schematic rows were run before T12 was added, which loads NA but not NODE_B.
@@ -103,8 +104,45 @@ Two other ways for the cores to meet were tried, as the plan asks for a miss:
   leave it floating where it was.
 
 A glitch that crosses VDDH/2 on a legal select switch would be invisible to static timing,
-while the delay miss is in the Liberty that timing reads, so the shared NODE_B was kept. Which
-of the two the library should carry is a question for the specification's owner.
+while the delay miss is in the Liberty that timing reads, so the shared NODE_B was kept. The
+specification's owner answered that the row stands as written: it reads the slower data delay
+over every legal side state, which is the delay static timing takes from the Liberty.
+
+The mux's own T5. The gated core takes one parameter, ``t5_w``, the width of T5. amvel_lsgate_1
+keeps the default of 0.3 um, and both cores of the mux take 0.36 um. A wider T5 charges NODE_B
+faster, but the rising input must then pull NODE_B down against it, which raises the rising
+switching threshold; design review row 20 asks for the two to be judged together, at slow and
+skew_sf. The trials, each on the extracted cell of its own layout:
+
+.. list-table::
+   :header-rows: 1
+
+   * - T5 (and T3) in the mux
+     - speed at slow (ps)
+     - rising threshold at skew_sf, mean + 3 sigma (of VDD)
+   * - 0.3 um (before)
+     - 1540.6
+     - 0.777
+   * - 0.4 um
+     - 1299.4
+     - 0.8022, past the 0.80 row
+   * - 0.4 um, T3 0.4 um long
+     - 1310.2 (53-site trial placement)
+     - 0.7878 (53-site trial placement)
+   * - 0.36 um (kept)
+     - 1380.7
+     - 0.7953
+
+The 0.4 um rows and the 0.36 um row come from ``signoff sim signoff/amvel.toml speed_lsmux2
+--corner slow`` and ``threshold_lsmux2 --corner skew_sf`` on the work trees of the trials;
+the kept row is read again in the full run below. On the schematic, with 6 fF on NODE_B (the
+wiring of the extracted cell, 9.6 to 10.3 fF in ``signoff extract``, less the schematic's own
+excess), 0.4 um with a 0.4 um long T3 gave 1309 ps and 0.784, which the trial placement
+confirmed. That T3 was not kept, because the 59-site placement of the mux did not route with
+it and the 53-site one broke Gat.b and did not route the planted EN/EN_MUX swap (see Layout).
+0.36 um leaves 0.005 of the threshold row, the thinnest margin of the cell; T8 at 2.0 um, T11
+at 0.3 um and a smaller output inverter did not move the delay by more than 11 ps on the
+schematic.
 
 Select overlap
 --------------
@@ -216,12 +254,48 @@ between the two T7 devices, and core 1's mirror them to the right. T9 of both co
 follow at the right end. The eleven HV PMOS sit in the VDDH island of the upper row, core 0's
 on the left and core 1's mirrored about XMP3. The recipe starts the island at x = 8.3 um,
 to the right of where the rules allow, so that it lies over the NODE_B column, and allows the
-router 16 passes, where cellgen's default is 8. The cell routes in 8 (cellgen's summary line
-at commit bd6dc18). The planted reversal of the T3 to T5 ratio moves the wiring so that it
-needs 19 passes, and its patch raises the recipe to 24 in the faults' copy only. The cell is 59 sites, 28.32 um by 7.56 um,
-214.1 um2 (cellgen's summary line in ``make cells``), against the goal of 190.4 um2. The goal
-is missed and stands in signoff/pending. The width is set by the HV NMOS row and its NW.d1
-clearance to the right-edge well stub.
+router 16 passes, where cellgen's default is 8; the cell routes in 8. ``contact-inner`` keeps
+a contact on PA, which T1 and T3 alone share: without it the router did not finish the cell.
+The planted reversal of the T3 to T5 ratio moves the wiring so that it needs 21 passes, and
+its patch raises the recipe to 24 in the faults' copy only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - 
+     - Before (a2419be)
+     - After (this change)
+   * - Sites, size
+     - 59, 28.32 um by 7.56 um
+     - 59, 28.32 um by 7.56 um
+   * - Area (goal 190.4 um2)
+     - 214.1 um2
+     - 214.1 um2
+   * - Platform Metal2 tracks blocked
+     - 54 to 56 of 68
+     - 54 to 56 of 68
+
+Both columns are cellgen's summary lines in ``make cells``.
+
+Floor, from the layout rules as cellgen draws them: the upper row needs the core-supply NWell
+(2.82 um, four LV PMOS fingers), NW.b1, an island of eleven PMOS in one piece but for XMP3
+(about 12.1 um), NW.b1 and the stub, 19.3 um; the lower row with every HV NMOS in shared
+diffusion needs about 24.8 um (21 fingers, four breaks for ten nets of odd degree). Moving
+fingers beside the island balances the two at about 46 sites (174 um2), under the goal of 52
+sites.
+
+Placements toward it were drawn and routed with the same cellgen:
+
+* 46 sites: the lower row in shared diffusion with ``jog``, core 1's T4 and T2 right of the
+  island. The router did not finish it in 16 or 32 passes in any of eight gate-direction and
+  route-order trials; the narrow gates between wider diffusion lose their contact room.
+* 53 sites: both T2 beside the island, the island in one piece through both cores. It routed
+  (14 passes) and passed LVS, but broke Gat.b at a corner where the router's pad meets XMP3's
+  gate end on one line, and the planted EN/EN_MUX swap did not route in 16, 24, 32 or 48
+  passes, nor in 28 other route orders; a fault whose build fails cannot be judged.
+
+So the cell keeps its 59-site placement, and the goal stands in signoff/pending with the
+floor as its reason.
 
 Extracted figures
 -----------------

@@ -102,7 +102,8 @@ def subckts(paths):
                 continue
             assert not words[0].startswith("+"), f"{path.name}: continued lines are not read"
             if words[0].lower() == ".subckt":
-                body = found.setdefault(words[1], (words[2:], []))[1]
+                # ports, then parameters as name=value; a device sized by a parameter is not read
+                body = found.setdefault(words[1], ([word for word in words[2:] if "=" not in word], []))[1]
             elif words[0].lower() == ".ends":
                 body = None
             elif body is not None:
