@@ -422,3 +422,26 @@ TEST(place, the_vddh_tie_is_one_contact_wide_and_keeps_act_d) {
     EXPECT_TRUE(pl.vddh_tie.width() * pl.vddh_tie.height() >= rules["activ_area"]);
     EXPECT_TRUE(pl.vddh_tie.width() * (pl.vddh_tie.height() - 20) < rules["activ_area"]);
 }
+
+TEST(place, a_diffusion_node_that_two_fingers_share_alone_takes_no_contact) {
+    auto rules = kit_rules();
+    // contact cuts on a net, for a schematic and the recipe's lines after its cell line
+    auto cuts = [&](const std::string& devices, const std::string& lines, const std::string& net) {
+        auto subckt = parse_subckt(".subckt s A B Y VSS\n" + devices + ".ends\n", "t", "s");
+        auto pl = place(subckt, parse_recipe("cell s\n" + lines, "t"), rules);
+        draw_devices(pl, rules);
+        int count = 0;
+        for (const auto& s : pl.shapes) count += s.layer == Layer::Cont && s.net == net;
+        for (const auto& t : pl.terminals) count += t.net == net ? 1000 : 0;
+        return count;
+    };
+    // a series stack: N is the shared node of XN0 and XN1, and nothing else touches it
+    const std::string stack = "XN0 Y A N VSS sg13_hv_nmos w=1u l=0.45u\nXN1 N B VSS VSS sg13_hv_nmos w=1u l=0.45u\n";
+    EXPECT_TRUE(cuts(stack, "region n hvn lower up XN0 XN1\n", "N") == 0);
+    // Y, a port on one diffusion column, keeps its contacts and its terminal
+    EXPECT_TRUE(cuts(stack, "region n hvn lower up XN0 XN1\n", "Y") > 1000);
+    // with a third device on N, the node is contacted again
+    EXPECT_TRUE(cuts(stack + "XN2 N A VSS VSS sg13_hv_nmos w=1u l=0.45u\n", "region n hvn lower up XN0 XN1 XN2\n", "N") > 1000);
+    // and with contact-inner in the recipe
+    EXPECT_TRUE(cuts(stack, "region n hvn lower up XN0 XN1\ncontact-inner\n", "N") > 1000);
+}

@@ -374,39 +374,3 @@ TEST(route, lone_strap_of_an_inner_net_grows_to_the_area_rule) {
     auto wires = route(pl, rules, {"A"}, 1);
     EXPECT_TRUE(least_metal1_piece(pl, wires, "A") >= rules["m1_area"]);
 }
-
-TEST(place, a_diffusion_node_that_two_fingers_share_alone_takes_no_contact) {
-    auto rules = kit_rules();
-    // a series stack: N is the shared node of XN0 and XN1, and nothing else touches it
-    auto subckt = parse_subckt(".subckt s A B Y VSS\nXN0 Y A N VSS sg13_hv_nmos w=1u l=0.45u\n"
-                               "XN1 N B VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ends\n", "t", "s");
-    auto recipe = parse_recipe("cell s\nregion n hvn lower up XN0 XN1\n", "t");
-    auto pl = place(subckt, recipe, rules);
-    draw_devices(pl, rules);
-    int n_cuts = 0, y_cuts = 0;
-    for (const auto& s : pl.shapes) {
-        if (s.layer != Layer::Cont) continue;
-        n_cuts += s.net == "N";
-        y_cuts += s.net == "Y";
-    }
-    EXPECT_TRUE(n_cuts == 0);
-    EXPECT_TRUE(y_cuts > 0);
-    for (const auto& t : pl.terminals) EXPECT_TRUE(t.net != "N");
-    // with a third device on N, the node is contacted again
-    auto three = parse_subckt(".subckt s A B Y VSS\nXN0 Y A N VSS sg13_hv_nmos w=1u l=0.45u\n"
-                              "XN1 N B VSS VSS sg13_hv_nmos w=1u l=0.45u\nXN2 N A VSS VSS sg13_hv_nmos w=1u l=0.45u\n"
-                              ".ends\n", "t", "s");
-    auto recipe3 = parse_recipe("cell s\nregion n hvn lower up XN0 XN1 XN2\n", "t");
-    auto pl3 = place(three, recipe3, rules);
-    draw_devices(pl3, rules);
-    int cuts3 = 0;
-    for (const auto& s : pl3.shapes) cuts3 += s.layer == Layer::Cont && s.net == "N";
-    EXPECT_TRUE(cuts3 > 0);
-    // and with contact-inner in the recipe
-    auto asked = parse_recipe("cell s\nregion n hvn lower up XN0 XN1\ncontact-inner\n", "t");
-    auto pl4 = place(subckt, asked, rules);
-    draw_devices(pl4, rules);
-    int cuts4 = 0;
-    for (const auto& s : pl4.shapes) cuts4 += s.layer == Layer::Cont && s.net == "N";
-    EXPECT_TRUE(cuts4 > 0);
-}
