@@ -122,6 +122,7 @@ def test_other_high_supply_name():
     ("missing_include", "nowhere.spice: cannot be read"),
     ("no_ends", ".subckt no_ends has no .ends"),
     ("no_high_port", "no_high_port has no port VDDH"),
+    ("garbled_parameter", "cannot read the parameter 'wn='"),
 ])
 def test_broken_schematic_fails(case, message):
     result = check(case)
@@ -145,3 +146,11 @@ def test_missing_cell_fails():
 def test_cell_names_must_match_the_schematics():
     result = run(CASES / "chain_forward.spice", CASES / "chain_reverse.spice", "--cell", "chain")
     assert result.returncode == 2
+
+
+def test_subcircuit_parameters_are_no_ports():
+    # a stage with a parameter, tied to a VDDH net, fails with its path; tied to an input it passes
+    high = check("sub_sized_high")
+    assert high.returncode == 1
+    assert "Xstage.XMI0 (sg13_lv_nmos)" in high.stdout
+    assert check("sub_sized_low").returncode == 0

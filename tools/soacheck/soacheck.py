@@ -53,11 +53,15 @@ def read(path, subcircuits, seen):
             read(path.parent / tokens[1].strip("'\""), subcircuits, seen)
         elif keyword == ".subckt" and current is None and len(tokens) >= 2:
             name = tokens[1].lower()
-            if any("=" in token for token in tokens):
-                raise SchematicError(f"{where}: subcircuit parameters are not read")
+            # ports, then parameters as name=value; sizes do not change a device's class
+            first_parameter = next((i for i, token in enumerate(tokens) if "=" in token), len(tokens))
+            for token in tokens[first_parameter:]:
+                key, _, value = token.partition("=")
+                if not key or not value or "=" in value:
+                    raise SchematicError(f"{where}: cannot read the parameter '{token}'")
             if name in subcircuits:
                 raise SchematicError(f"{where}: {name} is defined twice")
-            current = subcircuits[name] = {"ports": tokens[2:], "instances": []}
+            current = subcircuits[name] = {"ports": tokens[2:first_parameter], "instances": []}
         elif keyword == ".ends" and current is not None and len(tokens) <= 2:
             if tokens[1:] and tokens[1].lower() != name:
                 raise SchematicError(f"{where}: .ends {tokens[1]} closes .subckt {name}")
