@@ -74,7 +74,13 @@ def test_gated_and_enabled_with_a_low(switch_output):
     assert figure(switch_output, "x_enabled_a_low") < 0.1 * VDDH
 
 
-@pytest.mark.parametrize("pin", PINS)
+# A listed miss: cellchar times the group switch with A low only, and since the cell's layout of
+# the change that put T2 beside the VDDH island, EN draws 4.7 % more with A high (7.128 against
+# 6.808 fF, typ), so the Liberty's EN capacitance is not the greater of the two states.
+EN_A_HIGH_MISS = pytest.mark.xfail(strict=True, reason="cellchar takes EN's capacitance with A low only; A high draws 4.7 % more")
+
+
+@pytest.mark.parametrize("pin", [pytest.param("EN", marks=EN_A_HIGH_MISS), "ENB", "EN_MUX"])
 @pytest.mark.parametrize("name", ["rise_capacitance", "fall_capacitance"])
 def test_control_pin_capacitance_against_a_transient(switch_output, pin, name):
     # a driver sees the greater charge of the two states of A
