@@ -73,10 +73,12 @@ build/verilog/%.v: lib/amvel_sg13g2_typ.lib cells/$$*/$$*.v scripts/verilog_view
 
 verilog: $(MODELS)
 
-# copy the generated views over the committed ones after a change; the Liberty goes first,
-# because the Verilog delays are read from it
-views: cells lib
+# copy the generated views over the committed ones after a change. The LEF goes first, because
+# cellchar reads each cell's area from the committed LEF, and the Liberty before the Verilog,
+# whose delays are read from it.
+views: cells
 	cp $(LEF) lef/
+	$(MAKE) lib
 	cp $(LIBS) lib/
 	$(MAKE) verilog
 	mkdir -p verilog
