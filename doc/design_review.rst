@@ -358,5 +358,7 @@ that the plan's review gave them, which are not this project's rows 17 to 19 abo
      - Both patches were written again against the parameterised core. The ratio patch swaps
        the size expressions of T3 and T5 in the device lines, so that it acts on every
        instance; the EN/EN_MUX patch acts on the core's T1 and T9, in every instance too.
-     - The faults check of ``signoff run signoff/amvel.toml``, and ``signoff sim`` of each
-       caught item on the patched copies (see the cell notes of amvel_lsgate_1).
+     - The faults check of ``signoff run signoff/amvel.toml`` (4 of 4 in the clean-clone CI
+       run at 4a4ace3), and ``signoff sim`` on patched worktrees of 4a4ace3: lsgate1_speed
+       1875.0 ps at slow under the reversed ratio, one lsgate1_truth row and 14 lsmux2_truth
+       rows at typ under the swap.

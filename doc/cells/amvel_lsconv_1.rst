@@ -143,6 +143,65 @@ hand floorplan in the plan's section Supplies, rows and site stack the island's 
 rows, which cellgen does not draw; that target is missed for this reason. The goal of signoff,
 95.2 um2, is met.
 
+Figures before and after the change
+-----------------------------------
+
+Each row's worst corner, after: from report.json of ``signoff run signoff/amvel.toml`` in the
+clean-clone CI run of commit c310a38 (SIGNOFF OPEN, on pending rows only); before: from the
+tables below, of the run at d14d847, where they hold the row. Since c310a38 the flip benches
+integrate with Gear: with the trapezoidal rule, one of the 30 mismatch samples of
+amvel_lsgate_1 stopped on a time step too small at the core's PA node, and the row was not
+measured. Gear moved the nominal flip voltages by under 2 mV (``signoff sim ... flip_* --corner
+skew_sf``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before (d14d847), worst corner
+     - After (c310a38), worst corner
+     - Limit
+   * - speed, slower data delay (ps)
+     - 1198.3 (slow)
+     - 1198.5 (slow)
+     - 1500
+   * - flip at VDDH = 3.6 V (V)
+     - 0.802 (skew_sf)
+     - 0.802 (skew_sf)
+     - 0.95
+   * - flip, mean + 3 sigma (V)
+     - 
+     - 0.815 (skew_sf)
+     - 0.95
+   * - rising threshold (of VDD)
+     - 0.740 (skew_sf)
+     - 0.740 (skew_sf)
+     - 0.8
+   * - rising threshold, mean + 3 sigma
+     - 
+     - 0.754 (skew_sf)
+     - 0.8
+   * - falling threshold (of VDD)
+     - 0.466 (skew_fs)
+     - 0.466 (skew_fs)
+     - 0.2
+   * - falling threshold, mean - 3 sigma
+     - 
+     - 0.498 (skew_sf)
+     - 0.2
+   * - LV held excess (mV)
+     - 
+     - 0.1 (skew_fs)
+     - 50
+   * - HV held excess (mV)
+     - 
+     - 0.0 (typ)
+     - 50
+   * - truth mismatches (rows)
+     - 
+     - 0 (typ)
+     - 0
+
 Extracted figures
 -----------------
 

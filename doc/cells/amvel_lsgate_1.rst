@@ -206,6 +206,71 @@ orders, cellgen's router did not finish the cell in 16 or 32 passes: a narrow ga
 wider diffusion has its contact room only by the VSS rail, and the Metal1 there is full. The
 placements and the router's messages were read from trial recipes; none is kept.
 
+Figures before and after the change
+-----------------------------------
+
+Each row's worst corner, after: from report.json of ``signoff run signoff/amvel.toml`` in the
+clean-clone CI run of commit c310a38 (SIGNOFF OPEN, on pending rows only); before: from the
+tables below, of the run at d14d847, where they hold the row. Since c310a38 the flip benches
+integrate with Gear: with the trapezoidal rule, one of the 30 mismatch samples of
+amvel_lsgate_1 stopped on a time step too small at the core's PA node, and the row was not
+measured. Gear moved the nominal flip voltages by under 2 mV (``signoff sim ... flip_* --corner
+skew_sf``).
+
+The HV held excess rose from 38.5 to 45.8 mV at slow and leaves 4.2 mV of the 50 mV row, the thinnest margin of the cell. The speed improved by 91 ps at slow, from the shorter wiring of the 36-site layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before (d14d847), worst corner
+     - After (c310a38), worst corner
+     - Limit
+   * - speed, slower data delay (ps)
+     - 1149.7 (slow)
+     - 1058.5 (slow)
+     - 1500
+   * - flip at VDDH = 3.6 V (V)
+     - 0.827 (skew_sf)
+     - 0.825 (skew_sf)
+     - 0.95
+   * - flip, mean + 3 sigma (V)
+     - 
+     - 0.838 (skew_sf)
+     - 0.95
+   * - rising threshold (of VDD)
+     - 0.765 (skew_sf)
+     - 0.764 (skew_sf)
+     - 0.8
+   * - rising threshold, mean + 3 sigma
+     - 
+     - 0.776 (skew_sf)
+     - 0.8
+   * - falling threshold (of VDD)
+     - 0.472 (skew_fs)
+     - 0.472 (skew_fs)
+     - 0.2
+   * - falling threshold, mean - 3 sigma
+     - 
+     - 0.515 (skew_sf)
+     - 0.2
+   * - LV held excess (mV)
+     - 
+     - 1.5 (slow)
+     - 50
+   * - HV held excess (mV)
+     - 38.5 (slow)
+     - 45.8 (slow)
+     - 50
+   * - truth mismatches (rows)
+     - 
+     - 0 (typ)
+     - 0
+   * - VDDH current while gated (nA)
+     - 0.325 (skew_fs)
+     - 0.334 (skew_fs)
+     - 1000
+
 Extracted figures
 -----------------
 
@@ -462,3 +527,12 @@ The figures come from the faults check of ``signoff run signoff/amvel.toml`` on 
 tree of commit f944ed2, with the transmission-gate keeper and the first T12
 (build/signoff/amvel/faults/NAME/run.log). The clean-clone CI run of the final design
 repeats the check.
+
+Since the gated core takes ``t5_w``, both patches act on the core's device lines, so on every
+instance of it: the ratio patch gives T3 the size expressions of T5 (w={t5_w} l=0.4u) and T5
+those of T3 (w=0.3u l=0.8u), and the swap patch acts on T1 and T9. Each catch was seen again
+on the 36-site layout, on git worktrees of commit 4a4ace3 with the patch applied, after ``make
+extract``: ``signoff sim signoff/amvel.toml speed_lsgate1 --corner slow`` read 1875.0 ps
+(the row's 1500 missed; the real cell reads 1058.5 ps), and ``signoff sim
+signoff/amvel.toml truth_lsgate1 --corner typ`` read one mismatched row. The faults check
+of the clean-clone CI runs at 4a4ace3 and after passed 4 of 4.

@@ -297,6 +297,67 @@ Placements toward it were drawn and routed with the same cellgen:
 So the cell keeps its 59-site placement, and the goal stands in signoff/pending with the
 floor as its reason.
 
+Figures before and after the change
+-----------------------------------
+
+Each row's worst corner, after: from report.json of ``signoff run signoff/amvel.toml`` in the
+clean-clone CI run of commit c310a38 (SIGNOFF OPEN, on pending rows only); before: from the
+tables below, of the run at d14d847, where they hold the row. Since c310a38 the flip benches
+integrate with Gear: with the trapezoidal rule, one of the 30 mismatch samples of
+amvel_lsgate_1 stopped on a time step too small at the core's PA node, and the row was not
+measured. Gear moved the nominal flip voltages by under 2 mV (``signoff sim ... flip_* --corner
+skew_sf``).
+
+The speed row is met since the cores' T5 is 0.36 um (section Speed). The rising threshold with mismatch is its price: 0.795 of VDD against the row's 0.80.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before (d14d847), worst corner
+     - After (c310a38), worst corner
+     - Limit
+   * - speed, slower data delay (ps)
+     - 1540.6 (slow)
+     - 1380.7 (slow)
+     - 1500
+   * - flip at VDDH = 3.6 V (V)
+     - 0.827 (skew_sf)
+     - 0.846 (skew_sf)
+     - 0.95
+   * - flip, mean + 3 sigma (V)
+     - 
+     - 0.860 (skew_sf)
+     - 0.95
+   * - rising threshold (of VDD)
+     - 0.766 (skew_sf)
+     - 0.783 (skew_sf)
+     - 0.8
+   * - rising threshold, mean + 3 sigma
+     - 
+     - 0.795 (skew_sf)
+     - 0.8
+   * - falling threshold (of VDD)
+     - 0.471 (skew_fs)
+     - 0.472 (skew_fs)
+     - 0.2
+   * - falling threshold, mean - 3 sigma
+     - 
+     - 0.509 (skew_sf)
+     - 0.2
+   * - LV held excess (mV)
+     - 
+     - 0.7 (slow)
+     - 50
+   * - HV held excess (mV)
+     - 36.6 (slow)
+     - 38.1 (slow)
+     - 50
+   * - truth mismatches (rows)
+     - 
+     - 0 (typ)
+     - 0
+
 Extracted figures
 -----------------
 
@@ -374,7 +435,10 @@ is across T2 of core 0, between A0 and NODE_A, at slow, and its margin of 13 mV 
 smallest of the met rows. signoff's faults check plants tests/faults/en_mux_swapped.patch in
 a copy and sees spec row lsmux2_truth fail: the disabled core's T9 then sees EN and beats
 the enabled core's T5 (14 mismatches at every corner in ``signoff sim`` on a patched copy of
-the first-T12 design, with X held high and 101 uA from VDDH at typ).
+the first-T12 design, with X held high and 101 uA from VDDH at typ). With the cores' own T5
+of 0.36 um and the patch written against the parameterised core, ``signoff sim
+signoff/amvel.toml truth_lsmux2 --corner typ`` on a patched worktree of commit 4a4ace3 read
+14 mismatched rows again.
 
 The benches time both data paths. speed_lsmux2 holds four cells, flip_lsmux2 and
 threshold_lsmux2 one cell on each path (A0 with S = 0, A1 with S = 1), and each passes the
