@@ -30,15 +30,21 @@ def logical_lines(path):
     return lines
 
 
-def instance_line(tokens, where):
-    first_parameter = next((i for i, token in enumerate(tokens) if "=" in token), len(tokens))
-    for token in tokens[first_parameter:]:
+def first_parameter(tokens, where, what):
+    """Index of the first name=value token; every token from there on must be one."""
+    first = next((i for i, token in enumerate(tokens) if "=" in token), len(tokens))
+    for token in tokens[first:]:
         key, _, value = token.partition("=")
         if not key or not value or "=" in value:
-            raise SchematicError(f"{where}: cannot read '{' '.join(tokens)}'")
-    if first_parameter < 3:
+            raise SchematicError(f"{where}: cannot read {what(token)}")
+    return first
+
+
+def instance_line(tokens, where):
+    first_parameter_at = first_parameter(tokens, where, lambda token: f"'{' '.join(tokens)}'")
+    if first_parameter_at < 3:
         raise SchematicError(f"{where}: cannot read '{' '.join(tokens)}'")
-    return tokens[0], tokens[1:first_parameter - 1], tokens[first_parameter - 1].lower(), where
+    return tokens[0], tokens[1:first_parameter_at - 1], tokens[first_parameter_at - 1].lower(), where
 
 
 def read(path, subcircuits, seen):
@@ -54,14 +60,10 @@ def read(path, subcircuits, seen):
         elif keyword == ".subckt" and current is None and len(tokens) >= 2:
             name = tokens[1].lower()
             # ports, then parameters as name=value; sizes do not change a device's class
-            first_parameter = next((i for i, token in enumerate(tokens) if "=" in token), len(tokens))
-            for token in tokens[first_parameter:]:
-                key, _, value = token.partition("=")
-                if not key or not value or "=" in value:
-                    raise SchematicError(f"{where}: cannot read the parameter '{token}'")
+            ports_end = first_parameter(tokens, where, lambda token: f"the parameter '{token}'")
             if name in subcircuits:
                 raise SchematicError(f"{where}: {name} is defined twice")
-            current = subcircuits[name] = {"ports": tokens[2:first_parameter], "instances": []}
+            current = subcircuits[name] = {"ports": tokens[2:ports_end], "instances": []}
         elif keyword == ".ends" and current is not None and len(tokens) <= 2:
             if tokens[1:] and tokens[1].lower() != name:
                 raise SchematicError(f"{where}: .ends {tokens[1]} closes .subckt {name}")

@@ -299,20 +299,20 @@ Placement place(const Subckt& subckt, const Recipe& recipe, const Rules& r) {
         }
         for (auto& c : region.columns) c.cx += dx;
     };
+    auto right_edge = [&](const PlacedRegion& region) { return region.columns.back().cx + p.half_cont + p.encl; };
     Coord lv_right = 0, lvp_right = 0;
     bool any_lv = false;
     for (auto& region : out.regions)
         if (is_lv(region.spec.kind)) {
             shift(region, r["edge_keep_activ"]);
             any_lv = true;
-            Coord right = region.columns.back().cx + p.half_cont + p.encl;
+            Coord right = right_edge(region);
             lv_right = std::max(lv_right, right);
             if (region.spec.kind == RegionKind::LvP) lvp_right = std::max(lvp_right, right);
         }
     Coord tie_length = r["site_width"];
     out.lv_nwell_right = std::max(lvp_right + r["nwell_encl_pact_lv"], tie_length + r["nwell_encl_ntie_lv"]);
     Coord tgo_clear = any_lv ? lv_right + r["tgo_space_activ"] + r["tgo_encl_gate"] : 0;
-    auto right_edge = [&](const PlacedRegion& region) { return region.columns.back().cx + p.half_cont + p.encl; };
 
     // HV regions left to right: HV NMOS of the lower row and of the upper row left of the island, the
     // island's PMOS, then HV NMOS of the upper row right of the island

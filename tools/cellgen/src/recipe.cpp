@@ -24,6 +24,12 @@ Recipe parse_recipe(const std::string& text, const std::string& origin) {
     std::string line;
     int number = 0;
     std::set<std::string> placed;
+    // a region given on an earlier line, for the keywords that name one
+    auto named_region = [&](const std::string& name, const std::string& keyword, const std::string& where) -> RegionSpec& {
+        for (auto& region : recipe.regions)
+            if (region.name == name) return region;
+        throw Error(where + keyword + " names region " + name + ", which is not given above");
+    };
     while (std::getline(in, line)) {
         ++number;
         auto hash = line.find('#');
@@ -81,15 +87,10 @@ Recipe parse_recipe(const std::string& text, const std::string& origin) {
             // start REGION NM: an HV region begins no further left than this
             int at;
             if (words.size() != 3 || !parse_int(words[2], at)) throw Error(where + "start REGION NM");
-            bool found = false;
-            for (auto& region : recipe.regions)
-                if (region.name == words[1]) {
-                    if (region.kind != RegionKind::HvN && region.kind != RegionKind::HvP)
-                        throw Error(where + "only an HV region can be started further right");
-                    region.start = at;
-                    found = true;
-                }
-            if (!found) throw Error(where + "start names region " + words[1] + ", which is not given above");
+            auto& region = named_region(words[1], "start", where);
+            if (region.kind != RegionKind::HvN && region.kind != RegionKind::HvP)
+                throw Error(where + "only an HV region can be started further right");
+            region.start = at;
         } else if (key == "contact-inner") {
             // every shared diffusion node gets contacts, also one that nothing else touches
             if (words.size() != 1) throw Error(where + "contact-inner takes no value");
@@ -97,13 +98,7 @@ Recipe parse_recipe(const std::string& text, const std::string& origin) {
         } else if (key == "jog") {
             // jog REGION: fingers of unequal width share their diffusion in this region
             if (words.size() != 2) throw Error(where + "jog REGION");
-            bool found = false;
-            for (auto& region : recipe.regions)
-                if (region.name == words[1]) {
-                    region.jog = true;
-                    found = true;
-                }
-            if (!found) throw Error(where + "jog names region " + words[1] + ", which is not given above");
+            named_region(words[1], "jog", where).jog = true;
         } else if (key == "fingers") {
             int count;
             if (words.size() != 3 || !parse_int(words[2], count) || count < 1 || count > 32)
