@@ -377,8 +377,8 @@ outputs, from the drawn gate and diffusion, and every Via1 cut of the cell, as a
 an obstruction. In the first routing of the block, before the cuts were in the LEF, signoff's
 DRC found a Via1 of the router closer than V1.b allows to a Via1 inside amvel_lsmux2_1.
 
-The cells' own Metal2 is not cut yet. cellgen reports (``make cells`` of the change that
-placed HV NMOS beside the VDDH island; the figures before it, of commit d14d847, in brackets),
+The cells' own Metal2 is not cut yet. cellgen reports (``make cells`` at commit 2da1c68,
+which placed HV NMOS beside the VDDH island; the figures of commit d14d847 in brackets),
 over every placement phase, how many
 platform Metal2 tracks over a cell come within spacing of its Metal2 somewhere:
 

@@ -116,7 +116,7 @@ with the VDDH bar on the Metal2 track nearest the island's middle.
 
    * - 
      - Before (a2419be)
-     - After (this change)
+     - After (2da1c68)
    * - Sites, size
      - 24, 11.52 um by 7.56 um
      - 23, 11.04 um by 7.56 um
@@ -130,7 +130,7 @@ with the VDDH bar on the Metal2 track nearest the island's middle.
      - 14 to 16 of 28
      - 14 to 16 of 27
 
-Both columns are cellgen's summary lines in ``make cells``; the area is also the
+Both columns are cellgen's summary lines in ``make cells`` at the two commits; the area is also the
 amvel_lsconv_1.area_um2 figure of ``signoff run``. The one site comes from the island's VDDH
 tie, which is now one contact wide (0.30 um by 0.42 um, Act.d) instead of a 0.48 um bar.
 

@@ -161,7 +161,7 @@ contact. The shared core is drawn flat, with its devices and inner nets named ``
 
    * - 
      - Before (a2419be)
-     - After (this change)
+     - After (2da1c68)
    * - Sites, size
      - 39, 18.72 um by 7.56 um
      - 36, 17.28 um by 7.56 um
@@ -178,7 +178,7 @@ contact. The shared core is drawn flat, with its devices and inner nets named ``
      - 35 to 37 of 45
      - 34 to 36 of 42
 
-Both columns are cellgen's summary lines in ``make cells``; the area is also the
+Both columns are cellgen's summary lines in ``make cells`` at the two commits; the area is also the
 amvel_lsgate_1.area_um2 figure of ``signoff run``.
 
 Floor, from the layout rules as cellgen draws them:

@@ -134,8 +134,11 @@ skew_sf. The trials, each on the extracted cell of its own layout:
      - 0.7953
 
 The 0.4 um rows and the 0.36 um row come from ``signoff sim signoff/amvel.toml speed_lsmux2
---corner slow`` and ``threshold_lsmux2 --corner skew_sf`` on the work trees of the trials;
-the kept row is read again in the full run below. On the schematic, with 6 fF on NODE_B (the
+--corner slow`` and ``threshold_lsmux2 --corner skew_sf`` on uncommitted trial work trees:
+the 0.4 um row on a2419be with T5 alone changed, the T3 row on the 53-site trial placement,
+and the 0.36 um row on the placement that 2da1c68 then committed. The kept row is read again
+in the clean-clone CI run at c310a38 (1380.66 ps and 0.7953, section Figures before and
+after the change). On the schematic, with 6 fF on NODE_B (the
 wiring of the extracted cell, 9.6 to 10.3 fF in ``signoff extract``, less the schematic's own
 excess), 0.4 um with a 0.4 um long T3 gave 1309 ps and 0.784, which the trial placement
 confirmed. That T3 was not kept, because the 59-site placement of the mux did not route with
@@ -264,7 +267,7 @@ its patch raises the recipe to 24 in the faults' copy only.
 
    * - 
      - Before (a2419be)
-     - After (this change)
+     - After (2da1c68)
    * - Sites, size
      - 59, 28.32 um by 7.56 um
      - 59, 28.32 um by 7.56 um
@@ -275,7 +278,7 @@ its patch raises the recipe to 24 in the faults' copy only.
      - 54 to 56 of 68
      - 54 to 56 of 68
 
-Both columns are cellgen's summary lines in ``make cells``.
+Both columns are cellgen's summary lines in ``make cells`` at the two commits.
 
 Floor, from the layout rules as cellgen draws them: the upper row needs the core-supply NWell
 (2.82 um, four LV PMOS fingers), NW.b1, an island of eleven PMOS in one piece but for XMP3
