@@ -22,7 +22,7 @@ MODELS := $(CELLS:%=build/verilog/%.v)
 SPECIFY_SLEW := 0.0966
 SPECIFY_LOAD := 0.01
 
-.PHONY: all tools cells extract lib verilog views test block check pending clean
+.PHONY: all tools cells extract lib verilog views test block check pending study clean
 .SECONDARY:
 .SECONDEXPANSION:
 
@@ -105,6 +105,11 @@ check: tools extract
 	$(MAKE) --no-print-directory -j 3 test block lib TEST_JOBS=2
 	$(MAKE) --no-print-directory verilog pending
 	signoff run signoff/amvel.toml
+
+# the Monte Carlo yield study and the comparisons with the kit and the reference paper;
+# every sample is a job of its own, so make shares the cores
+study: extract
+	$(MAKE) --no-print-directory -f study/study.mk -j $(JOBS) CELLS="$(CELLS)" CORNERS="$(CORNERS)"
 
 clean:
 	rm -rf build
