@@ -110,7 +110,7 @@ def model_lines(process, folder, variation="mismatch"):
         if variation == "nominal":
             lines.append(f".lib {models / f'cornerMOS{kind}.lib'} mos_{process}")
         elif process == "tt":
-            path = Path(folder) / f"mos{kind}_tt_stat_mismatch.lib"
+            path = Path(folder).resolve() / f"mos{kind}_tt_stat_mismatch.lib"
             path.write_text("\n".join(statistical_section(models, kind)) + "\n")
             lines.append(f".include {path}")
         else:
