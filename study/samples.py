@@ -74,6 +74,10 @@ def sample(cell, key, corner_name, seed, netlist, work, limits, ngspice="ngspice
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
         raise StudyError(f"{netlist} is missing, run make extract")
+    # a missing bench is a wrong cell or suffix, not a failing sample
+    for bench in FIGURES:
+        if not (BENCHES / f"{bench}_{key}.sp").is_file():
+            raise StudyError(f"{BENCHES / f'{bench}_{key}.sp'} is missing")
     record = {"cell": cell, "key": key, "corner": corner_name, "seed": seed,
               "figures": {}, "errors": {}, "seconds": {}}
     for bench, names in FIGURES.items():

@@ -10,7 +10,12 @@ STUDY_SAMPLES ?= 300
 
 OUT   := build/study
 SEEDS := $(shell seq 1 $(STUDY_SAMPLES))
-key    = $(subst _,,$(patsubst amvel_%,%,$1))
+key    = $(or $(KEY_$1),$(error no bench suffix for $1))
+
+# the suffix of each cell's benches
+KEY_amvel_lsconv_1 := lsconv1
+KEY_amvel_lsgate_1 := lsgate1
+KEY_amvel_lsmux2_1 := lsmux2
 part   = $(word $1,$(subst /, ,$2))
 
 RECORDS := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(SEEDS:%=$(OUT)/samples/$c/$k/%.json)))
