@@ -23,6 +23,9 @@ FIGURES = {
 FLIP_RESOLUTION = 0.00025
 RESOLUTION_LINE = re.compile(r"^\s*let\s+resolution\s*=\s*\S+\s*$")
 
+# benches that run a stopped transient again, and print no figure when it stops twice
+STOPS_RUN_AGAIN = ("flip",)
+
 
 def bench_at(limits, bench):
     """The settings that the specification's rows on this bench add to the corner's."""
@@ -85,7 +88,7 @@ def sample(cell, key, corner_name, seed, netlist, work, limits, ngspice="ngspice
         try:
             folder.mkdir(parents=True, exist_ok=True)
             text = deck(cell, key, bench, corner, seed, netlist, folder, bench_at(limits, f"{bench}_{key}"))
-            found, seconds = run_ngspice(folder, text, names, ngspice)
+            found, seconds = run_ngspice(folder, text, names, ngspice, stops=bench in STOPS_RUN_AGAIN)
             record["figures"].update(found)
             record["seconds"][bench] = round(seconds, 3)
         except StudyError as error:

@@ -16,7 +16,8 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 DIODES = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff", "sf": "dio_tt", "fs": "dio_tt"}
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-ERROR_LINE = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
+ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE)
+STOP_LINE = re.compile(r"timestep too small|simulation\(s\) aborted", re.IGNORECASE)
 
 
 class StudyError(Exception):
@@ -153,10 +154,12 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def read_figures(text, names):
+def read_figures(text, names, stops=False):
     """The named figures from an ngspice log. An error line, a figure printed twice or one that
-    is not a finite number voids the run."""
-    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
+    is not a finite number voids the run, and so does a stopped transient unless stops is set
+    for a deck that runs a stopped trial again and prints no figure when it stops twice."""
+    errors = [line.strip() for line in text.splitlines()
+              if ERROR_LINE.search(line) or (not stops and STOP_LINE.search(line))]
     if errors:
         raise StudyError("ngspice reported: " + "; ".join(errors[:3]))
     found = {}
@@ -180,7 +183,7 @@ def read_figures(text, names):
     return found
 
 
-def run_ngspice(folder, text, names, ngspice="ngspice"):
+def run_ngspice(folder, text, names, ngspice="ngspice", stops=False):
     """Write run.sp in folder, run it on one thread and return its figures and processor seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -196,4 +199,4 @@ def run_ngspice(folder, text, names, ngspice="ngspice"):
     seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     if result.returncode != 0:
         raise StudyError(f"ngspice exited with {result.returncode} in {folder}")
-    return read_figures(result.stdout + result.stderr, names), seconds
+    return read_figures(result.stdout + result.stderr, names, stops), seconds

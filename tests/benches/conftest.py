@@ -60,8 +60,9 @@ def inline(lines, folder):
     return text
 
 
-def run_deck(folder, deck, standins, params):
-    """Run a bench deck in folder against stand-in cells, the way signoff feeds it parameters."""
+def run_deck(folder, deck, standins, params, stopped=False):
+    """Run a bench deck in folder against stand-in cells, the way signoff feeds it parameters.
+    With stopped, the deck's last transient stops, and ngspice then exits with an error."""
     standins = [standins] if isinstance(standins, str) else standins
     lines = (ROOT / "benches" / deck).read_text().splitlines()
     settings = " ".join(f"{name}={value}" for name, value in params.items())
@@ -69,8 +70,8 @@ def run_deck(folder, deck, standins, params):
     body = inline(header + lines[1:], ROOT / "benches")
     (folder / "run.sp").write_text("\n".join([lines[0]] + body) + "\n")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return result.stdout
+    assert (result.returncode != 0) == stopped, result.stdout + result.stderr
+    return result.stdout + (result.stderr if stopped else "")
 
 
 def run_soa(*arguments, env=None):

@@ -95,6 +95,28 @@ def test_flip_failing_at_the_top_prints_no_figure(run_folder, cell):
     assert "misses an edge" in output
 
 
+def flip_stopping(folder, low, high, stopped):
+    params = {**SUPPLIES, "vddh": 3.6, "standin_trip": 0.7, "standin_stop_low": low, "standin_stop_high": high}
+    return run_deck(folder, "flip_lsconv1.sp", "bench_standin_flip_stop.spice", params, stopped)
+
+
+def test_flip_trial_that_stops_twice_prints_no_figure(run_folder):
+    # the fourth trial, at 0.6 V, stops with both ceilings; a verdict carried over from the
+    # 0.9 V trial before it would have ended the search at 0.600 V
+    output = flip_stopping(run_folder, 0.59, 0.61, stopped=True)
+    assert output.count("Timestep too small") == 2
+    assert "vdd_min_v" not in figures(output)
+    assert "the trial at 0.6 V stopped twice" in output
+
+
+def test_flip_stand_in_that_never_stops_in_the_search(run_folder):
+    # the same stand-in with a window that no trial falls in finds the lowest supply as the plain
+    # stand-in does
+    found = figures(flip_stopping(run_folder, 0.40, 0.41, stopped=False))
+    lowest = 0.7 + math.log(9) / 200
+    assert lowest <= found["vdd_min_v"] <= lowest + 0.002
+
+
 @BOTH
 @pytest.mark.parametrize("joined", [0, 1], ids=["rise slower", "fall slower"])
 def test_speed_reports_the_slower_edge(run_folder, cell, joined):
