@@ -1,0 +1,9 @@
+kind = "cells"
+kit = "nokit"
+
+[[corner]]
+name = "typ"
+process = "tt"
+vdd = 1.2
+temp = 25
+params = {vddh = 3.3}
