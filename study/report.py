@@ -107,7 +107,7 @@ def write_report(results, records, cells, corners, samples, out, label):
                           if "normal_p" in figures[figure]), default=float("nan"))
             rows.append([cell, corner, *margins, f"{normal:.3g}", f"{len(result['failing'])}",
                          f"{result['bound']:.2%}", "shown" if result["shown"] else "not shown"])
-    text.append("Yield\n-----\n")
+    text.append("Yield\n~~~~~\n")
     text.append(table(["Cell", "Corner", "Flip margin (sd)", "Rising margin (sd)", "Falling margin (sd)",
                        "Least Shapiro-Wilk p", "Failing samples", "95 % bound on failing share", "Yield"],
                       rows))
@@ -123,13 +123,13 @@ def write_report(results, records, cells, corners, samples, out, label):
                     continue
                 rows.append([cell, corner, FIGURE_NAMES[figure], f"{entry['mean']:.5g}", f"{entry['sd']:.3g}",
                              f"{entry['least']:.5g}", f"{entry['greatest']:.5g}", bound_text(entry["row"])])
-    text.append("\nFigures\n-------\n")
+    text.append("\nFigures\n~~~~~~~\n")
     text.append(table(["Cell", "Corner", "Figure", "Mean", "Standard deviation", "Least", "Greatest", "Row"],
                       rows))
 
     failing = [(cell, corner, sample) for cell in cells for corner in corners
                for sample in results[cell, corner]["failing"]]
-    text.append("\nFailing samples\n---------------\n")
+    text.append("\nFailing samples\n~~~~~~~~~~~~~~~\n")
     if not failing:
         text.append("No sample failed a row or a run.\n")
     else:
@@ -141,7 +141,7 @@ def write_report(results, records, cells, corners, samples, out, label):
 
     misses = [(cell, corner, results[cell, corner]["reasons"]) for cell in cells for corner in corners
               if not results[cell, corner]["shown"]]
-    text.append("\nMisses\n------\n")
+    text.append("\nMisses\n~~~~~~\n")
     if not misses:
         text.append("The yield is shown for every cell at every corner.\n")
     else:
@@ -172,6 +172,10 @@ def write_plots(results, records, cells, corners, out):
                 low, high = axis.get_xlim()
                 if low <= limit <= high:
                     axis.axvline(limit, color="tab:red")
+                note = f"limit {limit:g}"
+                if "margin" in entry:
+                    note += f", margin {entry['margin']:.1f} sd"
+                axis.text(0.02, 0.95, note, transform=axis.transAxes, fontsize=7, va="top")
                 axis.set_title(f"{corner}: {FIGURE_NAMES[figure]}", fontsize=8)
                 axis.tick_params(labelsize=7)
         plot.suptitle(cell)

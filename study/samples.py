@@ -24,7 +24,7 @@ FLIP_RESOLUTION = 0.00025
 RESOLUTION_LINE = re.compile(r"^\s*let\s+resolution\s*=\s*\S+\s*$")
 
 # benches that run a stopped transient again, and print no figure when it stops twice
-STOPS_RUN_AGAIN = ("flip",)
+STOPS_RUN_AGAIN = ("flip", "threshold")
 
 
 def bench_at(limits, bench):

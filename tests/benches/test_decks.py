@@ -67,6 +67,23 @@ def test_threshold_edges(run_folder, cell):
     assert found["fall_frac"] == pytest.approx(0.5 / 1.2, abs=0.003)
 
 
+def test_threshold_ramp_that_stops_twice_gives_no_trip_level(run_folder):
+    # the loop closes at 4.5 us, on the falling ramp, and stops both runs there
+    params = {**SUPPLIES, "standin_stop": "4.5u"}
+    output = run_deck(run_folder, "threshold_lsconv1.sp", "bench_standin_threshold_stop.spice", params, stopped=True)
+    assert output.count("Timestep too small") == 2
+    assert "rise_frac" not in figures(output) and "fall_frac" not in figures(output)
+    assert "the ramp stopped twice" in output
+
+
+def test_threshold_stand_in_that_stops_after_the_ramps(run_folder):
+    # the same stand-in with the loop closing after the end of the run trips as the plain one
+    params = {**SUPPLIES, "standin_stop": "8u"}
+    found = figures(run_deck(run_folder, "threshold_lsconv1.sp", "bench_standin_threshold_stop.spice", params))
+    assert found["rise_frac"] == pytest.approx(0.7 / 1.2, abs=0.003)
+    assert found["fall_frac"] == pytest.approx(0.5 / 1.2, abs=0.003)
+
+
 def flip(folder, trip, cell="lsconv1"):
     params = {**SUPPLIES, "vddh": 3.6, "standin_trip": trip}
     return shared(folder, "flip", cell, "bench_standin_flip.spice", params)

@@ -8,6 +8,7 @@ va a 0 pwl(0 0 1u 0 {1u+ramp} {vdd} {2u+ramp} {vdd} {2u+2*ramp} 0 {3u+2*ramp} 0)
 xdut a x vdd vddh 0 amvel_lsconv_1
 
 .option reltol=1e-4
+.option method=gear
 .tran 1n {3u+2*ramp} 0 2n
 .meas tran a_rise find v(a) when v(x)={vddh/2} rise=1
 .meas tran a_fall find v(a) when v(x)={vddh/2} fall=1

@@ -299,7 +299,7 @@ def test_report_writes_the_tables_and_plots(records, tmp_path):
     text = (out / "comparisons.rst").read_text()
     for name in ("compare_kit_delay.png", "compare_worst_delay.png", "compare_gated.png"):
         assert (out / name).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
-        assert f".. figure:: {name}" in text
+        assert name not in text
     document = docutils.core.publish_doctree(text, settings_overrides={"report_level": 5, "halt_level": 5})
     assert not [node for node in document.findall() if node.tagname == "system_message"]
     assert "The 42 runs took 42 processor-seconds." in " ".join(text.split())
