@@ -107,9 +107,12 @@ check: tools extract
 	signoff run signoff/amvel.toml
 
 # the Monte Carlo yield study and the comparisons with the kit and the reference paper;
-# every sample is a job of its own, so make shares the cores
+# every sample is a job of its own, so make shares the cores. The tables are copied over the
+# committed ones in doc/study, as make views copies the views.
 study: extract
 	$(MAKE) --no-print-directory -f study/study.mk -j $(JOBS) CELLS="$(CELLS)" CORNERS="$(CORNERS)"
+	mkdir -p doc/study
+	cp build/study/yield.rst build/study/second_opinion.rst build/study/comparisons.rst doc/study/
 
 clean:
 	rm -rf build

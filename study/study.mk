@@ -9,19 +9,19 @@ LIMITS  := signoff/amvel.limits.toml
 STUDY_SAMPLES ?= 300
 
 OUT   := build/study
+LABEL := make study at $(shell git describe --always --dirty 2>/dev/null || echo "a tree outside git")
 SEEDS := $(shell seq 1 $(STUDY_SAMPLES))
-key    = $(or $(KEY_$1),$(error no bench suffix for $1))
 
 # the suffix of each cell's benches
 KEY_amvel_lsconv_1 := lsconv1
 KEY_amvel_lsgate_1 := lsgate1
 KEY_amvel_lsmux2_1 := lsmux2
-part   = $(word $1,$(subst /, ,$2))
+key  = $(or $(KEY_$1),$(error no bench suffix for $1))
+part = $(word $1,$(subst /, ,$2))
 
 RECORDS := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(SEEDS:%=$(OUT)/samples/$c/$k/%.json)))
 JOBS_COMPARE := $(shell $(PYTHON3) study/comparisons.py --list)
 COMPARE := $(JOBS_COMPARE:%=$(OUT)/compare/%.json)
-STUDY_CODE := study/spice.py study/samples.py study/yieldstats.py study/report.py study/comparisons.py
 
 .PHONY: all samples
 .SECONDEXPANSION:
@@ -37,14 +37,15 @@ $(OUT)/samples/%.json: build/extracted/$$(call part,1,$$*).spice study/samples.p
 
 $(OUT)/yield.rst: $(RECORDS) study/report.py study/yieldstats.py
 	$(PYTHON3) study/report.py --records $(OUT)/samples --cells $(CELLS) --corners $(CORNERS) \
-	  --samples $(STUDY_SAMPLES) --out $(OUT)
+	  --samples $(STUDY_SAMPLES) --out $(OUT) --label "$(LABEL)"
 
-$(OUT)/compare/%.json: study/comparisons.py study/spice.py $(LIMITS) $(foreach c,$(CELLS),build/extracted/$c.spice)
+$(OUT)/compare/%.json: study/comparisons.py study/spice.py $(LIMITS) $(foreach c,$(CELLS),build/extracted/$c.spice lef/$c.lef)
 	$(PYTHON3) study/comparisons.py --job $* --work $(OUT)/work/compare/$* --out $@
 
-$(OUT)/comparisons.rst: $(COMPARE)
-	$(PYTHON3) study/comparisons.py --report --records $(OUT)/compare --out $(OUT)
+$(OUT)/comparisons.rst: $(COMPARE) study/comparisons.py
+	$(PYTHON3) study/comparisons.py --report --records $(OUT)/compare --out $(OUT) --label "$(LABEL)"
 
 # signoff's own bench runs of one seed, against the study's records of that seed
 $(OUT)/second_opinion.rst: study/second_opinion.py $(foreach c,$(CELLS),$(OUT)/samples/$c/skew_sf/1.json)
-	$(PYTHON3) study/second_opinion.py --records $(OUT)/samples --cells $(CELLS) --corner skew_sf --seed 1 --out $@
+	$(PYTHON3) study/second_opinion.py --records $(OUT)/samples --cells $(CELLS) --corner skew_sf --seed 1 --out $@ \
+	  --label "$(LABEL)"

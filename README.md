@@ -18,6 +18,8 @@ On a fresh machine with the tools below:
 
 `make block` places and routes the test block amvel_bridge with OpenROAD-flow-scripts, from the committed LEF and Liberty and the GDS just generated, then runs the supply-domain check on its netlist (Test block amvel_bridge). `make check` builds it beside the unit tests and characterisation, once the cells are extracted.
 
+`make study` runs the Monte Carlo yield study and the comparisons with the kit's sg13g2_LevelUp and the reference paper (about 7 core-hours, outside CI), writes its tables and plots to build/study and copies the tables into doc/study (Yield study and comparisons).
+
 `make extract` regenerates the layouts and runs `signoff extract`, which writes build/extracted/CELL.spice. `make lib` characterises every cell on that netlist at every corner of the specification and writes build/lib/amvel_sg13g2_CORNER.lib. `make views` copies the freshly generated LEF and Liberty over the committed files in lef/ and lib/, then writes the Verilog views from the committed typ Liberty into verilog/.
 
 ## Views
@@ -43,7 +45,7 @@ The specification is signoff/amvel.limits.toml. It is a locked copy and is never
 | signoff | sign-off, extraction and bench runs |
 | g++ (C++17), CMake, make, GoogleTest, toml++ | cellgen, cellchar and their unit tests |
 | Python 3 with the klayout module | GDS writing |
-| python3 with pytest, pytest-xdist and liberty-parser | Verilog views, bench post-processing, tests |
+| python3 with pytest, pytest-xdist, liberty-parser, docutils, NumPy, SciPy and Matplotlib | Verilog views, bench post-processing, the yield study and its tables, tests |
 | OpenSTA (sta), Yosys, Icarus Verilog | tests that read the Liberty and compile the Verilog, and tools/domains, which reads the routed netlist through Yosys |
 | ngspice 45, KLayout, Magic, Netgen | called by signoff and by the bench tests |
 | OpenROAD-flow-scripts at $FLOW_HOME, with OpenROAD and its ihp-sg13g2 platform; Tcl (tclsh) | the test block and the keep-out tests |
@@ -70,4 +72,5 @@ The specification is signoff/amvel.limits.toml. It is a locked copy and is never
 | block/ | the test block amvel_bridge: RTL, constraints, the flow's design configuration, floorplan, PDN and VDDH scripts |
 | tools/domains/ | supply-domain check of a routed netlist, which it reads through Yosys |
 | tools/soacheck/ | static check that no thin-oxide terminal sits on a net that reaches VDDH |
+| study/ | the yield study and the comparisons (`make study`) |
 | tests/ | unit tests; inputs written here are in tests/cases/, planted faults in tests/faults/ |
