@@ -305,6 +305,23 @@ that the plan's review gave them, which are not this project's rows 17 to 19 abo
      - Severity
      - Fix, or reason for none
      - Test or run
+   * - 19
+     - A yield of 99.87 % shown by a failure count needs 2,303 clean samples a cell and
+       corner for a 95 % bound, about 35,000 bench runs for three cells. A margin of
+       3 sigma on each of four figures gives only about 99.46 % at once.
+     - major
+     - The yield covers the flip voltage and both thresholds. It is shown by a margin of at
+       least 3.331 standard deviations on each, raised by the one-sided tolerance factor for
+       the sample count at 95 % confidence (3.592 for 300 samples), after a Shapiro-Wilk test
+       at the 1 % level. The failure count and its Clopper-Pearson bound are reported beside
+       it, and the delay's spread is reported without a judgement. The study states its
+       sample count and cost.
+     - tests/study/test_yield.py: a value just past each bound fails, margins just under and
+       just over the factor, unequal margins and least figures in both orders, the factor
+       against a published table value and the closed form, the bound against the binomial
+       sum, and missing, garbled and failed records; the yield tables in the Yield study
+       document, from ``make study`` at 71be79f on the samples of commit 4046a8a, where the
+       yield is shown for all three cells at all five corners.
    * - 20
      - The mux's speed row is nominal. A repair to 1490 ps at slow leaves a mismatch tail past
        1500 ps, and a stronger T5 raises the skew_sf rising threshold: on amvel_lsgate_1, T5

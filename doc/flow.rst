@@ -227,6 +227,23 @@ it took 215.3 s wall and 286.0 processor-seconds on 8 cores and 209.7 s wall und
 ``taskset -c 0,1``. The flow runs mostly on one thread. About two minutes of it are the
 routers' pin access on the interface cells (Test block amvel_bridge, Results).
 
+Yield study
+-----------
+
+``make study`` is not part of CI. Its unit tests are, in tests/study: ``python3 -m pytest -q
+tests/study`` at commit 71be79f took 22.5 s wall and 34.9 processor-seconds on one worker,
+two real samples of amvel_lsconv_1 included. The study's 4,500 samples took 9.04
+core-hours in ``make -f study/study.mk -j 7 samples`` at commit 4046a8a (83.0 minutes on
+8 cores, for part of it beside a clean-clone CI run), and the report, the second opinion and the
+comparisons 2.6 core-minutes (36 s wall) in ``make study`` at 71be79f, which reused those
+samples (Yield study and comparisons).
+
+The flip and threshold benches now run a stopped transient once more with a finer ceiling,
+which costs time only in the rare run that stops, and the threshold bench integrates with
+Gear. A clean-clone ``.ci/run`` at 71be79f passed in 11.5 minutes and 47.4 core-minutes
+(``SIGNOFF OPEN``, spec check 158 s), for all of its time beside the study's samples on the
+same 8 cores, so it is no measure of the step table.
+
 ngspice threads
 ---------------
 

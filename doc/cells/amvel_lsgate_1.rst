@@ -215,7 +215,10 @@ tables below, of the run at d14d847, where they hold the row. Since c310a38 the 
 integrate with Gear: with the trapezoidal rule, one of the 30 mismatch samples of
 amvel_lsgate_1 stopped on a time step too small at the core's PA node, and the row was not
 measured. Gear moved the nominal flip voltages by under 2 mV (``signoff sim ... flip_* --corner
-skew_sf``).
+skew_sf``). Since 4046a8a the threshold bench integrates with Gear too, after the yield study
+found ramps that stopped on a time step too small. The clean-clone CI run at 71be79f reads the
+rising threshold with mismatch at 0.775 (0.776 before), and every other figure of the table
+below to the digits shown.
 
 The HV held excess rose from 38.5 to 45.8 mV at slow and leaves 4.2 mV of the 50 mV row, the thinnest margin of the cell. The speed improved by 91 ps at slow, from the shorter wiring of the 36-site layout.
 

@@ -312,6 +312,10 @@ measured. Gear moved the nominal flip voltages by under 2 mV (``signoff sim ... 
 skew_sf``).
 
 The speed row is met since the cores' T5 is 0.36 um (section Speed). The rising threshold with mismatch is its price: 0.795 of VDD against the row's 0.80.
+Since 4046a8a the threshold bench integrates with Gear, after the yield study found ramps
+that stopped on a time step too small. The clean-clone CI run at 71be79f reads the rising
+threshold with mismatch at 0.7951 (0.7953 before), and every other figure of the table
+below to the digits shown.
 
 .. list-table::
    :header-rows: 1
