@@ -242,7 +242,12 @@ The flip and threshold benches now run a stopped transient once more with a fine
 which costs time only in the rare run that stops, and the threshold bench integrates with
 Gear. A clean-clone ``.ci/run`` at 71be79f passed in 11.5 minutes and 47.4 core-minutes
 (``SIGNOFF OPEN``, spec check 158 s), for all of its time beside the study's samples on the
-same 8 cores, so it is no measure of the step table.
+same 8 cores, so it is no measure of the step table. A clean-clone ``.ci/run`` at 033ff3d,
+alone on the 8 cores with ``CI=true`` and an empty HOME, passed in 6.5 minutes (390.7 s wall)
+and 41.2 core-minutes, with ``SIGNOFF OPEN`` on pending rows only, a spec check of 74 s and
+738 unit tests passed (4 xfailed). That is well under the 11.8 and 20.0 minutes of ee00535 in
+the plan's table for much the same work, so this machine ran faster than the earlier ones, and
+the step table is not renewed from it.
 
 ngspice threads
 ---------------
