@@ -7,7 +7,7 @@ threshold by margin. The comparisons set amvel_lsconv_1 and amvel_lsgate_1 besid
 kit's sg13g2_LevelUp and beside the reference paper on the gated level translator (section
 V Results). ``make study`` runs both, writes its tables and plots to build/study and copies
 the tables below into doc/study. It is not part of CI. CI runs the study's code through its
-unit tests in tests/study, which take about 25 processor-seconds and run two real samples of
+unit tests in tests/study, which take about 35 processor-seconds and run two real samples of
 amvel_lsconv_1 at typ and at skew_sf.
 
 Samples
@@ -70,7 +70,10 @@ sample failed.
 Stated yield
 ------------
 
-This statement was fixed before the run whose results follow. For each cell at each corner
+The statement below was fixed in study/yieldstats.py (the yield, the confidence and the
+normality level) at commit 475cfb0 and in study/study.mk (the sample count) at 6c3397e, before
+the run at 4046a8a whose results follow. This text was written while that run went on, before
+its results were read, and committed after it. For each cell at each corner
 the yield is 99.87 % of samples meeting the flip row and both threshold rows at once (3 sigma,
 one-sided). It is shown when, for each of the three figures:
 
