@@ -320,8 +320,8 @@ that the plan's review gave them, which are not this project's rows 17 to 19 abo
        just over the factor, unequal margins and least figures in both orders, the factor
        against a published table value and the closed form, the bound against the binomial
        sum, and missing, garbled and failed records; the yield tables in the Yield study
-       document, from ``make study`` at 71be79f on the samples of commit 4046a8a, where the
-       yield is shown for all three cells at all five corners.
+       document, from ``make study`` in a clean clone of commit ace61a3, where the yield is
+       shown for all three cells at all five corners.
    * - 20
      - The mux's speed row is nominal. A repair to 1490 ps at slow leaves a mismatch tail past
        1500 ps, and a stronger T5 raises the skew_sf rising threshold: on amvel_lsgate_1, T5

@@ -232,11 +232,9 @@ Yield study
 
 ``make study`` is not part of CI. Its unit tests are, in tests/study: ``python3 -m pytest -q
 tests/study`` at commit 71be79f took 22.5 s wall and 34.9 processor-seconds on one worker,
-two real samples of amvel_lsconv_1 included. The study's 4,500 samples took 9.04
-core-hours in ``make -f study/study.mk -j 7 samples`` at commit 4046a8a (83.0 minutes on
-8 cores, for part of it beside a clean-clone CI run), and the report, the second opinion and the
-comparisons 2.6 core-minutes (36 s wall) in ``make study`` at 71be79f, which reused those
-samples (Yield study and comparisons).
+two real samples of amvel_lsconv_1 included. ``make study`` in a clean clone of
+ace61a3, alone on the 8 cores, took 59.4 minutes and 7.80 core-hours, almost all of it the
+4,500 samples (Yield study and comparisons).
 
 The flip and threshold benches now run a stopped transient once more with a finer ceiling,
 which costs time only in the rare run that stops, and the threshold bench integrates with

@@ -72,8 +72,8 @@ Stated yield
 
 The statement below was fixed in study/yieldstats.py (the yield, the confidence and the
 normality level) at commit 475cfb0 and in study/study.mk (the sample count) at 6c3397e, before
-the run at 4046a8a whose results follow. This text was written while that run went on, before
-its results were read, and committed after it. For each cell at each corner
+the first full run, at 4046a8a, whose tables the run below repeats. This text was written while
+that run went on, before its results were read, and committed after it. For each cell at each corner
 the yield is 99.87 % of samples meeting the flip row and both threshold rows at once (3 sigma,
 one-sided). It is shown when, for each of the three figures:
 
@@ -94,12 +94,12 @@ The study runs 300 samples a cell and corner, 4,500 in all.
 Results
 -------
 
-The samples come from ``make -f study/study.mk -j 7 samples`` at commit 4046a8a, which took
-83.0 minutes on the 8 cores, for part of that time beside a clean-clone CI run, and 9.04
-core-hours of processor time, 8.93 of them in ngspice. The tables below come from ``make
-study`` at 71be79f, which reused those records and ran the report, the second opinion and the
-comparisons. No file that a sample reads changed between the two commits (``git diff 4046a8a
-71be79f`` on study/samples.py, study/spice.py, benches, cells, tools, tech and signoff).
+The tables below come from ``make study`` in a clean clone of commit ace61a3, which built the
+tools and the extraction and ran every sample, the report, the second opinion and the
+comparisons in 59.4 minutes on the 8 cores and 7.80 core-hours of processor time (7.64 of them
+in ngspice). An earlier ``make -f study/study.mk -j 7 samples`` at commit 4046a8a, whose
+samples ``make study`` at 71be79f reused, gave the same tables to every digit but the labels
+and the times.
 
 The yield is shown for every cell at every corner, and no sample failed a row. The least
 margin is the rising threshold of amvel_lsmux2_1 at skew_sf, 4.95 standard deviations against
@@ -139,6 +139,6 @@ switches, and it draws 36 % to 40 % more while A is static, where the paper repo
 of 25 % to 40 %. The kit's sg13g2_LevelUp is the slowest of the three at its worst corner
 (1479.9 ps rising at skew_sf, against the 1500 ps row) and draws the most charge from VDDH at
 every corner.
-All figures are from ``make study`` at 71be79f.
+All figures are from ``make study`` in the clean clone of ace61a3.
 
 .. include:: study/comparisons.rst
