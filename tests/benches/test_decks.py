@@ -17,24 +17,25 @@ def test_truth_clean_cell(run_folder):
     assert truth(run_folder)["mismatches"] == 0
 
 
-@pytest.mark.parametrize("current, expected", [(0.9e-6, 0), (1.1e-6, 3)])
+@pytest.mark.parametrize("current, expected", [(0.9e-6, 0), (1.1e-6, 5)])
 def test_truth_settled_supply_current(run_folder, current, expected):
     found = truth(run_folder, standin_leak_ohm=SUPPLIES["vddh"] / current)
     assert found["mismatches"] == expected
 
 
-@pytest.mark.parametrize("high, expected", [(0.91, 0), (0.89, 1)])
+@pytest.mark.parametrize("high, expected", [(0.91, 0), (0.89, 2)])
 def test_truth_high_level(run_folder, high, expected):
     assert truth(run_folder, standin_high=high)["mismatches"] == expected
 
 
-@pytest.mark.parametrize("low, expected", [(0.09, 0), (0.11, 2)])
+@pytest.mark.parametrize("low, expected", [(0.09, 0), (0.11, 3)])
 def test_truth_low_level(run_folder, low, expected):
     assert truth(run_folder, standin_low=low)["mismatches"] == expected
 
 
 def test_truth_inverted_cell(run_folder):
-    assert truth(run_folder, standin_sense=-1)["mismatches"] == 3
+    # all five settled states
+    assert truth(run_folder, standin_sense=-1)["mismatches"] == 5
 
 
 def test_held_excess_of_a_simulated_overshoot(run_folder):

@@ -34,15 +34,16 @@ def test_truth_clean_cell(run_folder):
     assert truth(run_folder)["mismatches"] == 0
 
 
-# twelve settled states: six enabled, four gated and two in the high-impedance row, since the
-# gated and high-impedance rows are each entered with A high as well
-@pytest.mark.parametrize("current, expected", [(0.9e-6, 0), (1.1e-6, 12)])
+# eighteen settled states: nine enabled, seven gated and two in the high-impedance row, since the
+# gated and high-impedance rows are each entered with A high as well, and the slow edges of A
+# add three enabled and three gated states
+@pytest.mark.parametrize("current, expected", [(0.9e-6, 0), (1.1e-6, 18)])
 def test_truth_settled_vddh_current(run_folder, current, expected):
     found = truth(run_folder, standin_leak_ohm=SUPPLIES["vddh"] / current)
     assert found["mismatches"] == expected
 
 
-@pytest.mark.parametrize("current, expected", [(0.9e-6, 0), (1.1e-6, 12)])
+@pytest.mark.parametrize("current, expected", [(0.9e-6, 0), (1.1e-6, 18)])
 def test_truth_settled_vdd_current(run_folder, current, expected):
     found = truth(run_folder, standin_core_leak_ohm=SUPPLIES["vdd"] / current)
     assert found["mismatches"] == expected
@@ -54,29 +55,30 @@ def test_truth_current_in_the_high_impedance_row(run_folder, current, expected):
     assert truth(run_folder, standin_floating_amp=current)["mismatches"] == expected
 
 
-@pytest.mark.parametrize("high, expected", [(0.91, 0), (0.89, 8)])
+@pytest.mark.parametrize("high, expected", [(0.91, 0), (0.89, 10)])
 def test_truth_high_level(run_folder, high, expected):
     # X is high in three enabled states, in all four gated states and in the high-impedance row
     # entered with A high, which keeps the level that X had on entry
     assert truth(run_folder, standin_high=high)["mismatches"] == expected
 
 
-@pytest.mark.parametrize("low, expected", [(0.09, 0), (0.11, 4)])
+@pytest.mark.parametrize("low, expected", [(0.09, 0), (0.11, 6)])
 def test_truth_low_level(run_folder, low, expected):
     # three enabled states, and X as it enters the high-impedance row
     assert truth(run_folder, standin_low=low)["mismatches"] == expected
 
 
 def test_truth_inverted_cell(run_folder):
-    # all six enabled states and both high-impedance rows, and the gated row entered with A high
+    # all nine enabled states and both high-impedance rows, and the gated row entered with A high
     # is watched from the edge, where the inverted X is still low
-    assert truth(run_folder, standin_sense=-1)["mismatches"] == 9
+    assert truth(run_folder, standin_sense=-1)["mismatches"] == 12
 
 
 def test_truth_cell_that_ignores_the_gate(run_folder):
-    # X follows A in the gated row, so it is low before the rise of A and after its fall, and the
-    # state across the rise starts low as well
-    assert truth(run_folder, standin_gating=0)["mismatches"] == 3
+    # X follows A in the gated rows, so it is low before the rise of A and after its fall, and the
+    # state across the rise starts low as well; the gated row with slow edges is watched as one
+    # state, from before the rise
+    assert truth(run_folder, standin_gating=0)["mismatches"] == 4
 
 
 @pytest.mark.parametrize("droop, expected", [(0.09, 0), (0.11, 2)])

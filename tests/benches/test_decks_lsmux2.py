@@ -57,48 +57,53 @@ def test_truth_clean_cell(run_folder):
     assert truth(run_folder)["mismatches"] == 0
 
 
-# twelve settled windows, four in each of the three select rows
-@pytest.mark.parametrize("current, expected", [(0.9e-6, 0), (1.1e-6, 12)])
+# twenty-two settled windows: four in each of the three select rows with fast data edges, and ten
+# in the walk with slow ones
+@pytest.mark.parametrize("current, expected", [(0.9e-6, 0), (1.1e-6, 22)])
 def test_truth_settled_vddh_current(run_folder, current, expected):
     found = truth(run_folder, standin_leak_ohm=SUPPLIES["vddh"] / current)
     assert found["mismatches"] == expected
 
 
-@pytest.mark.parametrize("current, expected", [(0.9e-6, 0), (1.1e-6, 12)])
+@pytest.mark.parametrize("current, expected", [(0.9e-6, 0), (1.1e-6, 22)])
 def test_truth_settled_vdd_current(run_folder, current, expected):
     found = truth(run_folder, standin_core_leak_ohm=SUPPLIES["vdd"] / current)
     assert found["mismatches"] == expected
 
 
-@pytest.mark.parametrize("high, expected", [(0.91, 0), (0.89, 6)])
+@pytest.mark.parametrize("high, expected", [(0.91, 0), (0.89, 11)])
 def test_truth_high_level(run_folder, high, expected):
     assert truth(run_folder, standin_high=high)["mismatches"] == expected
 
 
-@pytest.mark.parametrize("low, expected", [(0.09, 0), (0.11, 6)])
+@pytest.mark.parametrize("low, expected", [(0.09, 0), (0.11, 11)])
 def test_truth_low_level(run_folder, low, expected):
     assert truth(run_folder, standin_low=low)["mismatches"] == expected
 
 
 def test_truth_cell_that_ignores_the_select(run_folder):
     # X follows A0 while A1 is selected, so it stays low at the select to A1, and X and NODE_B
-    # follow the toggling A0. A0 happens to match A1 after the fall and the rise of A1.
+    # follow the toggling A0. A0 happens to match A1 after the fall and the rise of A1. In the walk
+    # with slow edges the same five fail: X at the select to A1 and across the rise and the fall
+    # of A0, and NODE_B after both.
     found = truth(run_folder, standin_select=0)
     assert found["x_select_a1"] == pytest.approx(0, abs=1e-3)
-    assert found["mismatches"] == 5
+    assert found["mismatches"] == 10
 
 
 def test_truth_cell_with_the_rows_swapped(run_folder):
     # only the five checks where A0 and A1 agree pass: X at the start, after the fall and rise of
-    # A1 and after the last rise of A0, and NODE_B at 119 ns
+    # A1 and after the last rise of A0, and NODE_B at 119 ns; in the walk with slow edges, the four
+    # checks of X after each edge of a selected input
     found = truth(run_folder, standin_swap=1)
     assert found["x_a0_rise"] == pytest.approx(0, abs=1e-3)
-    assert found["mismatches"] == 11
+    assert found["mismatches"] == 21
 
 
-@pytest.mark.parametrize("leak, expected", [(0.09, 0), (0.11, 11)])
+@pytest.mark.parametrize("leak, expected", [(0.09, 0), (0.11, 21)])
 def test_truth_disabled_input_leaks_to_x(run_folder, leak, expected):
-    # X and NODE_B move by the leak wherever A0 and A1 differ, so the same five checks pass
+    # X and NODE_B move by the leak wherever A0 and A1 differ, so the same checks pass as with the
+    # rows swapped
     found = truth(run_folder, standin_leak=leak)
     assert found["mismatches"] == expected
 
