@@ -47,6 +47,6 @@ let hungry_slow_low = (abs(idd_slow_low) gt 1e-6) or (abs(iddh_slow_low) gt 1e-6
 let mismatches = wrong + hungry_start + hungry_high + hungry_low + hungry_slow_high + hungry_slow_low
 print mismatches
 
-wrdata soa_waves.txt v(a) v(x) v(vdd) v(vddh) v(vss) v(xdut.an) v(xdut.n1) v(xdut.n2)
+wrdata soa_waves.txt v(a) v(x) v(vdd) v(vddh) v(vss) v(xdut.an) v(xdut.ab) v(xdut.n1) v(xdut.n2)
 .endc
 .end

@@ -13,7 +13,7 @@ module amvel_lsconv_1 (
     buf (X, A);
 
     specify
-        (A +=> X) = (0.268963, 0.686871);  // cell_rise, cell_fall from A at slew 0.0966, load 0.01
+        (A +=> X) = (0.412072, 0.69693);  // cell_rise, cell_fall from A at slew 0.0966, load 0.01
     endspecify
 endmodule
 `endcelldefine

@@ -15,11 +15,11 @@ WITHIN = 20e-9
 MARGIN = 0.02
 SWEEP = [round(0.5 + 0.05 * step, 2) for step in range(17)]
 
-# ramp reading less DC reading at skew_sf, in VDD, was 0.141 rising and -0.005 falling. The rising
-# band is a third either side, so a halved or doubled gap (0.07, 0.28) or DC edges read the wrong
-# way round (0.21) fall outside it. The falling bound is under a tenth of the 0.21 between edges.
-RISE_GAP = (0.09, 0.18)
-FALL_GAP = 0.01
+# Both thresholds are the inverters', so the ramp and a DC sweep agree: ramp less DC at skew_sf, in
+# VDD, was 0.006 rising and -0.012 falling. A reading off by a factor of 2 (0.27 or 1.07) lies far
+# outside 0.02. The two edges read within 0.03 of each other here, so this test cannot tell them
+# apart; the stand-in deck test test_threshold_edges, whose edges trip 0.17 of VDD apart, does.
+GAP = 0.02
 
 
 def extracted():
@@ -209,18 +209,19 @@ def test_threshold_dc_sweep_against_the_ramp(run_folder, threshold_figures):
     held = value_at(a, n2, rise * vdd - 1e-3)
     print(f"DC rise_frac {rise:.4f} fall_frac {fall:.4f}, N2 {held:.3f} V 1 mV before X switches; "
           f"ramp rise_frac {threshold_figures['rise_frac']} fall_frac {threshold_figures['fall_frac']}")
-    rise_gap = threshold_figures["rise_frac"] - rise
-    assert RISE_GAP[0] < rise_gap < RISE_GAP[1], (rise, threshold_figures)
-    assert abs(threshold_figures["fall_frac"] - fall) < FALL_GAP, (fall, threshold_figures)
+    assert abs(threshold_figures["rise_frac"] - rise) < GAP, (rise, threshold_figures)
+    assert abs(threshold_figures["fall_frac"] - fall) < GAP, (fall, threshold_figures)
 
 
+# On the 2 us ramp AN falls slowly too, and N2 dips below VSS while both pull-downs are weak:
+# -75 mV at skew_sf.
 def test_n2_undershoot_on_the_rising_ramp(run_folder, threshold_figures):
     output = run_case(run_folder, "threshold_lsconv1_ramp.sp")
     print(*[line for line in output.splitlines() if line.startswith(("rise_frac", "fall_frac", "n2_min"))], sep="\n")
     found = figures(output)
     assert found["rise_frac"] == pytest.approx(threshold_figures["rise_frac"], abs=1e-4)
     assert found["fall_frac"] == pytest.approx(threshold_figures["fall_frac"], abs=1e-4)
-    assert found["n2_min"] < -0.1
+    assert -0.1 < found["n2_min"] < -0.05
 
 
 def test_missing_netlist_asks_for_extraction(monkeypatch, tmp_path):

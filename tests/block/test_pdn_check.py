@@ -11,7 +11,7 @@ PLATFORM = Path(os.environ.get("FLOW_HOME", "/nonexistent")) / "platforms" / "ih
 
 # One amvel_lsconv_1 (11.52 um wide) in the second row pair, from x = 9.60 um, with Metal1 rails
 # where pdngen draws them: VSS at 7.56 and 15.12 um, VDD at 11.34 um. In FN its X bar on Metal2
-# runs from 9.60 + 11.52 - 8.60 = 12.52 um to 12.72 um, across the VDD rail.
+# runs from 9.60 + 11.52 - 9.12 = 12.00 um to 12.20 um, across the VDD rail.
 PAD_OVER_X_IN_FN = (11700, 11195, 13540, 11485)
 
 
@@ -61,11 +61,13 @@ def test_pad_over_x_in_fn_fails_and_names_x():
 
 
 def test_same_pad_in_n_lies_over_vss():
-    # in N the VSS bar, from 9.60 + 2.78 um to 9.60 + 2.98 um, is under the pad instead
+    # in N the VSS bar, from 9.60 + 3.30 um to 9.60 + 3.50 um, is under the pad instead, and the
+    # A bar, from 9.60 + 1.64 um to 9.60 + 1.84 um, is not
     code, output = pdn_check("R0", PAD_OVER_X_IN_FN)
     assert code != 0
     assert "within the keep-out of u_conv, over VSS" in output
     assert "over X" not in output
+    assert "over A" not in output
 
 
 @pytest.mark.parametrize("orient", ["R0", "MY"])

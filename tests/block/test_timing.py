@@ -41,19 +41,20 @@ def slacks(output):
 
 
 def test_one_shifter_against_its_table():
-    # typ table of amvel_lsconv_1 at 0.0966 ns and 10 fF: cell_fall 0.686793, cell_rise 0.268864
-    # setup 10 - 2 - 2 - 0.686793, hold 2 + 0.268864 + 2
+    # typ table of amvel_lsconv_1 at 0.0966 ns and 10 fF: cell_fall 0.69693, cell_rise 0.412072
+    # setup 10 - 2 - 2 - 0.69693, hold 2 + 0.412072 + 2
     code, output = timing("timing_one.v", "one", "timing_one.sdc")
     assert code == 0, output
-    assert slacks(output) == ("5.313", "4.269")
+    assert slacks(output) == ("5.303", "4.412")
 
 
 def test_parasitics_add_to_the_load():
-    # 13.4 fF of wire on x brings the load to 23.4 fF: cell_fall 0.748991 and cell_rise 0.364568
+    # 13.4 fF of wire on x brings the load to 23.4 fF, an index point: cell_fall 0.75907 and
+    # cell_rise 0.506818
     code, output = timing("timing_one.v", "one", "timing_one.sdc", spef="timing_one.spef", parasitics=True)
     assert code == 0, output
     assert "every driver annotated" in output
-    assert slacks(output) == ("5.251", "4.365")
+    assert slacks(output) == ("5.241", "4.507")
 
 
 def test_no_parasitics_fails():
@@ -79,10 +80,10 @@ def test_partly_annotated_nets_fail():
 
 @pytest.mark.parametrize("sdc", ["timing_two.sdc", "timing_two_swapped.sdc"])
 def test_worst_of_two_outputs_in_both_orders(sdc):
-    # the 23.4 fF output: cell_fall 0.748991 gives 5.251, and the 10 fF output's cell_rise gives the hold
+    # the 23.4 fF output: cell_fall 0.75907 gives 5.241, and the 10 fF output's cell_rise gives the hold
     code, output = timing("timing_two.v", "two", sdc)
     assert code == 0, output
-    assert slacks(output) == ("5.251", "4.269")
+    assert slacks(output) == ("5.241", "4.412")
 
 
 def test_setup_just_met():

@@ -3,6 +3,7 @@
 bx X VSS v = v(VDDH) * ({standin_low} + ({standin_high} - {standin_low}) / (1 + exp(-200 * {standin_sense} * (v(A) - 0.5 * v(VDD)))))
 rleak VDDH VSS {standin_leak_ohm}
 ban AN VSS v = v(VDD) - v(A)
+bab AB VSS v = v(A)
 vovershoot over VSS pwl(0 0 90n 0 92n {standin_overshoot} 96n 0 120n 0)
 bn1 N1 VSS v = v(VDDH) + v(over)
 rn2 N2 VSS 1k

@@ -31,18 +31,34 @@ def read(corner):
     return vdd["VDD"], float(pins["A"]["capacitance"]), energy
 
 
-# AN carries XMN2's gate, the twin of XMN1's on A, so the inverter that charges AN when A
-# falls draws about C(A) x VDD squared from VDD, and next to nothing when A rises
-def vdd_energy_by_hand(vdd, capacitance):
+# The VDD energy of an edge is the inverter charging the node that rises: AB, which carries
+# XMN1's gate, when X rises, and AN, which carries XMN2's gate and the second inverter's input,
+# when X falls. The second inverter's input is the twin of the first's, which is pin A, so the
+# falling edge draws about C(A) x VDD squared more than the rising one. The oxide of one 6 um by
+# 0.45 um HV gate, with the kit's toxo of 7.4256 nm for sg13_hv_nmos and a relative permittivity
+# of 3.9, is the floor of each edge; overlap, drains and wiring add less than 60 % to it.
+# The Liberty gives pF and pJ, so the oxide is in pF too.
+EPSILON_0 = 8.854e-12
+HV_GATE_OXIDE_PF = 3.9 * EPSILON_0 / 7.4256e-9 * 6e-6 * 0.45e-6 * 1e12
+WIRING_SHARE = 1.6
+
+
+def falling_excess_by_hand(vdd, capacitance):
     return capacitance * vdd * vdd
+
+
+def gate_floor_by_hand(vdd):
+    return HV_GATE_OXIDE_PF * vdd * vdd
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_vdd_energy_against_a_hand_calculation(corner):
     vdd, capacitance, energy = read(corner)
-    expected = vdd_energy_by_hand(vdd, capacitance)
-    assert energy["VDD"]["fall"] == pytest.approx(expected, rel=0.15)
-    assert energy["VDD"]["rise"] < 0.05 * expected
+    excess = energy["VDD"]["fall"] - energy["VDD"]["rise"]
+    assert excess == pytest.approx(falling_excess_by_hand(vdd, capacitance), rel=0.3, abs=0)
+    floor = gate_floor_by_hand(vdd)
+    assert floor < energy["VDD"]["rise"] < WIRING_SHARE * floor
+    assert floor < energy["VDD"]["fall"] < WIRING_SHARE * floor + falling_excess_by_hand(vdd, capacitance)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -52,5 +68,9 @@ def test_vddh_carries_most_of_the_energy(corner):
         assert energy["VDDH"][edge] > 5 * energy["VDD"]["fall"]
 
 
+# in pF and pJ, as the Liberty gives them
 def test_hand_calculation():
-    assert vdd_energy_by_hand(1.2, 0.017) == pytest.approx(0.02448)
+    assert falling_excess_by_hand(1.2, 0.0045) == pytest.approx(0.00648, rel=1e-9, abs=0)
+    # 3.9 x 8.854e-12 / 7.4256e-9 F/m2 is 4.650 fF/um2, over 2.7 um2 12.556 fF, at 1.2 V 18.08 fJ
+    assert HV_GATE_OXIDE_PF == pytest.approx(0.012556, rel=1e-3, abs=0)
+    assert gate_floor_by_hand(1.2) == pytest.approx(0.01808, rel=1e-3, abs=0)
