@@ -110,10 +110,11 @@ interface cells do. Their VDDH bar and the Metal2 links that cross the middle ra
 shorted to VDD or VSS by such a pad, and OpenROAD's detailed router does not report it,
 because it does not check overlaps of two fixed shapes.
 
-Which pin such a pad would short depends on the orientation. In amvel_lsconv_1 the VSS bar
-(2.78 um to 2.98 um from the cell's left edge) and the X bar (8.40 um to 8.60 um) both cross
-the middle VDD rail. In N a pad there lies over the VSS bar and shorts VDD to VSS. In FN the X
-bar is mirrored to 2.92 um to 3.12 um from the left edge, so the same pad shorts X to VDD.
+Which pin such a pad would short depends on the orientation. In amvel_lsconv_1 the A bar
+(1.64 um to 1.84 um from the cell's left edge), the VSS bar (3.30 um to 3.50 um) and the X
+bar (8.92 um to 9.12 um) cross the middle VDD rail (lef/amvel_lsconv_1.lef). In N a pad over
+the VSS bar shorts VDD to VSS. In FN the X bar is mirrored to 2.40 um to 2.60 um from the
+left edge, so a pad there shorts X to VDD.
 
 Every interface cell must therefore keep 0.30 um, over its whole width and in either
 orientation, from every strap column. block/keepout.tcl holds the strap grid (offset, pitch
@@ -250,10 +251,10 @@ optimistic. Hold of the kit cells is bounded at the fast corner instead.
 
 tests/block/test_timing.py runs the same checks on one amvel_lsconv_1 between two ports,
 with 2 ns of input and output delay on a 10 ns clock and a 0.0966 ns input slew. With 10 fF
-on the output the worst setup slack is 10 - 2 - 2 - 0.686793 = 5.313 ns (the typ cell_fall
-at that slew and load) and the hold slack 2 + 0.268864 + 2 = 4.269 ns (cell_rise). A SPEF
-with 13.4 fF of wire on the output brings the load to 23.4 fF and the slacks to 5.251 ns and
-4.365 ns, as the table gives. The test also covers output delays that leave less than 0.1 ps
+on the output the worst setup slack is 10 - 2 - 2 - 0.69693 = 5.303 ns (the typ cell_fall
+at that slew and load) and the hold slack 2 + 0.412072 + 2 = 4.412 ns (cell_rise). A SPEF
+with 13.4 fF of wire on the output brings the load to 23.4 fF and the slacks to 5.241 ns and
+4.507 ns, as the table gives. The test also covers output delays that leave less than 0.1 ps
 of setup or hold slack, which pass, and ones 0.1 ps beyond them, which fail, two outputs with
 unequal loads in both orders, and each of the failures above. On the block of commit ac035dc
 the script's typ figures, 5.815 ns of setup and 0.219 ns of hold slack, equal the flow's final
@@ -378,7 +379,8 @@ an obstruction. In the first routing of the block, before the cuts were in the L
 DRC found a Via1 of the router closer than V1.b allows to a Via1 inside amvel_lsmux2_1.
 
 The cells' own Metal2 is not cut yet. cellgen reports (``make cells`` at commit 2da1c68,
-which placed HV NMOS beside the VDDH island; the figures of commit d14d847 in brackets),
+which placed HV NMOS beside the VDDH island, and for amvel_lsconv_1 at commit 40f5055,
+which added its second inverter; the figures of commit d14d847 in brackets),
 over every placement phase, how many
 platform Metal2 tracks over a cell come within spacing of its Metal2 somewhere:
 
@@ -390,9 +392,9 @@ platform Metal2 tracks over a cell come within spacing of its Metal2 somewhere:
      - Tracks blocked
      - Tracks over the cell
    * - amvel_lsconv_1
-     - 27 (27)
-     - 14 to 16 (14 to 16)
-     - 27 (28)
+     - 32 (27)
+     - 17 to 18 (14 to 16)
+     - 28 (28)
    * - amvel_lsgate_1
      - 77 (94)
      - 34 to 36 (35 to 37)

@@ -344,7 +344,7 @@ that the plan's review gave them, which are not this project's rows 17 to 19 abo
        the two rows (Act.b, Gat.d, Gat.b); a finger beside the island takes the gap to 2.38 um.
        Each cell's floor was worked out before it was placed: amvel_lsgate_1 34 sites
        (123.4 um2), amvel_lsmux2_1 about 46 sites, amvel_lsconv_1 23 sites with an island of
-       one PMOS row. amvel_lsgate_1 went from 39 to 36 sites and amvel_lsconv_1 from 24 to 23;
+       one PMOS row and one inverter. amvel_lsgate_1 went from 39 to 36 sites and amvel_lsconv_1 from 24 to 23;
        amvel_lsmux2_1 stays at 59, because the router did not finish its denser placements.
      - The goals check of ``signoff run``, with amvel_lsgate_1 and amvel_lsmux2_1 on the
        pending list, each with its floor; the floors in the cell notes; the placement tests
@@ -379,3 +379,24 @@ that the plan's review gave them, which are not this project's rows 17 to 19 abo
        run at 4a4ace3), and ``signoff sim`` on patched worktrees of 4a4ace3: lsgate1_speed
        1875.0 ps at slow under the reversed ratio, one lsgate1_truth row and 14 lsmux2_truth
        rows at typ under the swap.
+
+Findings after the central cells
+--------------------------------
+
+Each row is numbered by the issue that reported it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 31
+     - A at the Liberty's 2.5074 ns max_transition floated N2 below VSS; XMP1 held 132 mV over
+       VDDH at slow.
+     - major
+     - XMN1 is driven from a second inverter, AB.
+     - ``truth_lsconv1`` walks A at max_transition: 8.3 mV at slow.
