@@ -395,8 +395,8 @@ Each row is numbered by the issue that reported it.
      - Fix, or reason for none
      - Test or run
    * - 31
-     - A at the Liberty's 2.5074 ns max_transition floated N2 below VSS; XMP1 held 132 mV over
-       VDDH at slow.
+     - A at the Liberty's 2.5074 ns max_transition floated N2 below VSS, so XMP1 held 132 mV
+       over VDDH at slow.
      - major
      - XMN1 is driven from a second inverter, AB.
-     - ``truth_lsconv1`` walks A at max_transition: 8.3 mV at slow.
+     - ``truth_lsconv1`` walks A at max_transition, 8.3 mV at slow.
