@@ -138,6 +138,11 @@ The same keep-out holds in any design that uses the library on a grid like the p
 Designers should place interface cells before global placement, FIRM, in N or FN, at least
 0.30 um clear of every strap column that drops stacks onto the Metal1 rails.
 
+The controls of amvel_lsgate_1 (EN, ENB, EN_MUX) and the selects of amvel_lsmux2_1 (S, SN) are
+VDDH signals that must switch together. Make them as amvel_bridge does, by amvel_lsconv_1
+placed beside the cell from one core net and its kit inverter, with equal loads. EN and
+EN_MUX may share one. Controls that switch 1 ns apart fail the cells' soa_hv rows at slow.
+
 Power
 -----
 

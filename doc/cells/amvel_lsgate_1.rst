@@ -30,6 +30,12 @@ The Liberty function is ``(A & !EN) | EN_MUX`` with ``legal = "(EN ^ ENB) & !(EN
 The Verilog model drives X to x in any other control state, so in simulation the output
 event follows the control that arrives last.
 
+EN, ENB and EN_MUX are VDDH signals that must switch together. Make them as the test block
+amvel_bridge does: by amvel_lsconv_1 placed beside the cell, from one core net and its kit
+inverter, with equal loads on their outputs. EN and EN_MUX may share one amvel_lsconv_1.
+Controls that switch 1 ns apart fail the lsgate1_soa_hv row at slow. With EN rising first,
+for example, PA (the source of T3) is coupled above VDDH while NODE_A is still low.
+
 Circuit
 -------
 
@@ -405,7 +411,8 @@ Liberty
 
 cellchar writes one timing group from each of A, EN, ENB and EN_MUX. The three controls are
 one legal group, switched together once, and the same tables stand under each of them. At
-96.6 ps and 10 fF (the typ library, which the Verilog specify block follows):
+96.6 ps and 10 fF, from the committed typ library (lib/amvel_sg13g2_typ.lib), which the
+Verilog specify block follows:
 
 .. list-table::
    :header-rows: 1
@@ -416,19 +423,19 @@ one legal group, switched together once, and the same tables stand under each of
      - cell_fall (ps)
    * - A to X
      - positive_unate
-     - 384.8
-     - 671.3
+     - 359.1
+     - 620.2
    * - EN, EN_MUX to X
      - positive_unate
-     - 565.9
-     - 608.4
+     - 525.6
+     - 553.5
    * - ENB to X
      - negative_unate
-     - 565.9
-     - 608.4
+     - 525.6
+     - 553.5
 
-Pin capacitance at typ is 24.4 fF on A, 15.4 fF on ENB, 5.2 fF on EN and 1.6 fF on EN_MUX
-(the typ Liberty of commit a9d5c52). cellchar takes each control's figure from the charge into
+Pin capacitance in the same library is 23.3 fF on A, 15.0 fF on ENB, 6.8 fF on EN and
+1.33 fF on EN_MUX. cellchar takes each control's figure from the charge into
 the pin during the group switch with A low, the only control switch that moves X. The cell
 carries the level-shifter attributes and, for the enable, ``is_isolation_cell`` with
 ``isolation_cell_enable_pin`` on the three controls, which is what OpenSTA reads of an enable

@@ -25,6 +25,12 @@ The Liberty function is ``(A0 & !S) | (A1 & S)`` with ``legal = "S ^ SN"``. The 
 model drives X to x while S equals SN, unless A0 and A1 are equal, so in simulation the
 output event follows the later select and equal data never pulses.
 
+S and SN are VDDH signals that must switch together. Make them as the test block amvel_bridge
+does: by two amvel_lsconv_1 placed beside the cell, one from a core net and one from its kit
+inverter, with equal loads on S and SN. Selects that are both high or both low for 1 ns fail
+the lsmux2_soa_hv row at slow, and so do selects made that way whose loads differ enough to
+leave one 1 ns behind the other.
+
 Circuit
 -------
 
@@ -150,8 +156,10 @@ schematic.
 Select overlap
 --------------
 
-S and SN come from separate cells and do not switch together. benches/contention_lsmux2.sp
-switches them 2 ns apart in all eight orders, with A0 = 1 and A1 = 0 and then the reverse.
+S and SN come from separate cells, so their edges never fall exactly together.
+benches/contention_lsmux2.sp switches them 2 ns apart in all eight orders, with A0 = 1 and
+A1 = 0 and then the reverse. The soa_hv row does not allow that spacing (see the top of this
+page), and the bench reads only current and settling.
 It measures the VDDH current between the two select edges, and just before the later edge
 starts, where it has settled. It also measures when X last comes within 10 % of the rail it
 ends at, searched from the first select edge and given from the 50 % point of the later one.
@@ -463,8 +471,8 @@ Liberty
 
 cellchar writes timing groups from A0, A1, S and SN. S and SN are one legal group, switched
 together once, and the same tables stand under both. Each data arc takes the slower level of
-the other data input at every grid point. At 96.6 ps and 10 fF (the typ library, which the
-Verilog specify block follows):
+the other data input at every grid point. At 96.6 ps and 10 fF, from the committed typ
+library (lib/amvel_sg13g2_typ.lib), which the Verilog specify block follows:
 
 .. list-table::
    :header-rows: 1
@@ -475,20 +483,20 @@ Verilog specify block follows):
      - cell_fall (ps)
    * - A0 to X
      - positive_unate
-     - 445.8
-     - 921.5
+     - 462.8
+     - 827.2
    * - A1 to X
      - positive_unate
-     - 446.0
-     - 935.5
+     - 463.3
+     - 839.8
    * - S, SN to X
      - non_unate
-     - 386.9
-     - 875.7
+     - 394.8
+     - 779.2
 
 The senses come from the simulated switch: with A0 = 1 and A1 = 0 the rise of S makes X
-fall, and with the data the other way round it makes X rise. Pin capacitance at typ is
-25.9 fF on A0, 29.6 fF on A1, 18.1 fF on S and 18.1 fF on SN. The cell carries the
+fall, and with the data the other way round it makes X rise. Pin capacitance in the same
+library is 26.0 fF on A0, 29.2 fF on A1, 18.2 fF on S and 18.2 fF on SN. The cell carries the
 level-shifter attributes, with A0 and A1 as data pins.
 
 tests/tools/test_control_arcs.py runs OpenSTA on a netlist in which SN (then S, A0 and A1)
