@@ -396,6 +396,15 @@ tests/benches/test_speed_liberty.py`` runs ``signoff sim signoff/amvel.toml spee
 --corner typ`` and interpolates the typ tables at 100 ps and 10 fF. The bench gives 413.6 ps
 rising and 698.5 ps falling, and the tables 413.6 ps and 698.4 ps.
 
+Planted fault
+-------------
+
+tests/faults/lsconv1_pulldown_on_a.patch puts A back on XMN1's gate, so the second inverter
+drives nothing. The faults check of ``signoff run`` plants it in a copy of the project,
+rebuilds the cell with ``make extract`` and expects the spec row lsconv1_soa_hv to fail. On
+a patched clone of commit 3080228, ``signoff sim signoff/amvel.toml truth_lsconv1`` read
+98.7 mV at slow, against 50 mV.
+
 Second opinions
 ---------------
 

@@ -4,7 +4,7 @@ Amvel is a library of 1.2 V to 3.3 V interface cells for IHP SG13G2. The cells a
 
 | Cell | Function | State |
 |---|---|---|
-| amvel_lsconv_1 | X = A, conventional cross-coupled up-shifter | layout, LEF, Liberty at five corners, Verilog, benches |
+| amvel_lsconv_1 | X = A, conventional cross-coupled up-shifter | layout, LEF, Liberty at five corners, Verilog, benches, planted fault |
 | amvel_lsgate_1 | X = A while EN = 0, ENB = 1, EN_MUX = 0; X = 1 while EN = 1, ENB = 0, EN_MUX = 1 | layout, LEF, Liberty at five corners, Verilog, benches, planted faults; area goal missed |
 | amvel_lsmux2_1 | X = A0 while S = 0, SN = 1; X = A1 while S = 1, SN = 0 | layout, LEF, Liberty at five corners, Verilog, benches, planted fault; area goal missed |
 | amvel_lsgate_4, amvel_lsgatez_1, amvel_lsdown_1, amvel_isolo_1, amvel_isohi_1, amvel_tapdh, amvel_filldh_1/_2/_4, amvel_lsbidir_1 | see the Design review and signoff/pending | not built yet |
