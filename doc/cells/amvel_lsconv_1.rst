@@ -67,9 +67,9 @@ Edges of A
 A is to be driven within the Liberty's max_transition, 2.5074 ns from 20 % to 80 %. The truth
 bench walks A with 100 ps edges and with edges at that max_transition. An edge slower than
 that slows AN and AB too, and while they pass mid-rail both pull-downs are weak and a latch
-node floats. Swept on the extracted netlist with the truth bench's slow edge changed (one
-ngspice run a corner and edge, read by benches/soa_excess.py), the largest HV voltage above
-VDDH held for 1 ns is:
+node floats. Swept at commit 40f5055 on the extracted netlist, with the slow edge of the deck
+that ``signoff sim`` composed for truth_lsconv1 changed (one ngspice run a corner and edge,
+read by benches/soa_excess.py), the largest HV voltage above VDDH held for 1 ns is:
 
 .. list-table::
    :header-rows: 1
@@ -112,17 +112,20 @@ VDDH held for 1 ns is:
      - 13.0
 
 The figures are in mV against the row's 50 mV. The 20 ns edge at slow, eight times the
-max_transition, misses the row, and so does the threshold bench's 2 us ramp (92 mV at slow
-and 129 mV at skew_sf, with N1 coupled below VSS as AB falls). A slower source must be
+max_transition, misses the row, and so does a 2 us ramp up and down, as in the threshold bench
+(92 mV at slow and 129 mV at skew_sf in the same kind of run, with N1 coupled below VSS as AB
+falls). A slower source must be
 buffered by a core cell before A.
 
 Sizing runs
 -----------
 
 The HV devices keep the sizes chosen when A drove XMN1's gate and the rising threshold with
-mismatch set the pull-down to pull-up ratio (pull-downs of 5 um missed that row then). With both pull-downs on inverter outputs the thresholds are the
-inverters', and the flip voltage at skew_sf sets the margin. The second inverter is the size
-of the first. Schematic figures, from ``signoff sim signoff/amvel.toml BENCH --schematic``
+mismatch set the pull-down to pull-up ratio (pull-downs of 5 um missed that row then). With
+both pull-downs on inverter outputs the thresholds are the inverters', and the flip voltage
+at skew_sf sets the margin. The second inverter is the size of the first. Both inverters at
+twice the width gave 613.9 ps against 633.4 ps at typ and 1051.2 ps against 1089.4 ps at slow
+on the schematic, but the cell then needs 26 sites, so they were not taken. Schematic figures, from ``signoff sim signoff/amvel.toml BENCH --schematic``
 (flip with ``--at vddh=3.6``; the threshold and flip benches run their 30 mismatch samples):
 
 .. list-table::
