@@ -234,7 +234,8 @@ Yield study
 tests/study`` at commit 71be79f took 22.5 s wall and 34.9 processor-seconds on one worker,
 two real samples of amvel_lsconv_1 included. ``make study`` in a clean clone of
 ace61a3, alone on the 8 cores, took 59.4 minutes and 7.80 core-hours, almost all of it the
-4,500 samples (Yield study and comparisons).
+4,500 samples (Yield study and comparisons). ``make study`` at 0c42171 in the work tree took 181 minutes and
+21.7 core-hours on a slower machine, 36 minutes of it beside a clean-clone CI run.
 
 The flip and threshold benches now run a stopped transient once more with a finer ceiling,
 which costs time only in the rare run that stops, and the threshold bench integrates with
@@ -246,6 +247,21 @@ and 41.2 core-minutes, with ``SIGNOFF OPEN`` on pending rows only, a spec check 
 738 unit tests passed (4 xfailed). That is well under the 11.8 and 20.0 minutes of ee00535 in
 the plan's table for much the same work, so this machine ran faster than the earlier ones, and
 the step table is not renewed from it.
+
+Truth benches with slow edges
+-----------------------------
+
+Since commit 933c63a the truth benches also walk the data inputs with edges at the Liberty's
+max_transition, which lengthens truth_lsconv1 from 120 ns to 200 ns, truth_lsgate1 from 380 ns
+to 580 ns and truth_lsmux2 from 480 ns to 880 ns. In ``signoff run signoff/amvel.toml`` on the
+work tree of 40f5055, alone on the 8 cores, each corner of truth_lsmux2 took 27 s to 32 s in
+ngspice and 52 s to 63 s more in benches/soa_excess.py, truth_lsgate1 11 s to 12 s and 25 s
+to 30 s, and truth_lsconv1 2 s to 12 s and 9 s to 23 s. The spec check took 227 s of the
+run's 8.1 minutes, and the faults check 257 s with four faults. The planted fault of
+amvel_lsconv_1 (f7eb735) makes five. A clean-clone ``.ci/run`` at 125ca42 passed in 36.4
+minutes and 121.5 core-minutes (``SIGNOFF OPEN``, spec check 507 s, faults 5 of 5 in 570 s,
+738 unit tests passed with 4 xfailed), for all of its time beside ``make study`` on the same
+8 cores, so it is no measure of the step table.
 
 ngspice threads
 ---------------

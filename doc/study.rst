@@ -94,20 +94,23 @@ The study runs 300 samples a cell and corner, 4,500 in all.
 Results
 -------
 
-The tables below come from ``make study`` in a clean clone of commit ace61a3, which built the
-tools and the extraction and ran every sample, the report, the second opinion and the
-comparisons in 59.4 minutes on the 8 cores and 7.80 core-hours of processor time (7.64 of them
-in ngspice). An earlier ``make -f study/study.mk -j 7 samples`` at commit 4046a8a, whose
-samples ``make study`` at 71be79f reused, gave the same tables to every digit but the labels
-and the times.
+The tables below come from ``make study`` in the work tree at commit 0c42171, after
+amvel_lsconv_1 gained its second inverter (40f5055). It ran every sample, the report, the
+second opinion and the comparisons in 181 minutes on the 8 cores and 21.7 core-hours of
+processor time (21.35 of them in ngspice), for 36 minutes beside a clean-clone CI run, on a
+machine whose ngspice runs took about 2.8 times the processor time of the earlier runs. The
+rows of amvel_lsgate_1 and amvel_lsmux2_1, whose netlists did not change, repeat to every digit
+those of ``make study`` in a clean clone of ace61a3 (59.4 minutes and 7.80 core-hours) and of
+the first full run at 4046a8a.
 
 The yield is shown for every cell at every corner, and no sample failed a row. The least
 margin is the rising threshold of amvel_lsmux2_1 at skew_sf, 4.95 standard deviations against
 the 3.59 needed. Its specification row takes seeds 1 to 30, whose mean plus 3 sigma is 0.7951
 of VDD in the study as in signoff's run, 0.0049 under the row. Those 30 give a standard
 deviation of 0.0036 and the 300 give 0.0031. Typ, with global variation, has the next least
-margins (6.6 to 9.6 standard deviations) and a spread three to eight times that of the
-mismatch-only corners. The
+margins (6.6 to 16.1 standard deviations) and a spread three to eight times that of the
+mismatch-only corners. The thresholds of amvel_lsconv_1 are its inverters', with margins of
+15.1 standard deviations at typ and 38.3 or more elsewhere. The
 least Shapiro-Wilk p is 0.021, for the same cell and corner. The slower delay of
 amvel_lsmux2_1 at slow, whose nominal row it meets with 119 ps to spare, reaches 1422.0 ps in
 the 300 samples (mean 1383.5 ps, standard deviation 14.0 ps).
@@ -128,17 +131,17 @@ signoff's last failing trial and less than 0.25 mV above signoff's figure.
 Comparisons
 -----------
 
-The conventional cell is faster on the rising edge at every corner and the gated cell on the
-falling one. The falling edge is the slower of the two in both cells, so the gated cell's
-worst delay is 1.6 % to 14.4 % lower, where the plan's schematic study had expected about
-20 % and the paper reports over 10 % at every corner. At skew_sf the two are nearly equal
-(592.2 ps against 601.7 ps). The gated cell takes 8 % to 11 % more energy a cycle and about
-43 % more static power, most of it drawn from VDD, which gating does not cut. Its input
-inverter (1.0 um and 1.6 um against 0.74 um and 1.12 um) and T2 sit on VDD. Gated, it saves 96 % to 98 % of the conventional cell's energy while A
-switches, and it draws 36 % to 40 % more while A is static, where the paper reports a saving
-of 25 % to 40 %. The kit's sg13g2_LevelUp is the slowest of the three at its worst corner
-(1479.9 ps rising at skew_sf, against the 1500 ps row) and draws the most charge from VDDH at
-every corner.
-All figures are from ``make study`` in the clean clone of ace61a3.
+The gated cell is faster than the conventional one on both edges over the whole grid, by
+9.8 % to 13.2 % rising and 9.1 % to 12.8 % falling, because the conventional cell's second
+inverter delays XMN1. Its worst delay is 0.843 to 0.959 of the conventional cell's at the five
+corners, where the plan's schematic study had expected about 20 % and the paper reports over
+10 % at every corner. The gated cell takes 0.6 % to 5.6 % more energy a cycle and 30 % to 40 %
+less static power, because the conventional cell's second inverter leaks from VDD (97 pA
+against 31 pA with A low at typ, before the inverter was added). Gated, it saves 96 % to 98 %
+of the conventional cell's energy while A switches and 33 % to 41 % of its static power while
+A is static, where the paper reports 60 % to 95 % and 25 % to 40 %. The kit's sg13g2_LevelUp
+is the slowest of the three at its worst corner (1479.9 ps rising at skew_sf, against the
+1500 ps row) and draws the most charge from VDDH at every corner.
+All figures are from ``make study`` at 0c42171.
 
 .. include:: study/comparisons.rst

@@ -20,7 +20,7 @@ On a fresh machine with the tools below:
 
 `make block` places and routes the test block amvel_bridge with OpenROAD-flow-scripts, from the committed LEF and Liberty and the GDS just generated, then runs the supply-domain check on its netlist (Test block amvel_bridge). `make check` builds it beside the unit tests and characterisation, once the cells are extracted.
 
-`make study` runs the Monte Carlo yield study and the comparisons with the kit's sg13g2_LevelUp and the reference paper (about 7 core-hours, outside CI), writes its tables and plots to build/study and copies the tables into doc/study (Yield study and comparisons).
+`make study` runs the Monte Carlo yield study and the comparisons with the kit's sg13g2_LevelUp and the reference paper (7.8 to 21.7 core-hours in the runs so far, outside CI), writes its tables and plots to build/study and copies the tables into doc/study (Yield study and comparisons).
 
 `make extract` regenerates the layouts and runs `signoff extract`, which writes build/extracted/CELL.spice. `make lib` characterises every cell on that netlist at every corner of the specification and writes build/lib/amvel_sg13g2_CORNER.lib. `make views` copies the freshly generated LEF and Liberty over the committed files in lef/ and lib/, then writes the Verilog views from the committed typ Liberty into verilog/.
 
