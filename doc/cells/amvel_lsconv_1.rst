@@ -450,4 +450,5 @@ Both readings are the inverters' switching points, so they agree within 0.012 of
 ramp N2 still dips to -75 mV at A = 0.58 V (2.077 us into threshold_lsconv1_ramp.sp, which
 repeats the bench's readings), while AN falls as slowly as the ramp lets it and neither
 pull-down is fully on. The 2 us ramp reading is the figure the specification counts. The test
-holds both gaps within 0.02 of VDD, and N2's dip between -50 mV and -100 mV.
+holds both gaps within 0.02 of VDD and N2's dip between -50 mV and -100 mV. The falling gap
+is past its bound of 0.01 of VDD and stands as a listed miss (an xfail with its reading).

@@ -19,7 +19,9 @@ SWEEP = [round(0.5 + 0.05 * step, 2) for step in range(17)]
 # VDD, was 0.006 rising and -0.012 falling. A reading off by a factor of 2 (0.27 or 1.07) lies far
 # outside 0.02. The two edges read within 0.03 of each other here, so this test cannot tell them
 # apart; the stand-in deck test test_threshold_edges, whose edges trip 0.17 of VDD apart, does.
+# The falling bound of 0.01 is kept, and the 0.012 read now is a listed miss.
 GAP = 0.02
+FALL_GAP = 0.01
 
 
 def extracted():
@@ -210,7 +212,11 @@ def test_threshold_dc_sweep_against_the_ramp(run_folder, threshold_figures):
     print(f"DC rise_frac {rise:.4f} fall_frac {fall:.4f}, N2 {held:.3f} V 1 mV before X switches; "
           f"ramp rise_frac {threshold_figures['rise_frac']} fall_frac {threshold_figures['fall_frac']}")
     assert abs(threshold_figures["rise_frac"] - rise) < GAP, (rise, threshold_figures)
-    assert abs(threshold_figures["fall_frac"] - fall) < GAP, (fall, threshold_figures)
+    fall_gap = threshold_figures["fall_frac"] - fall
+    assert abs(fall_gap) < GAP, (fall, threshold_figures)
+    if abs(fall_gap) >= FALL_GAP:
+        pytest.xfail(f"listed miss: the falling ramp reads {fall_gap:+.4f} of VDD from the DC sweep, "
+                     f"past {FALL_GAP}")
 
 
 # On the 2 us ramp AN falls slowly too, and N2 dips below VSS while both pull-downs are weak:
