@@ -389,7 +389,7 @@ pull-ups while the pull-downs still conduct. The VDD share is an inverter chargi
 that rises: AB, with XMN1's gate, as X rises, and AN, with XMN2's gate and the second
 inverter's input, as X falls. So each edge draws at least the oxide of one 6 um by 0.45 um HV
 gate times VDD squared, 18.1 fJ at typ, and the falling edge about C(A) times VDD squared
-more, 6.4 fJ at typ against the 5.3 fJ of the table (tests/tools/test_liberty_energy.py makes
+more, 6.4 fJ at typ against the 5.3 fJ of the table (tests/benches/test_liberty_energy.py makes
 both comparisons at every corner). Internal energy excludes the load's own charge, and each
 table is read once every supply current has fallen below 0.1 uA, because N2 is still charging
 through XMP2 after X has settled.

@@ -3,6 +3,8 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
+from test_control_cap_liberty import oxide_ff_per_um2
+
 ROOT = Path(__file__).resolve().parents[2]
 CORNERS = ["typ", "slow", "fast", "skew_sf", "skew_fs"]
 REFERENCE = (1, 1)  # 96.6 ps and 10 fF
@@ -35,11 +37,9 @@ def read(corner):
 # XMN1's gate, when X rises, and AN, which carries XMN2's gate and the second inverter's input,
 # when X falls. The second inverter's input is the twin of the first's, which is pin A, so the
 # falling edge draws about C(A) x VDD squared more than the rising one. The oxide of one 6 um by
-# 0.45 um HV gate, with the kit's toxo of 7.4256 nm for sg13_hv_nmos and a relative permittivity
-# of 3.9, is the floor of each edge; overlap, drains and wiring add less than 60 % to it.
-# The Liberty gives pF and pJ, so the oxide is in pF too.
-EPSILON_0 = 8.854e-12
-HV_GATE_OXIDE_PF = 3.9 * EPSILON_0 / 7.4256e-9 * 6e-6 * 0.45e-6 * 1e12
+# 0.45 um HV gate, read from the kit as for the control pins, is the floor of each edge; overlap,
+# drains and wiring add less than 60 % to it. The Liberty gives pF and pJ, so the oxide is in pF.
+HV_GATE_OXIDE_PF = oxide_ff_per_um2("sg13_hv_nmos") * 6 * 0.45 / 1000
 WIRING_SHARE = 1.6
 
 
@@ -71,6 +71,7 @@ def test_vddh_carries_most_of_the_energy(corner):
 # in pF and pJ, as the Liberty gives them
 def test_hand_calculation():
     assert falling_excess_by_hand(1.2, 0.0045) == pytest.approx(0.00648, rel=1e-9, abs=0)
-    # 3.9 x 8.854e-12 / 7.4256e-9 F/m2 is 4.650 fF/um2, over 2.7 um2 12.556 fF, at 1.2 V 18.08 fJ
+    # 4.650 fF/um2 (toxo 7.4256 nm, relative permittivity 3.9) over 2.7 um2 is 12.556 fF, at 1.2 V
+    # 18.08 fJ
     assert HV_GATE_OXIDE_PF == pytest.approx(0.012556, rel=1e-3, abs=0)
     assert gate_floor_by_hand(1.2) == pytest.approx(0.01808, rel=1e-3, abs=0)
