@@ -344,8 +344,9 @@ that the plan's review gave them, which are not this project's rows 17 to 19 abo
        the two rows (Act.b, Gat.d, Gat.b); a finger beside the island takes the gap to 2.38 um.
        Each cell's floor was worked out before it was placed: amvel_lsgate_1 34 sites
        (123.4 um2), amvel_lsmux2_1 about 46 sites, amvel_lsconv_1 23 sites with an island of
-       one PMOS row and one inverter. amvel_lsgate_1 went from 39 to 36 sites and amvel_lsconv_1 from 24 to 23;
-       amvel_lsmux2_1 stays at 59, because the router did not finish its denser placements.
+       one PMOS row and one inverter. amvel_lsgate_1 went from 39 to 36 sites and
+       amvel_lsconv_1 from 24 to 23; amvel_lsmux2_1 stays at 59, because the router did not
+       finish its denser placements.
      - The goals check of ``signoff run``, with amvel_lsgate_1 and amvel_lsmux2_1 on the
        pending list, each with its floor; the floors in the cell notes; the placement tests
        in tests/cellgen/test_place.cpp (each clearance at the rule and one grid step under,

@@ -234,8 +234,9 @@ Yield study
 tests/study`` at commit 71be79f took 22.5 s wall and 34.9 processor-seconds on one worker,
 two real samples of amvel_lsconv_1 included. ``make study`` in a clean clone of
 ace61a3, alone on the 8 cores, took 59.4 minutes and 7.80 core-hours, almost all of it the
-4,500 samples (Yield study and comparisons). ``make study`` at 0c42171 in the work tree took 181 minutes and
-21.7 core-hours on a slower machine, 36 minutes of it beside a clean-clone CI run.
+4,500 samples (Yield study and comparisons). ``make study`` at 0c42171 in the work tree took
+181 minutes and 21.7 core-hours on a slower machine, 36 minutes of it beside a clean-clone CI
+run.
 
 The flip and threshold benches now run a stopped transient once more with a finer ceiling,
 which costs time only in the rare run that stops, and the threshold bench integrates with

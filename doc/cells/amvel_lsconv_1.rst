@@ -270,7 +270,7 @@ and the two held-excess rows from ``signoff sim signoff/amvel.toml truth_lsconv1
 
 The rising threshold is now the inverters' and no longer XMN1's against XMP1, which moves it
 down by 0.2 of VDD. The rising delay grows by the second inverter, 412.1 ps against 269.0 ps
-at typ in the Liberty, and the slower edge, the falling one, by 24 ps at slow.
+at typ in the committed Liberty of 40f5055 and of 1722499, and the slower edge, the falling one, by 24 ps at slow.
 
 Extracted figures
 -----------------
